@@ -127,13 +127,13 @@ C {devices/lab_pin.sym} 1520 370 0 1 {name=l19s lab=VIN}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l19d lab=VB}
 T {balance point at the no-load driver voltage} 1560 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 700 0 0 {name=M20 W=120 L=1 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 700 0 0 {name=l20g lab=VB}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=l20g lab=vbd}
 C {devices/lab_pin.sym} 1520 700 0 1 {name=l20b lab=VSS}
-C {devices/lab_pin.sym} 1520 670 0 1 {name=l20d lab=VB}
+C {devices/lab_pin.sym} 1520 670 0 1 {name=l20d lab=vbd}
 C {devices/lab_pin.sym} 1520 730 0 1 {name=l20s lab=VSS}
 T {driver: follower on VO, its drain current sets the pass gate through the 1:320 diode; L = 1 um so it leaks under 20 nA at 125 C} 60 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1400 0 0 {name=M21 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=VO}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 580 2100 0 0 {name=l29g lab=d1}
 C {devices/lab_pin.sym} 620 2100 0 1 {name=l29b lab=VSS}
 C {devices/lab_pin.sym} 620 2070 0 1 {name=l29d lab=o1}
 C {devices/lab_pin.sym} 620 2130 0 1 {name=l29s lab=VSS}
-T {twice the load: no systematic offset} 960 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2100 0 0 {name=M30 W=40 L=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {twice the load W/L, no systematic offset; small, so the first stage swings it fast} 960 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2100 0 0 {name=M30 W=8 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 2100 0 0 {name=l30g lab=o1}
 C {devices/lab_pin.sym} 920 2100 0 1 {name=l30b lab=VSS}
 C {devices/lab_pin.sym} 920 2070 0 1 {name=l30d lab=o2}
@@ -211,11 +211,37 @@ C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=R2 W=1.41 L=1 model=res_high
 C {devices/lab_pin.sym} 600 1370 0 0 {name=lr4 lab=sd}
 C {devices/lab_pin.sym} 600 1430 0 0 {name=lr5 lab=sl}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=lr6 lab=VSS}
-T {load resistor: 700 kOhm, sets the OTA gain against the phase margin at 50 mA} 1860 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1 W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+T {load resistor: 580 kOhm plus the 120 kOhm of R4, sets the OTA gain against the phase margin at 50 mA} 1860 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1 W=0.35 L=580 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 370 0 0 {name=lr1 lab=VO}
 C {devices/lab_pin.sym} 1800 430 0 0 {name=lr2 lab=VB}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=lr3 lab=VSS}
+T {level shift: 1.2 uA in 120 kOhm lifts VO 0.15 V above the driver gate, so the OTA's output cascode stays saturated at no load, ff, 125 C; more costs dropout at ss, 125 C} 2160 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=R3 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=lr7 lab=VO}
+C {devices/lab_pin.sym} 2100 430 0 0 {name=lr8 lab=drv}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=lr9 lab=VSS}
+T {1.2 uA from the driver gate; L = 10 um, so the shift stays put as the driver gate rises with load} 2160 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 700 0 0 {name=M34 W=12 L=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 700 0 0 {name=l34g lab=IBC}
+C {devices/lab_pin.sym} 2120 700 0 1 {name=l34b lab=VSS}
+C {devices/lab_pin.sym} 2120 670 0 1 {name=l34d lab=drv}
+C {devices/lab_pin.sym} 2120 730 0 1 {name=l34s lab=VSS}
+T {1.2 uA into VO, a copy of M19: the OTA supplies none of the shift's current} 2160 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 200 0 0 {name=M35 W=5 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l35g lab=pc}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l35b lab=VIN}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l35s lab=VIN}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l35d lab=VO}
+T {the same shift above the balance diode} 2460 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 400 0 0 {name=R4 W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 370 0 0 {name=lr10 lab=VB}
+C {devices/lab_pin.sym} 2400 430 0 0 {name=lr11 lab=vbd}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=lr12 lab=VSS}
+T {2 pF holds VB at AC, so above 500 kHz the OTA sees 580 kOhm and keeps its phase margin at 50 mA} 2460 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 700 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 670 0 0 {name=lc10t lab=VB}
+C {devices/lab_pin.sym} 2400 730 0 0 {name=lc10b lab=VSS}
 T {wire load estimates} 1500 1400 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 1480 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1500 1450 0 0 {name=lw1a lab=VO}

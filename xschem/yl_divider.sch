@@ -23,23 +23,23 @@ C {devices/ipin.sym} -300 -410 0 0 {name=p14 lab=T4}
 C {devices/ipin.sym} -300 -380 0 0 {name=p15 lab=T4B}
 C {devices/opin.sym} -300 -350 0 0 {name=p16 lab=FB}
 C {devices/opin.sym} -300 -320 0 0 {name=p17 lab=DET}
-T {118.81 kOhm: 2.5 V detector tap at 0.24/1.01} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=1.41 L=513.882 model=res_high_po spiceprefix=X mult=1}
+T {118.23 kOhm: 2.5 V detector tap at 0.24/1.015} 40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=1.41 L=511.357 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lr1a lab=det25}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lr1b lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lr1c lab=VSS}
-T {1.19 kOhm: detector 1 % below feedback} 40 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=R2 W=1.41 L=3.945 model=res_high_po spiceprefix=X mult=1}
+T {1.77 kOhm: detector 1.5 % below feedback, six sigma of offset at ff, 125 C} 40 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=R2 W=1.41 L=6.474 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 420 0 0 {name=lr2a lab=fb25}
 C {devices/lab_pin.sym} 0 480 0 0 {name=lr2b lab=det25}
 C {devices/lab_pin.sym} -20 450 0 0 {name=lr2c lab=VSS}
-T {127.52 kOhm} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R3 W=1.41 L=551.643 model=res_high_po spiceprefix=X mult=1}
+T {126.31 kOhm} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R3 W=1.41 L=546.376 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=lr3a lab=det12}
 C {devices/lab_pin.sym} 0 330 0 0 {name=lr3b lab=fb25}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lr3c lab=VSS}
-T {2.48 kOhm: detector 1 % below feedback} 40 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R4 W=1.41 L=9.547 model=res_high_po spiceprefix=X mult=1}
+T {3.69 kOhm: detector 1.5 % below feedback} 40 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R4 W=1.41 L=14.804 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 120 0 0 {name=lr4a lab=fb12}
 C {devices/lab_pin.sym} 0 180 0 0 {name=lr4b lab=det12}
 C {devices/lab_pin.sym} -20 150 0 0 {name=lr4c lab=VSS}

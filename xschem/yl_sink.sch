@@ -25,16 +25,16 @@ C {devices/lab_pin.sym} 180 -440 0 0 {name=l5 lab=IBS}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l6 lab=VIN}
 C {devices/lab_pin.sym} 220 -440 0 1 {name=l7 lab=VIN}
 C {devices/lab_pin.sym} 220 -410 0 1 {name=l8 lab=atail}
-T {input pair, long for offset} 460 -470 0 0 0.2 0.2 {}
+T {input pair, long for offset; bodies on VIN so the body effect holds M4 out of triode above the follower's gate} 460 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -440 0 0 {name=M3 W=20 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -440 0 0 {name=l9 lab=VREF}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l10 lab=atail}
-C {devices/lab_pin.sym} 420 -440 0 1 {name=l11 lab=atail}
+C {devices/lab_pin.sym} 420 -440 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 420 -410 0 1 {name=l12 lab=amir}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -440 0 0 {name=M4 W=20 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=l13 lab=vres}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l14 lab=atail}
-C {devices/lab_pin.sym} 620 -440 0 1 {name=l15 lab=atail}
+C {devices/lab_pin.sym} 620 -440 0 1 {name=l15 lab=VIN}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l16 lab=aout}
 T {mirror load} 460 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -300 0 0 {name=M5 W=5 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -1,10 +1,12 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut transistors were brought up at typical, with
-its cause and the fix that closed it. Figures are from ngspice on the schematic, from the
-``signoff sim`` run of the bench named, or from a hand deck at tt where none is named, made just
-after each fix. Later fixes moved some of them; the README holds those of the last whole run.
+Each entry is a failure met while the transistors were brought up, first at typical and then
+over the corners and the review of the first cut, with its cause and the fix that closed it.
+Figures are from ngspice on the schematic, from the ``signoff sim`` run of the bench named, or
+from a hand deck (the kit's models at the corner named, the leaf netlists and one bench's
+stimulus) where none is named, made just after each fix. Later fixes moved some of them; the
+README holds those of the last whole run.
 
 Port names against net names
 ----------------------------
@@ -112,3 +114,83 @@ samples, and its fallback, a 10 us transient, stops long before the 1 uF output 
 error bench then read 2.18 V at one point of a 2.5 V grid. Every simulation now sets
 ``optran 1 1 1 1u 3m 0``, so the fallback is a 3 ms power-up that settles, and every static
 bench checks that the bias left its zero state.
+
+Detector release after the 2.5 V to 1.2 V change
+------------------------------------------------
+
+After the change to 1.2 V the sink stayed on 4.4 to 6 us after the output had reached its trip,
+and sink and pass conducted together (33 mA from VIN at ss, 125 C, no load). Once the tap
+crosses VREF the output hovers about 9 mV below the trip while the two fight, so the detector's
+first stage has only about 0.2 uA of differential current to pull its output o1 down by 0.5 V.
+o1 carried the gate of the second stage, M30 at W = 40 um, L = 20 um (about 1.6 pF). A hand
+deck at ss, 125 C, 3.3 V gave 5.3 us from the tap crossing VREF to DISCH low. M30 is now
+W = 8 um, L = 4 um, the same W/L, so the trip of the second stage is unchanged and o1 carries
+about 60 fF. The same deck gave 0.54 to 0.70 us at tt and at ss and ff with both temperature and
+supply ends. The offset of the second stage divided by the first stage's gain stays under
+0.1 mV.
+
+The long M30 had also given the detector a systematic trip offset of +1.7 to +2.5 mV (hand decks
+at ff, 125 C, ff, -40 C and tt, 1.2 V mode), which was part of the sink-off margin measured
+before. With the small device it is +0.2 to +0.3 mV, as intended.
+
+Sink-off margin at ff, 125 C
+----------------------------
+
+At ff, 125 C, no load, the pass runs 700 times the diode's current, the driver carries 50 nA
+and the OTA output sat at 0.372 V. The OTA's output cascode XM14 was then in triode (Vds 47 mV
+against a Vdsat of 195 mV), the OTA's gain collapsed, and the feedback tap sat 2.0 mV above VREF,
+so the trip margin was 5.6 mV with a sigma of 1.3 mV over mismatch. Two changes close it.
+
+A level shift now sits between the OTA output and the driver gate. R3 (120 kOhm) carries 1.2 uA
+from VO to the driver gate ``drv``, sunk by M34 and supplied into VO by M35, a copy of the
+balance branch's source, so the OTA itself delivers none of it. The balance diode M20 sits under
+R4, a copy of R3 carrying the balance current, so the OTA still balances at the no-load driver
+voltage. At ff, 125 C, no load, VO is now 0.595 V, XM14 has Vds 0.198 V against Vdsat 0.135 V,
+and the tap sits 0.42 mV above VREF (hand deck, 1.2 V mode, 3.6 V).
+
+Three tries came before it. A 200 kOhm shift cost dropout: 355 mV at ss_cold, 125 C, against
+350 mV, because the driver gate then tops out 0.33 V below VO. With M34 as a copy of the balance
+diode (L = 1 um, gate on ``vbd``) its current grew with the driver gate at 50 mA, the shift grew
+with load and the loop gain fell by 10 dB, with the output 1.7 % low at 50 mA. The pole of R3 with
+the 36 fF on ``drv`` took 7 degrees at 50 mA in 1.2 V mode at ss, -40 C, 3.6 V (44.8 degrees).
+C10, a 2 pF MIM capacitor on VB, now holds the load resistor's return at AC, so above about
+500 kHz the OTA sees R1 (580 kOhm) alone while the DC gain still sees R1 plus R4 (700 kOhm), and
+the load line is unchanged (2.5038, 2.4991 and 2.4829 V at 0, 1 and 50 mA at tt against 2.5029,
+2.4983 and 2.4825 V before). The trim target stays at 0.23 %.
+
+The margin still carried the detector's old systematic offset, which the release repair above
+removed. The detector taps now sit 1.5 % below the feedback taps instead of 1 %, which is still
+near the 1 % that the specification names and adds 3 mV at the comparator input. ``signoff sim``
+of the sink bench at ff_hot then gave a trip margin of 7.0 to 11.7 mV over 30 mismatch samples
+with a sigma of 1.08 mV, and 8.3 to 9.0 mV without mismatch at -40, 27 and 125 C. The cost is a
+longer residue after an overshoot: 1.5 % of 2.5 V takes about 1.9 ms to bleed at 20 uA, so a
+reading 1 ms after an overshoot can stand up to 0.7 % high.
+
+Headroom of the sink's reference amplifier
+------------------------------------------
+
+The input device XM4 of the sink's reference amplifier had Vds 92 mV against Vdsat 89 mV at
+ss, -40 C, and 110 mV against 196 mV at ff, 125 C, where the follower's source stood 33 mV below
+VREF. The pair's Vsg is only a threshold above the follower's gate, and no sizing of the pair
+changes the difference, since a longer pair raises Vdsat with Vsg. The pair's bodies now go to VIN,
+so the body effect raises its threshold. XM4 then has Vds - Vdsat of 0.18 to 0.25 V over tt,
+ss and ff at both temperature ends, and the reference sits within 4 mV of VREF (hand decks).
+
+Supply rejection
+----------------
+
+The stretch row asks for 40 dB at 10 kHz and 50 mA. The worst figure is in 2.5 V mode at 3.0 V,
+where the pass runs close to triode at 50 mA and its own gain is low. Three attempts were
+simulated by hand deck at ff, 125 C, 3.0 V, 2.5 V mode on the schematic, after the changes
+above (33.6 dB there, against 35.3 dB before them):
+
+1. A further 500 kOhm in the OTA load's return, below C10, raising the gain below 100 kHz by 5 dB:
+   36.5 dB.
+2. A 4 mm pass instead of 3.2 mm: 37.3 dB (37.6 dB at ss, -40 C, 3.0 V).
+3. Both together: 40.4 dB (41.5 dB at ss, -40 C, 3.0 V), but the phase margin at ss, -40 C,
+   3.6 V, 1.2 V mode fell to 48.9 degrees at both 1 mA and 50 mA (63.7 and 51.7 degrees without
+   it), the load line became flatter than the trim target assumes, and the larger pass leaks more
+   at ff, 125 C. It was not taken.
+
+The sign-off run on the schematic after these changes gave 34.2 dB at ff_hot_3v0, 2.5 V mode.
+The row stays unmet and pending.

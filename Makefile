@@ -2,7 +2,7 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test signoff crossings clean
+.PHONY: all netlists layout test signoff crossings clean
 
 all: netlists
 
@@ -14,11 +14,22 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
 
+# magic writes the top cell and its generated device cells into the folder it runs in
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/yl_core.mag
+
+build/layout/yl_core.mag: layout/yl_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/yl_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
+
 test:
 	python3 -m pip install --quiet numpy pytest
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/yanlin.toml
 
 # corners against the other supply end, outside CI; the rows' verdicts go to doc/crossings.txt

@@ -216,31 +216,3 @@ C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1 W=0.35 L=700 model=res_hi
 C {devices/lab_pin.sym} 1800 370 0 0 {name=lr1 lab=VO}
 C {devices/lab_pin.sym} 1800 430 0 0 {name=lr2 lab=VB}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=lr3 lab=VSS}
-T {wire load estimates} 1500 1400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 1480 0 0 {name=C1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1500 1450 0 0 {name=lw1a lab=VO}
-C {devices/lab_pin.sym} 1500 1510 0 0 {name=lw1b lab=VSS}
-C {devices/capa.sym} 1600 1480 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1600 1450 0 0 {name=lw2a lab=f1}
-C {devices/lab_pin.sym} 1600 1510 0 0 {name=lw2b lab=VSS}
-C {devices/capa.sym} 1700 1480 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1700 1450 0 0 {name=lw3a lab=f2}
-C {devices/lab_pin.sym} 1700 1510 0 0 {name=lw3b lab=VSS}
-C {devices/capa.sym} 1800 1480 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1800 1450 0 0 {name=lw4a lab=tail}
-C {devices/lab_pin.sym} 1800 1510 0 0 {name=lw4b lab=VSS}
-C {devices/capa.sym} 1900 1480 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1900 1450 0 0 {name=lw5a lab=o1}
-C {devices/lab_pin.sym} 1900 1510 0 0 {name=lw5b lab=VSS}
-C {devices/capa.sym} 2000 1480 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2000 1450 0 0 {name=lw6a lab=o2}
-C {devices/lab_pin.sym} 2000 1510 0 0 {name=lw6b lab=VSS}
-C {devices/capa.sym} 2100 1480 0 0 {name=C7 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 1450 0 0 {name=lw7a lab=DISCH}
-C {devices/lab_pin.sym} 2100 1510 0 0 {name=lw7b lab=VSS}
-C {devices/capa.sym} 2200 1480 0 0 {name=C8 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2200 1450 0 0 {name=lw8a lab=sl}
-C {devices/lab_pin.sym} 2200 1510 0 0 {name=lw8b lab=VSS}
-C {devices/capa.sym} 2300 1480 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2300 1450 0 0 {name=lw9a lab=d1}
-C {devices/lab_pin.sym} 2300 1510 0 0 {name=lw9b lab=VSS}

@@ -6,13 +6,17 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/schematic_blocks.spice
 
 # xschem needs a ~/.xschem folder, and undo in memory when runs share a second
 build/netlists/%.spice: xschem/%.sch
 	@mkdir -p build/netlists $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
+
+# the blocks around the drawn core, as plain subcircuits for signoff/yanlin_core.toml to include
+build/netlists/schematic_blocks.spice: $(filter-out build/netlists/yl_core.spice,$(NETLISTS))
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 # magic writes the top cell and its generated device cells into the folder it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -112,3 +112,69 @@ samples, and its fallback, a 10 us transient, stops long before the 1 uF output 
 error bench then read 2.18 V at one point of a 2.5 V grid. Every simulation now sets
 ``optran 1 1 1 1u 3m 0``, so the fallback is a 3 ms power-up that settles, and every static
 bench checks that the bias left its zero state.
+
+Layout of yl_core
+-----------------
+
+.. image:: yl_core_layout.png
+
+yl_core is drawn by ``layout/yl_core.tcl``, a Magic script that places the kit's generated
+devices and draws the straps between their terminals. ``make layout`` writes ``yl_core.mag`` and
+the generated device cells into ``build/layout``. Every device's W, L and finger count is given
+in the table at the top of the script, and the floorplan below it lists the guard-ring groups of
+each row. A change of size is an edit of that table, and the placement and straps follow from
+it. The matched pairs need the same even finger count on both devices.
+
+The upper row holds the PMOS bias mirrors, the two tail sources and the detector's output stages
+in one VIN well, then the OTA input pair and the detector input pair, each in its own well tied
+to its tail, and last the detector's NMOS mirror loads. The lower row holds the OTA's PMOS
+mirror and cascodes (XM15 to XM18) in a VIN well, then the other NMOS devices with XR1 and XR2,
+and the folding sinks. Every group has its own guard ring, which also ties its well or the
+substrate. Inside a device, metal2 straps at separate heights join the sources, the drains and
+the gates. A metal3 drop takes each strap to a metal2 track in a channel above the upper row or
+below the lower row, and nets used in both rows are joined by metal3 spines at the left edge.
+
+The OTA input pair is one array of 26 fingers (W = 20 um, L = 3 um). A shorted dummy stands at
+each end with its gate, source and drain on ``tail``. Between the dummies, two-finger units that
+share a drain follow the order A B B A three times, so both devices have their centroid at the
+middle of the array. The detector pair is drawn the same way with four fingers of 15 um each,
+because the schematic's three fingers of 20 um do not split into such units. LVS merges the
+fingers, so the total width is the schematic's. The folding sinks XM11 and XM12 are one array
+of 20 fingers with shared sources in the order A, B B, A A and so on, ending in A, which also
+puts both centroids at the middle. The detector's mirror loads XM28 and XM29 follow the same
+order in four fingers. XR1 is 35 straight segments of 20 um joined in metal1, alternately at the
+top and the bottom, and LVS merges the series segments.
+
+The core measures 476 um by 97 um (46,392 um2). In ``signoff run signoff/yanlin_core.toml``
+DRC finds no error in Magic's full rules or in the KLayout deck, LVS matches 35 devices and 8
+ports, and the extraction holds 2.3 pF of wiring capacitance, most of it on VIN, VSS, the two
+tails and the folding nodes. The wire-load estimates C1 to C9 have left the schematic. The other blocks reach
+that configuration's sink bench as schematic subcircuits in
+``build/netlists/schematic_blocks.spice``, which the Makefile writes from their netlists.
+
+OTA output load after layout
+----------------------------
+
+In the first floorplan VO ran between both rows and carried 49 fF of wiring, against the 20 fF
+that the schematic had assumed. The stability bench at ss, -40 C, VIN = 3.6 V, 50 mA, 1.2 V
+mode and 10 mOhm gave 40.5 degrees on the extracted core, against 56.3 degrees on the schematic
+without wire loads. Adding 49 fF to VO in the schematic alone gave 44.3 degrees, while the
+extracted loads on the folding nodes, the mirror node and the cascode gates each cost under one
+degree. XM15 to XM18 were moved into the lower row, so that VO stays within one row and needs
+no spine. VO then carried 21 fF, and the same point gave 48.7 degrees, the least of the
+stability bench's 36 points at ss_cold_3v6 on the extracted core. At 50 mA, 1.2 V mode and
+10 mOhm the other four corners gave 52.5 degrees or more.
+
+The sink bench at tt, 27 C gives these figures on the extracted core and on the schematic.
+
+=========  =================  ==================  =================  ==================
+Mode       isink, schematic   isink, extracted    trip margin,       trip margin,
+                                                  schematic          extracted
+=========  =================  ==================  =================  ==================
+2.5 V      0.72 nA            0.71 nA             7.62 mV            7.89 mV
+1.2 V      0.59 nA            0.59 nA             8.03 mV            8.37 mV
+=========  =================  ==================  =================  ==================
+
+The trip margin is read while a forced current raises VOUT slowly, so a slower detector reads a
+larger margin. With the extracted loads of o1, o2, d1 and DISCH added to the schematic, its
+margins were 7.77 mV and 8.23 mV.

@@ -1,6 +1,6 @@
 # devices as drawn: name, kind, W, L, nf, drain, gate, source (W and L in um)
-# XM26 and XM27 are drawn with four fingers each, because three fingers do not split into
-# two-finger units that share a drain. The merged width is the schematic's.
+# the detector pair has four fingers here against three in the schematic, because three do not
+# split into two-finger units that share a drain. LVS merges the fingers to the same width.
 set devices {
     XM1  nfet  50   10   2  IBC   IBC   VSS
     XM2  nfet  50   10   2  pc    IBC   VSS
@@ -39,21 +39,24 @@ set devices {
 
 # resistors: name, W, L, segments, first end, last end
 set resistors {
-    XR1  0.35  700  35  VB  VO
+    XR1  0.35  700  35  VO  VB
     XR2  1.41  1    1   sl  sd
 }
 
 # floorplan: rows from the top, each a list of guard-ring groups {ring net, arrays}
 # an array is one device, or a matched pair with its pattern
+# the OTA output VO stays inside the lower row, because every 10 fF on it costs about
+# 2.5 degrees of phase margin at 50 mA
 set rows {
     {
-        {VIN  XM3 XM4 XM19 XM23 XM25 XM31 XM32 XM8 XM6 XM15 XM16 XM17 XM18}
+        {VIN  XM3 XM4 XM19 XM23 XM25 XM31 XM32 XM8 XM6}
         {tail {XM9 XM10 centroid}}
         {dtail {XM26 XM27 centroid}}
         {VSS {XM28 XM29 interdigitated}}
     }
     {
-        {VSS XM13 XM14 XM21 XR1 XM20 XM5 XM7 XM2 XM1 XM22 XM24 XR2 XM30 XM33}
+        {VIN XM15 XM16 XM17 XM18}
+        {VSS XM14 XM21 XR1 XM13 XM20 XM5 XM7 XM2 XM1 XM22 XM24 XR2 XM30 XM33}
         {VSS {XM11 XM12 interdigitated}}
     }
 }
@@ -68,63 +71,63 @@ set group_gap 4.0
 set row_gap 4.0
 set channel_gap 1.5
 
-proc u {x} {
+proc internal {x} {
     return [expr {int(round($x * 200.0))}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     paint $layer
 }
 
 proc via1 {x y} {
-    box values [u [expr {$x - 0.13}]] [u [expr {$y - 0.13}]] [u [expr {$x + 0.13}]] [u [expr {$y + 0.13}]]
+    box values [internal [expr {$x - 0.13}]] [internal [expr {$y - 0.13}]] [internal [expr {$x + 0.13}]] [internal [expr {$y + 0.13}]]
     sky130::via1_draw
 }
 
 proc via2 {x y} {
-    box values [u [expr {$x - 0.14}]] [u [expr {$y - 0.14}]] [u [expr {$x + 0.14}]] [u [expr {$y + 0.14}]]
+    box values [internal [expr {$x - 0.14}]] [internal [expr {$y - 0.14}]] [internal [expr {$x + 0.14}]] [internal [expr {$y + 0.14}]]
     sky130::via2_draw
 }
 
-proc hwire {layer x1 x2 y width} {
+proc horizontal_wire {layer x1 x2 y width} {
     set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+    paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
 }
 
-proc vwire {layer x y1 y2 width} {
+proc vertical_wire {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+    paint_box $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
 }
 
-proc place {generator instance parameters x y} {
+proc place_device {generator instance parameters x y} {
     select clear
     box values 0 0 0 0
     magic::gencell $generator $instance {*}$parameters
     select cell $instance
     lassign [box values] x1 y1 x2 y2
-    set dx [expr {[u $x] - ($x1 + $x2) / 2}]
-    set dy [expr {[u $y] - ($y1 + $y2) / 2}]
+    set dx [expr {[internal $x] - ($x1 + $x2) / 2}]
+    set dy [expr {[internal $y] - ($y1 + $y2) / 2}]
     if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
     if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
     select clear
 }
 
-proc ring {x1 y1 x2 y2 tap contact metal_side} {
+proc guard_ring {x1 y1 x2 y2 tap contact metal_side} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect $tap [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect $contact [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$d + 0.085}]
+        paint_box $tap [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        paint_box li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        paint_box $contact [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$d + 0.085}]
     }
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect $tap [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-        rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect $contact [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$d - 0.395}]
+        paint_box $tap [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        paint_box li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        paint_box $contact [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$d - 0.395}]
     }
 
     # metal1 along the side that faces the channel
     set y [expr {$metal_side eq "top" ? $y2 : $y1}]
-    box values [u [expr {$x1 + 0.395}]] [u [expr {$y - 0.085}]] [u [expr {$x2 - 0.395}]] [u [expr {$y + 0.085}]]
+    box values [internal [expr {$x1 + 0.395}]] [internal [expr {$y - 0.085}]] [internal [expr {$x2 - 0.395}]] [internal [expr {$y + 0.085}]]
     sky130::mcon_draw horz
 }
 
@@ -141,10 +144,10 @@ proc field {name key} {
 }
 
 # finger owners and diffusion nets of one array
-proc pattern {spec} {
-    set a [lindex $spec 0]
-    set style [lindex $spec 2]
-    if {[llength $spec] == 1} {
+proc pattern {entry} {
+    set a [lindex $entry 0]
+    set style [lindex $entry 2]
+    if {[llength $entry] == 1} {
         set n [field $a nf]
         set owners [lrepeat $n $a]
         set diffs {}
@@ -154,7 +157,7 @@ proc pattern {spec} {
         return [list $owners $diffs [expr {[field $a w] / double($n)}]]
     }
 
-    set b [lindex $spec 1]
+    set b [lindex $entry 1]
     set n [field $a nf]
     if {$n != [field $b nf] || $n % 2} {
         error "$a and $b need the same even number of fingers"
@@ -194,7 +197,7 @@ proc pattern {spec} {
     return [list $owners $diffs [expr {[field $a w] / double($n)}]]
 }
 
-proc lunique {items} {
+proc distinct {items} {
     set out {}
     foreach item $items {
         if {$item ni $out} {lappend out $item}
@@ -203,8 +206,8 @@ proc lunique {items} {
 }
 
 # array geometry and nets
-proc describe {spec} {
-    set first [lindex $spec 0]
+proc describe {entry} {
+    set first [lindex $entry 0]
     set kind [field $first kind]
     set l [field $first l]
     if {$kind eq "res"} {
@@ -218,16 +221,16 @@ proc describe {spec} {
             slot [expr {2 * $half_width + 3.0}] nets $nets pitch $pitch]
     }
 
-    lassign [pattern $spec] owners diffs finger_w
+    lassign [pattern $entry] owners diffs finger_w
     set count [llength $owners]
     set pitch [expr {$l + 0.29}]
     set gates {}
     foreach owner $owners {
         if {$owner ne "dummy"} {lappend gates [field $owner gate]}
     }
-    set gates [lunique $gates]
-    set sd [lunique $diffs]
-    set nets [lunique [concat $gates $sd]]
+    set gates [distinct $gates]
+    set sd [distinct $diffs]
+    set nets [distinct [concat $gates $sd]]
     set half_width [expr {$count * $pitch / 2.0 + 0.145}]
     set half_height [expr {$finger_w / 2.0 + 0.6}]
     set slot [expr {max(2 * $half_width + 1.0, [llength $nets] * $::drop_pitch + 0.5)}]
@@ -236,7 +239,7 @@ proc describe {spec} {
         half_height $half_height slot $slot]
 }
 
-# straps of one array: returns {net x y} for every strap end at its drop
+# one array and its straps, returning {net x y} where each strap meets its drop
 proc draw_array {array x y side} {
     set name [dict get $array name]
     set nets [dict get $array nets]
@@ -257,7 +260,7 @@ proc draw_array {array x y side} {
         dict set parameters l $length
         dict set parameters nx $segments
         dict set parameters guard 0
-        place sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [string tolower $name] $parameters $x $y
+        place_device sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [string tolower $name] $parameters $x $y
         set pad [expr {($length - 0.16) / 2.0 + 1.08}]
         set x0 [expr {$x - ($segments - 1) * $pitch / 2.0}]
 
@@ -265,7 +268,7 @@ proc draw_array {array x y side} {
         for {set k 0} {$k < $segments - 1} {incr k} {
             set yj [expr {$k % 2 ? $y - $pad : $y + $pad}]
             set xa [expr {$x0 + $k * $pitch}]
-            rect metal1 [expr {$xa - 0.125}] [expr {$yj - 0.3}] [expr {$xa + $pitch + 0.125}] [expr {$yj + 0.3}]
+            paint_box metal1 [expr {$xa - 0.125}] [expr {$yj - 0.3}] [expr {$xa + $pitch + 0.125}] [expr {$yj + 0.3}]
         }
 
         # ends out to the drops, first to the left and last to the right
@@ -274,10 +277,10 @@ proc draw_array {array x y side} {
         set left [expr {$x0 - 1.0}]
         set right [expr {$xl + 1.0}]
         via1 $x0 [expr {$y - $pad}]
-        hwire metal2 [expr {$left - 0.3}] $x0 [expr {$y - $pad}] 0.38
+        horizontal_wire metal2 [expr {$left - 0.3}] $x0 [expr {$y - $pad}] 0.38
         via2 $left [expr {$y - $pad}]
         via1 $xl $yl
-        hwire metal2 $xl [expr {$right + 0.3}] $yl 0.38
+        horizontal_wire metal2 $xl [expr {$right + 0.3}] $yl 0.38
         via2 $right $yl
         return [list [list [field $name drain] $left [expr {$y - $pad}]] [list [field $name source] $right $yl]]
     }
@@ -294,7 +297,7 @@ proc draw_array {array x y side} {
     dict set parameters l $l
     dict set parameters nf $count
     dict set parameters guard 0
-    place sky130::sky130_fd_pr__${kind}_g5v0d10v5 [string tolower $name] $parameters $x $y
+    place_device sky130::sky130_fd_pr__${kind}_g5v0d10v5 [string tolower $name] $parameters $x $y
 
     set pad [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
     set gates [dict get $array gates]
@@ -313,7 +316,7 @@ proc draw_array {array x y side} {
                 lappend xs $xf
             }
         }
-        hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $yg 0.38
+        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $yg 0.38
         via2 [dict get $drops $gate] $yg
         lappend ends [list $gate [dict get $drops $gate] $yg]
     }
@@ -323,7 +326,7 @@ proc draw_array {array x y side} {
         if {[lindex $owners $f] ne "dummy"} continue
         set xf [expr {$x0 + ($f + 0.5) * $pitch}]
         set xd [expr {$f == 0 ? $x0 : $x0 + $count * $pitch}]
-        rect metal1 [expr {min($xd, $xf) - 0.115}] [expr {$y + $w / 2.0 - 0.3}] \
+        paint_box metal1 [expr {min($xd, $xf) - 0.115}] [expr {$y + $w / 2.0 - 0.3}] \
             [expr {max($xd, $xf) + 0.115}] [expr {$y + $pad + 0.115}]
     }
 
@@ -343,7 +346,7 @@ proc draw_array {array x y side} {
                 lappend xs $xj
             }
         }
-        hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ys 0.38
+        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ys 0.38
         via2 [dict get $drops $net] $ys
         lappend ends [list $net [dict get $drops $net] $ys]
     }
@@ -361,11 +364,10 @@ set rings {}
 set row_index 0
 foreach row $rows {
     set side [expr {$row_index == 0 ? "top" : "bottom"}]
-    set arrays {}
     set half 0.0
     foreach group $row {
-        foreach spec [lrange $group 1 end] {
-            set array [describe $spec]
+        foreach entry [lrange $group 1 end] {
+            set array [describe $entry]
             set half [expr {max($half, [dict get $array half_height])}]
         }
     }
@@ -377,8 +379,8 @@ foreach row $rows {
         set left $x
         set x [expr {$x + $ring_margin}]
         set group_ends {}
-        foreach spec [lrange $group 1 end] {
-            set array [describe $spec]
+        foreach entry [lrange $group 1 end] {
+            set array [describe $entry]
             set slot [dict get $array slot]
             set center [expr {round(($x + $slot / 2.0) * 200.0) / 200.0}]
             set group_ends [concat $group_ends [draw_array $array $center $y $side]]
@@ -391,10 +393,10 @@ foreach row $rows {
         # guard ring, tied to its net where that net's first drop crosses it
         set kind [expr {$net eq "VSS" ? "n" : "p"}]
         if {$kind eq "p"} {
-            ring $left $bottom $x $top mvnsd mvnsc $side
-            rect nwell [expr {$left - 0.475}] [expr {$bottom - 0.475}] [expr {$x + 0.475}] [expr {$top + 0.475}]
+            guard_ring $left $bottom $x $top mvnsd mvnsc $side
+            paint_box nwell [expr {$left - 0.475}] [expr {$bottom - 0.475}] [expr {$x + 0.475}] [expr {$top + 0.475}]
         } else {
-            ring $left $bottom $x $top mvpsd mvpsc $side
+            guard_ring $left $bottom $x $top mvpsd mvpsc $side
         }
         set yr [expr {$side eq "top" ? $top : $bottom}]
         foreach end $group_ends {
@@ -445,7 +447,7 @@ set track_x {}
 foreach end $ends {
     lassign $end row net xe ye
     set yt [dict get $track_y $row $net]
-    vwire metal3 $xe $ye $yt 0.4
+    vertical_wire metal3 $xe $ye $yt 0.4
     via2 $xe $yt
     dict lappend track_x "$row $net" $xe
 }
@@ -457,7 +459,7 @@ foreach net [lindex $channel_nets 0] {
     set xs [expr {-2.0 - $spine * $drop_pitch}]
     set y0 [dict get $track_y 0 $net]
     set y1 [dict get $track_y 1 $net]
-    vwire metal3 $xs $y0 $y1 0.4
+    vertical_wire metal3 $xs $y0 $y1 0.4
     via2 $xs $y0
     via2 $xs $y1
     dict lappend track_x "0 $net" $xs
@@ -468,7 +470,7 @@ foreach net [lindex $channel_nets 0] {
 foreach key [dict keys $track_x] {
     lassign $key row net
     set xs [dict get $track_x $key]
-    hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] \
+    horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] \
         [dict get $track_y $row $net] 0.4
 }
 
@@ -478,12 +480,12 @@ foreach port $ports {
     set xs [dict get $track_x "$row $port"]
     set xp [tcl::mathfunc::min {*}$xs]
     set yp [dict get $track_y $row $port]
-    box values [u [expr {$xp - 0.2}]] [u [expr {$yp - 0.15}]] [u [expr {$xp + 0.2}]] [u [expr {$yp + 0.15}]]
+    box values [internal [expr {$xp - 0.2}]] [internal [expr {$yp - 0.15}]] [internal [expr {$xp + 0.2}]] [internal [expr {$yp + 0.15}]]
     label $port c metal2
 }
 
 select top cell
-puts "yl_core: [expr {$width + 2.0 + $spine * $drop_pitch}] um by [expr {$block_top - $block_bottom}] um"
+puts [format "yl_core: %.2f um by %.2f um" [expr {$width + 2.0 + $spine * $drop_pitch}] [expr {$block_top - $block_bottom}]]
 save yl_core
 writeall force
 quit -noprompt

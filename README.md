@@ -26,8 +26,8 @@ of the divider scales both modes by 0.2 % a step.
 
 ## Results
 
-From `signoff run signoff/yanlin.toml` of 2026-12-24, on the schematic (no block is drawn
-yet), over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
+From `signoff run signoff/yanlin.toml` of 2026-12-24, on the schematic (before yl_core was
+drawn), over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
 (3.6 V, 125 C, low R and C), each row at the temperatures of its own `at` list.
 Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
 
@@ -56,8 +56,8 @@ Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 an
 The sink bench also prints the detector's trip above regulation at no load, referred to the
 comparator input: 7.0 to 8.3 mV at tt over temperature, 5.6 mV at ff_hot, 125 C, and 5.2 mV
 at least, with a mean of 8.0 mV and a sigma of 1.25 mV, over the 30 mismatch samples in both
-modes. The model, its agreement and yield rows, the trim logic and its flow, the drawn
-core and the planted faults are not built yet. They stand in `signoff/pending`.
+modes. The model, its agreement and yield rows, the trim logic and its flow, and the
+planted faults are not built yet. They stand in `signoff/pending`.
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt, on the
 schematic.
@@ -72,14 +72,14 @@ schematic.
 
 Two commands, from the repository's root on a machine with the tools below:
 
-    bash .ci/run      # builds the netlists, runs the tests, runs sign-off on every configuration
+    bash .ci/run      # builds the netlists and the layout, runs the tests, runs sign-off on every configuration
     make test         # the Python tests alone
 
 `signoff` is a required tool. It judges the benches against the specification's limits, which
 are copied unchanged into `signoff/yanlin.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is a row of `signoff/pending`.
 
-Required tools: ngspice 45, xschem with the sky130A kit under `PDK_ROOT`, GNU make, Python 3.11
+Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, GNU make, Python 3.11
 with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `signoff`.
 
 ## Layout of the repository
@@ -87,12 +87,13 @@ with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `s
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: yl_bias, yl_core, yl_pass, yl_divider, yl_sink, yl_level_shifter |
+| `layout/yl_core.tcl` | the Magic script that draws yl_core, run by `make layout` into `build/layout/` |
 | `spice/yl_ldo.spice` | the macro, hand-written SPICE over the leaf cells |
 | `benches/` | one ngspice deck a figure, the board around the macro, and the error bench (Python) |
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |
 | `yanlin/` | waveform measurements, post-processing of the benches, the trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots and their script, and `crossings.txt`, written by `make crossings` (corners at the other supply end, outside CI) |
+| `doc/` | design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), and `crossings.txt`, written by `make crossings` (corners at the other supply end, outside CI) |
 
 ## Pins of yl_ldo
 

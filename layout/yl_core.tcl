@@ -43,7 +43,7 @@ set resistors {
     XR2  1.41  1    1   sl  sd
 }
 
-# floorplan: rows from the top, each a list of guard-ring groups {ring net, arrays}
+# floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
 # an array is one device, or a matched pair with its pattern
 # the OTA output VO stays inside the lower row, because every 10 fF on it costs about
 # 2.5 degrees of phase margin at 50 mA
@@ -304,7 +304,7 @@ proc draw_array {array x y side} {
     set sd [dict get $array sd]
     set x0 [expr {$x - $count * $pitch / 2.0}]
 
-    # gate straps: the first gate net on the top contacts, a second on the bottom ones
+    # gate straps, the first gate net on the top contacts and a second on the bottom ones
     foreach gate $gates yg [list [expr {$y + $pad}] [expr {$y - $pad}]] {
         if {$gate eq ""} continue
         set xs [list [dict get $drops $gate]]
@@ -418,7 +418,7 @@ foreach row $rows {
     incr row_index
 }
 
-# channel tracks: one for each net that a row needs, above the first row and below the last
+# one channel track for each net of a row, above the first row and below the last
 set width [tcl::mathfunc::max {*}[lmap r $rings {lindex $r 2}]]
 set channel_nets [list {} {}]
 foreach end $ends {
@@ -442,7 +442,7 @@ foreach net [lindex $channel_nets 1] {
 }
 set block_bottom [expr {$edge - $k * $track_pitch}]
 
-# drops: metal3 from every strap end to its track
+# metal3 drops from the straps to their tracks
 set track_x {}
 foreach end $ends {
     lassign $end row net xe ye

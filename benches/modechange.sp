@@ -14,9 +14,11 @@ if v(xboard.xdut.xbias.ns) < 0.02
   echo "error: bias did not leave its zero state"
   quit 1
 end
+
+save v(vout) v(mode) v(vdig) v(vin) i(vin) v(xboard.vref) v(xboard.xdut.det) v(xboard.xdut.disch)
 tran 0.1u 1020u
 set wr_singlescale
 set wr_vecnames
-wrdata mode.txt v(vout) v(mode) v(vdig)
+wrdata mode.txt v(vout) v(mode) v(vdig) v(vin) i(vin) v(xboard.vref) v(xboard.xdut.det) v(xboard.xdut.disch)
 .endc
 .end

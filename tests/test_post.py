@@ -20,13 +20,35 @@ def first_order(t, start, v0, final, tau):
 
 # modechange
 
-def mode_table(path, down_tau, up_tau, vdig=1.8):
+MODE_NAMES = ["time", "v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)", "v(xboard.vref)",
+              "v(xboard.xdut.det)", "v(xboard.xdut.disch)"]
+
+
+def pulse(t, start, height, width=2e-6):
+    return height * np.clip(1 - np.abs(t - start) / (width / 2), 0, None)
+
+
+def mode_table(path, down_tau, up_tau, vdig=1.8, release=1e-6, peaks=(0.07, 0.2),
+               trip=True, released=True):
     t = np.linspace(0, 1020e-6, 40801)
-    mode = np.where((t >= 20e-6) & (t < 520e-6), 0.0, vdig)
+    low = (t >= 20e-6) & (t < 520e-6)
+    mode = np.where(low, 0.0, vdig)
     vout = np.where(t < 520e-6, first_order(t, 20e-6, 2.5, 1.2, down_tau),
                     first_order(t, 520e-6, 1.2, 2.5, up_tau))
-    write_table(path, ["time", "v(vout)", "v(mode)", "v(vdig)"],
-                [t, vout, mode, np.full_like(t, vdig)])
+
+    # the tap crosses VREF where the output is 1 % above 1.2 V
+    ratio = np.where(low, 0.5, 0.24) / 1.01
+    detector = vout * ratio if trip else np.where(low, 1.3, 0.5)
+    crossing = 20e-6 + down_tau * np.log(1.3 / 0.012)
+    vin = 3.3
+    high = low & (t < crossing + release) if released else t >= 20e-6
+    discharge = np.where(high, vin, 0.0)
+
+    drawn = 113e-6 + pulse(t, 50e-6, peaks[0]) + pulse(t, 530e-6, peaks[1])
+    write_table(path, MODE_NAMES,
+                [t, vout, mode, np.full_like(t, vdig), np.full_like(t, vin), -drawn,
+                 np.full_like(t, 0.6), detector, discharge])
+    return crossing
 
 
 def test_modechange_settling_times(tmp_path, capsys):
@@ -45,6 +67,43 @@ def test_modechange_keeps_down_and_up_apart(tmp_path, capsys):
     assert values["down_us"][0] < values["up_us"][0]
 
 
+def test_modechange_release_delay(tmp_path, capsys):
+    for release in (0.5e-6, 5e-6):
+        mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, release=release)
+        post.modechange(tmp_path)
+        assert figures(capsys)["release_us"] == pytest.approx([1e6 * release], abs=0.03)
+
+
+def test_modechange_peak_current_of_each_change(tmp_path, capsys):
+    for peaks in ((0.07, 0.2), (0.2, 0.07)):
+        mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, peaks=peaks)
+        post.modechange(tmp_path)
+        values = figures(capsys)
+        assert values["peak_vin_down_ma"] == pytest.approx([1e3 * peaks[0] + 0.113], rel=1e-3)
+        assert values["peak_vin_up_ma"] == pytest.approx([1e3 * peaks[1] + 0.113], rel=1e-3)
+
+
+def test_modechange_without_trip_fails(tmp_path):
+    mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, trip=False)
+    with pytest.raises(MeasureError, match="tap"):
+        post.modechange(tmp_path)
+
+
+def test_modechange_without_release_fails(tmp_path):
+    mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, released=False)
+    with pytest.raises(MeasureError, match="DISCH"):
+        post.modechange(tmp_path)
+
+
+def test_modechange_without_detector_column_fails(tmp_path):
+    t = np.linspace(0, 1020e-6, 1021)
+    mode = np.where((t >= 20e-6) & (t < 520e-6), 0.0, 1.8)
+    write_table(tmp_path / "mode.txt", ["time", "v(vout)", "v(mode)", "v(vdig)"],
+                [t, np.full_like(t, 2.5), mode, np.full_like(t, 1.8)])
+    with pytest.raises(MeasureError, match="det"):
+        post.modechange(tmp_path)
+
+
 def test_modechange_truncated_record_fails(tmp_path):
     mode_table(tmp_path / "mode.txt", 10e-6, 5e-6)
     lines = (tmp_path / "mode.txt").read_text().splitlines()
@@ -55,16 +114,24 @@ def test_modechange_truncated_record_fails(tmp_path):
 
 # loadstep
 
-def load_table(path, dips, tau=1e-6):
-    # three steps at 20, 100 and 470 us, released 60 us later; each dips by its own depth
+STEPS = (20e-6, 100e-6, 470e-6)
+
+
+def load_table(path, dips, tau=1e-6, levels=(1.2, 1.2, 1.2), droops=(0.004, 0.004, 0.004)):
+    # three steps released 60 us later, each from its own level, with a fast dip of its own
+    # depth and a slow sag that starts 5 us after the step and ends at the loaded level
     t = np.linspace(0, 560e-6, 56001)
     load = np.zeros_like(t)
-    vout = np.full_like(t, 1.2)
-    for step, dip in zip((20e-6, 100e-6, 470e-6), dips):
+    vout = np.full_like(t, levels[0])
+    for step, dip, level, droop in zip(STEPS, dips, levels, droops):
+        vout[t >= step - 10e-6] = level
         inside = (t >= step) & (t < step + 60e-6)
         load[inside] = 50e-3
-        shape = (t[inside] - step) / tau * np.exp(1 - (t[inside] - step) / tau)
-        vout[inside] = 1.2 - 0.004 - (dip - 0.004) * shape
+        elapsed = t[inside] - step
+        shape = elapsed / tau * np.exp(1 - elapsed / tau)
+        sag = np.clip((elapsed - 5e-6) / 10e-6, 0, 1)
+        vout[inside] = level - dip * shape - droop * sag
+        vout[t >= step + 60e-6] = level
     write_table(path, ["time", "v(vout)", "i(vload)"], [t, vout, load])
 
 
@@ -74,6 +141,41 @@ def test_loadstep_picks_the_deepest_dip_in_any_order(tmp_path, capsys):
         post.loadstep(tmp_path)
         values = figures(capsys)
         assert values["undershoot_mv"][0] == pytest.approx(60, rel=1e-3)
+        assert values["dip_mv"][0] == pytest.approx(60, rel=1e-3)
+
+
+def test_loadstep_measures_each_step_from_its_own_level(tmp_path, capsys):
+    # the same 20 mV dip from three levels; against the first level it would read 35 mV
+    for levels in ((1.2, 1.215, 1.185), (1.185, 1.2, 1.215), (1.215, 1.185, 1.2)):
+        load_table(tmp_path / "load.txt", (0.02, 0.02, 0.02), levels=levels)
+        post.loadstep(tmp_path)
+        values = figures(capsys)
+        assert values["undershoot_mv"][0] == pytest.approx(20, rel=1e-3)
+        assert values["dip_mv"][0] == pytest.approx(20, rel=1e-3)
+        assert values["droop_mv"][0] == pytest.approx(4, rel=1e-3)
+
+
+def test_loadstep_deepest_dip_from_a_higher_level(tmp_path, capsys):
+    for order in ((0, 1, 2), (2, 1, 0)):
+        levels = np.array([1.2, 1.21, 1.19])[list(order)]
+        dips = np.array([0.01, 0.03, 0.02])[list(order)]
+        load_table(tmp_path / "load.txt", dips, levels=levels)
+        post.loadstep(tmp_path)
+        assert figures(capsys)["undershoot_mv"][0] == pytest.approx(30, rel=1e-3)
+
+
+def test_loadstep_dip_and_droop_apart(tmp_path, capsys):
+    # a 10 mV dip and a 25 mV sag: the row's figure is the whole excursion, 25 mV
+    dips = (0.010, 0.015, 0.012)
+    droops = (0.025, 0.020, 0.030)
+    for order in ((0, 1, 2), (2, 0, 1)):
+        load_table(tmp_path / "load.txt", [dips[i] for i in order], tau=0.5e-6,
+                   droops=[droops[i] for i in order])
+        post.loadstep(tmp_path)
+        values = figures(capsys)
+        assert values["dip_mv"][0] == pytest.approx(15, rel=1e-3)
+        assert values["droop_mv"][0] == pytest.approx(30, rel=1e-3)
+        assert values["undershoot_mv"][0] == pytest.approx(30, rel=1e-3)
 
 
 def test_loadstep_settling_against_final_value(tmp_path, capsys):
@@ -91,6 +193,14 @@ def test_loadstep_missing_step_fails(tmp_path):
     lines = (tmp_path / "load.txt").read_text().splitlines()
     (tmp_path / "load.txt").write_text("\n".join(lines[:30000]) + "\n")
     with pytest.raises(MeasureError):
+        post.loadstep(tmp_path)
+
+
+def test_loadstep_record_cut_inside_the_last_step_fails(tmp_path):
+    load_table(tmp_path / "load.txt", (0.03, 0.03, 0.03))
+    lines = (tmp_path / "load.txt").read_text().splitlines()
+    (tmp_path / "load.txt").write_text("\n".join(lines[:50000]) + "\n")
+    with pytest.raises(MeasureError, match="three load steps"):
         post.loadstep(tmp_path)
 
 

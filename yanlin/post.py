@@ -8,6 +8,9 @@ from yanlin.measure import (MeasureError, dropout, mean_between, percent_error,
                             phase_margin, read_table, settle_time, undershoot, worst)
 
 TARGETS = {0: 1.2, 1: 2.5}
+VREF = "v(xboard.vref)"
+DETECTOR = "v(xboard.xdut.det)"
+DISCHARGE = "v(xboard.xdut.disch)"
 
 
 def run_folder():
@@ -35,6 +38,30 @@ def mode_at(t, mode, time, vdig):
     return int(np.interp(time, t, mode) > vdig / 2)
 
 
+def release_delay(t, tap, vref, disch, vin, down, up):
+    # the last fall of DISCH is taken, so a sink that turns on again after its first release
+    # counts against the delay
+    trips = [time for time, rising in edges(t, tap - vref, 0.0)
+             if not rising and down < time < up]
+    if not trips:
+        raise MeasureError("detector tap never fell below VREF after the 2.5 V to 1.2 V change")
+    sink = [(time, rising) for time, rising in edges(t, disch - vin / 2, 0.0)
+            if down < time < up]
+    releases = [time for time, rising in sink if not rising]
+    if not releases:
+        raise MeasureError("DISCH never fell below half of VIN after the 2.5 V to 1.2 V change")
+    if sink[-1][1]:
+        raise MeasureError(f"DISCH rose again at {sink[-1][0]:g} and stayed high")
+    return releases[-1] - trips[0]
+
+
+def peak(t, signal, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    return float(np.max(signal[inside]))
+
+
 # benches
 
 def stability(folder):
@@ -58,7 +85,8 @@ def dropout_sweep(folder):
 
 
 def modechange(folder):
-    table = read_table(folder / "mode.txt", ["v(vout)", "v(mode)", "v(vdig)"])
+    table = read_table(folder / "mode.txt", ["v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)",
+                                             VREF, DETECTOR, DISCHARGE])
     t, vout, mode = table["time"], table["v(vout)"], table["v(mode)"]
     vdig = float(np.median(table["v(vdig)"]))
     changes = edges(t, mode, vdig / 2)
@@ -72,6 +100,12 @@ def modechange(folder):
     show("down_us", 1e6 * settle_time(t[t < up], vout[t < up], down, low_final,
                                        0.02 * low_final, 100e-6))
     show("up_us", 1e6 * settle_time(t, vout, up, high_final, 0.02 * high_final, 100e-6))
+    show("release_us", 1e6 * release_delay(t, table[DETECTOR], table[VREF], table[DISCHARGE],
+                                           table["v(vin)"], down, up))
+
+    drawn = -table["i(vin)"]
+    show("peak_vin_down_ma", 1e3 * peak(t, drawn, down, up))
+    show("peak_vin_up_ma", 1e3 * peak(t, drawn, up, t[-1]))
 
 
 def loadstep(folder):
@@ -82,16 +116,26 @@ def loadstep(folder):
     releases = [time for time, rising in changes if not rising]
     if len(steps) != 3 or len(releases) != 3:
         raise MeasureError(f"expected three load steps and releases, got {changes}")
-    rest = mean_between(t, vout, steps[0] - 10e-6, steps[0] - 1e-6)
-    dips, settles = [], []
+
+    undershoots, dips, droops, settles = [], [], [], []
+    previous = t[0]
     for step, release in zip(steps, releases):
-        if not step < release:
-            raise MeasureError(f"release at {release:g} before step at {step:g}")
+        if not previous < step - 3e-6 or not step + 3e-6 < release:
+            raise MeasureError(f"step at {step:g} is too close to a release")
+        before = mean_between(t, vout, step - 3e-6, step - 0.5e-6)
         final = mean_between(t, vout, release - 10e-6, release - 1e-6)
         inside = t < release
-        dips.append(undershoot(t, vout, step, release, rest))
+        undershoots.append(undershoot(t, vout, step, release, before))
+        # the dip is taken within 3 us of the step, which covers the loop's response (budgeted
+        # at 1.2 us), so a slower sag toward the loaded level shows in the droop alone
+        dips.append(undershoot(t, vout, step, step + 3e-6, before))
+        droops.append(before - final)
         settles.append(settle_time(t[inside], vout[inside], step, final, 0.01 * final, 20e-6))
-    show("undershoot_mv", 1e3 * worst(dips, "max"))
+        previous = release
+
+    show("undershoot_mv", 1e3 * worst(undershoots, "max"))
+    show("dip_mv", 1e3 * worst(dips, "max"))
+    show("droop_mv", 1e3 * worst(droops, "max"))
     show("settle_us", 1e6 * worst(settles, "max"))
 
 

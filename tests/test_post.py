@@ -20,7 +20,7 @@ def first_order(t, start, v0, final, tau):
 
 # modechange
 
-MODE_NAMES = ["time", "v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)", "v(xboard.vref)",
+MODE_COLUMNS = ["time", "v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)", "v(xboard.vref)",
               "v(xboard.xdut.det)", "v(xboard.xdut.disch)"]
 
 
@@ -45,7 +45,7 @@ def mode_table(path, down_tau, up_tau, vdig=1.8, release=1e-6, peaks=(0.07, 0.2)
     discharge = np.where(high, vin, 0.0)
 
     drawn = 113e-6 + pulse(t, 50e-6, peaks[0]) + pulse(t, 530e-6, peaks[1])
-    write_table(path, MODE_NAMES,
+    write_table(path, MODE_COLUMNS,
                 [t, vout, mode, np.full_like(t, vdig), np.full_like(t, vin), -drawn,
                  np.full_like(t, 0.6), detector, discharge])
     return crossing
@@ -222,17 +222,33 @@ def test_whole_reads_each_phase_against_its_mode(tmp_path, capsys):
 
 # sink
 
-def test_sink_idle_current_and_trip_margin(tmp_path, capsys):
+def sink_tables(folder, trips):
     t = np.linspace(0, 220e-6, 22001)
     for mode, regulated in ((1, 2.5), (0, 1.2)):
         vout = regulated + np.clip(t - 20e-6, 0, None) * 200.0
-        current = np.where(vout > regulated * 1.01, 1e-3, 2e-9)
-        write_table(tmp_path / f"sink_{mode}.txt", ["time", "v(vout)", "i(vsink_meter)"],
+        current = np.where(vout > regulated * (1 + trips[mode]), 1e-3, 2e-9)
+        write_table(folder / f"sink_{mode}.txt", ["time", "v(vout)", "i(vsink_meter)"],
                     [t, vout, -current])
+
+
+def test_sink_idle_current_and_trip_margin(tmp_path, capsys):
+    sink_tables(tmp_path, {1: 0.01, 0: 0.01})
     post.sink(tmp_path)
     values = figures(capsys)
     assert values["isink_ua"] == pytest.approx([2e-3, 2e-3], rel=1e-3)
-    assert values["margin_mv"] == pytest.approx([6.0, 6.0], abs=0.02)
+    assert values["margin_2v5_mv"] == pytest.approx([6.0], abs=0.02)
+    assert values["margin_1v2_mv"] == pytest.approx([6.0], abs=0.02)
+    assert values["margin_mv"] == pytest.approx([6.0], abs=0.02)
+
+
+def test_sink_margin_of_the_lesser_mode(tmp_path, capsys):
+    for trips in ({1: 0.01, 0: 0.005}, {1: 0.005, 0: 0.01}):
+        sink_tables(tmp_path, trips)
+        post.sink(tmp_path)
+        values = figures(capsys)
+        assert values["margin_2v5_mv"] == pytest.approx([600 * trips[1]], abs=0.02)
+        assert values["margin_1v2_mv"] == pytest.approx([600 * trips[0]], abs=0.02)
+        assert values["margin_mv"] == pytest.approx([3.0], abs=0.02)
 
 
 def test_sink_that_never_trips_fails(tmp_path):

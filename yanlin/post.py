@@ -8,6 +8,7 @@ from yanlin.measure import (MeasureError, dropout, mean_between, percent_error,
                             phase_margin, read_table, settle_time, undershoot, worst)
 
 TARGETS = {0: 1.2, 1: 2.5}
+MODE_NAMES = {0: "1v2", 1: "2v5"}
 VREF = "v(xboard.vref)"
 DETECTOR = "v(xboard.xdut.det)"
 DISCHARGE = "v(xboard.xdut.disch)"
@@ -174,6 +175,7 @@ def startup(folder):
 def sink(folder):
     # idle sink current over the first 20 us, then the trip of the forced rise; the margin
     # is the trip above regulation, referred to the comparator input (0.6 V)
+    margins = []
     for mode in (1, 0):
         table = read_table(folder / f"sink_{mode}.txt", ["v(vout)", "i(vsink_meter)"])
         t, vout, current = table["time"], table["v(vout)"], -table["i(vsink_meter)"]
@@ -183,7 +185,12 @@ def sink(folder):
         if not trips:
             raise MeasureError(f"sink never tripped in mode {mode}")
         tripped = float(np.interp(trips[0], t, vout))
-        show("margin_mv", 600 * (tripped - regulated) / regulated)
+        margins.append(600 * (tripped - regulated) / regulated)
+        show(f"margin_{MODE_NAMES[mode]}_mv", margins[-1])
+
+    # the lesser margin is printed once more, because a statistic over samples takes one value
+    # a run
+    show("margin_mv", worst(margins, "min"))
 
 
 BENCHES = {

@@ -21,19 +21,32 @@ test:
 signoff: netlists
 	signoff run signoff/yanlin.toml
 
-# corners against the other supply end, outside CI; the rows' verdicts go to doc/crossings.txt
-CROSSINGS := ff_hot:3.0 ss_cold:3.6
-CROSSING_BENCHES := sink stability loadstep modechange startup whole error
+# passives against transistors, outside CI, through a configuration that adds the corners
+CROSSINGS_CONFIG := crossings/yanlin_crossings.toml
+CROSSING_CORNERS := ss_low_rc_cold_3v0 ss_low_rc_cold_3v6 ss_low_rc_hot_3v0 ss_low_rc_hot_3v6 \
+	ff_high_rc_cold_3v0 ff_high_rc_cold_3v6 ff_high_rc_hot_3v0 ff_high_rc_hot_3v6
+CROSSING_BENCHES := sink stability loadstep modechange startup whole dropout iq
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
 
+# signoff sim exits 1 when a row is missed, so the verdicts are kept and the status is
+# returned after the last corner
 crossings: netlists
-	@echo "# written by make crossings: signoff sim rows at each corner with the other supply end" > doc/crossings.txt
-	@for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; supply=$${crossing##*:}; \
+	signoff validate $(CROSSINGS_CONFIG)
+	@mkdir -p $(CROSSINGS_OUT)
+	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench but error, whose run takes 20 minutes" > doc/crossings.txt
+	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> doc/crossings.txt
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/yanlin.toml $$bench --corner $$corner --at vdd=$$supply \
-	      | grep '^row' >> doc/crossings.txt || echo "row $$bench: no verdict at $$corner vdd=$$supply" >> doc/crossings.txt; \
+	    log=$(CROSSINGS_OUT)/$$corner.$$bench.log; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	      --out $(CROSSINGS_OUT)/$$corner.$$bench > $$log 2>&1 || status=1; \
+	    grep '^row' $$log >> doc/crossings.txt \
+	      || { echo "row $$bench: no verdict at $$corner, see $$log" >> doc/crossings.txt; status=1; }; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -120,19 +120,28 @@ Layout of yl_core
 
 yl_core is drawn by ``layout/yl_core.tcl``, a Magic script that places the kit's generated
 devices and draws the straps between their terminals. ``make layout`` writes ``yl_core.mag`` and
-the generated device cells into ``build/layout``. Every device's W, L and finger count is given
-in the table at the top of the script, and the floorplan below it lists the guard-ring groups of
-each row. A change of size is an edit of that table, and the placement and straps follow from
-it. The matched pairs need the same even finger count on both devices.
+the generated device cells into ``build/layout``. The tables at the top of the script give every
+transistor's W, L and finger count, every resistor's W, total length and number of segments,
+and the MIM capacitor's W and L. The floorplan below them lists the guard-ring groups of each
+row. A change of size is an edit of those tables, and the placement and straps follow from it.
+The matched pairs need the same even finger count on both devices.
 
-The upper row holds the PMOS bias mirrors, the two tail sources and the detector's output stages
-in one VIN well, then the OTA input pair and the detector input pair, each in its own well tied
-to its tail, and last the detector's NMOS mirror loads. The lower row holds the OTA's PMOS
-mirror and cascodes (XM15 to XM18) in a VIN well, then the other NMOS devices with XR1 and XR2,
-and the folding sinks. Every group has its own guard ring, which also ties its well or the
-substrate. Inside a device, metal2 straps at separate heights join the sources, the drains and
-the gates. A metal3 drop takes each strap to a metal2 track in a channel above the upper row or
-below the lower row, and nets used in both rows are joined by metal3 spines at the left edge.
+The upper row holds the PMOS bias mirrors and the two tail sources in one VIN well, then the
+OTA input pair and the detector input pair, each in its own well tied to its tail. Next come
+the detector's NMOS mirror loads with its second stage XM30 on their left and XM33 on their
+right, a small VIN well with XM31 and XM32, and the MIM capacitor C10. The lower row starts
+with the folding sinks, followed by a VIN well with the OTA's PMOS mirror and cascodes (XM15 to
+XM18) and the two shift sources XM19 and XM35. The next group holds XM13 and XM14, the level
+shift XR3 and XM34, the driver XM21, the load resistor XR1, the balance shift XR4 and the
+balance diode XM20. The driver's degeneration and limiter (XR2, XM22, XM24) and the bias diodes
+XM5, XM7, XM2 and XM1 close the row. Every group except C10 has its own guard ring, which also
+ties its well or the substrate.
+
+Inside a device, metal2 straps at separate heights join the sources, the drains and the gates,
+and the first gate net uses the contacts that face the channel. A metal3 drop takes each strap
+to a metal2 track in a channel above the upper row or below the lower row, and nets used in
+both rows are joined by metal3 spines at the left edge. Every array sits against its row's edge
+at the channel, so its drops are short.
 
 The OTA input pair is one array of 26 fingers (W = 20 um, L = 3 um). A shorted dummy stands at
 each end with its gate, source and drain on ``tail``. Between the dummies, two-finger units that
@@ -142,14 +151,45 @@ because the schematic's three fingers of 20 um do not split into such units. LVS
 fingers, so the total width is the schematic's. The folding sinks XM11 and XM12 are one array
 of 20 fingers with shared sources in the order A, B B, A A and so on, ending in A, which also
 puts both centroids at the middle. The detector's mirror loads XM28 and XM29 follow the same
-order in four fingers. XR1 is 35 straight segments of 20 um joined in metal1, alternately at the
-top and the bottom, and LVS merges the series segments.
+order in four fingers.
 
-The core measures 476 um by 97 um (46,392 um2). In ``signoff run signoff/yanlin_core.toml``
-DRC finds no error in Magic's full rules or in the KLayout deck, LVS matches 35 devices and 8
-ports, and the extraction holds 2.3 pF of wiring capacitance, most of it on VIN, VSS, the two
-tails and the folding nodes. The wire-load estimates C1 to C9 have left the schematic. The other blocks reach
-that configuration's sink bench as schematic subcircuits in
+XR1, XR3 and XR4 are each drawn as one snake by the kit's generator, in 29, 6 and 6 segments,
+with contacts only at the two ends. The snake adds 0.13 um a segment at its bends and loses
+4.29 um at its end contacts, so the script sets the segment length from the schematic's total,
+and the extraction reads 580.06 um and 120.03 um.
+
+VO, drv, o1 and VB are kept apart from the other nets. Their tracks are the nearest to their
+row, each with a spare track beside it and the VSS and VIN tracks next, and their drops stand
+2 um from the other drops of a device instead of 1 um. VO and drv stay within the lower row and
+o1 within the upper one, so none of them needs a spine. VB has a spine, because C10 is in the
+upper row. It is kept apart because coupling from VB into pc, the gate of XM19 and XM35, costs
+phase margin at 50 mA.
+
+C10 is taller than the upper row. Its lower edge is in line with the row's devices, and it
+reaches into the channel above, where no other track runs that far to the right. Both plates
+leave on the left, and their metal3 drops stand at least 1.34 um from the MIM (rule capm.11).
+
+The core measures 443.0 um by 101.4 um (44,920 um2). In ``signoff run
+signoff/yanlin_core.toml --only drc,lvs,pex`` DRC finds no error in Magic's full rules or in
+the KLayout deck, LVS matches 40 devices and 8 ports, and the extraction holds 2.44 pF of wiring
+capacitance. The nets that set the loop's phase margin and the detector's speed carry the
+following wiring capacitance in ``build/extracted/yl_core.spice``, coupling to other nets
+included.
+
+=======  ========  =======================================================
+Net      Wiring    Largest parts
+=======  ========  =======================================================
+VO       14.8 fF   VSS 5.5 fF, VIN 2.4 fF
+drv      8.8 fF    VSS 3.9 fF, IBC 1.9 fF
+o1       30.7 fF   VSS 8.6 fF, VREF 7.0 fF
+o2       28.5 fF   VSS 13.2 fF, DISCH 4.5 fF
+d1       81.6 fF   VSS 57.6 fF, DET 7.7 fF
+VB       165.3 fF  VSS 148.4 fF
+DISCH    9.9 fF    o2 4.5 fF, VSS 3.6 fF
+=======  ========  =======================================================
+
+VB's wiring only adds to the 1.8 pF of C10. The wire-load estimates C1 to C9 have left the
+schematic. The other blocks reach that configuration's sink bench as schematic subcircuits in
 ``build/netlists/schematic_blocks.spice``, which the Makefile writes from their netlists.
 
 OTA output load after layout
@@ -165,7 +205,8 @@ no spine. VO then carried 21 fF, and the same point gave 48.7 degrees, the least
 stability bench's 36 points at ss_cold_3v6 on the extracted core. At 50 mA, 1.2 V mode and
 10 mOhm the other four corners gave 52.5 degrees or more.
 
-The sink bench at tt, 27 C gives these figures on the extracted core and on the schematic.
+The sink bench at tt, 27 C gave these figures on that extracted core and on the schematic of
+the time.
 
 =========  =================  ==================  =================  ==================
 Mode       isink, schematic   isink, extracted    trip margin,       trip margin,
@@ -178,3 +219,58 @@ Mode       isink, schematic   isink, extracted    trip margin,       trip margin
 The trip margin is read while a forced current raises VOUT slowly, so a slower detector reads a
 larger margin. With the extracted loads of o1, o2, d1 and DISCH added to the schematic, its
 margins were 7.77 mV and 8.23 mV.
+
+Layout after the core's redesign
+--------------------------------
+
+The redesign shrank XM30 and added the level shift (XR3, XM34, XM35), the balance shift (XR4
+above XM20, whose drain and gate are now vbd) and C10. With XM30 beside the detector's mirror,
+C10 at the end of the upper row and the tracks of VO, drv and o1 nearest their rows, the
+stability bench at ss_cold_3v6 gave 45.6 degrees on the extracted core at 50 mA, 1.2 V mode,
+10 mOhm and -40 C, against 56.0 degrees on the schematic. VO carried 19.8 fF and drv 13.2 fF. On
+the schematic, 20 fF added to VO cost 4.2 degrees and 13 fF added to drv cost 3.4 degrees, so
+drv is about as sensitive as VO.
+
+Moving every array against its row's edge at the channel and widening the gaps around the drops
+of VO and drv brought them to 14.3 fF and 8.9 fF and the margin to 47.2 degrees. Coupling into
+pc cost close to 2 degrees more, 1.7 fF from VO and drv and 7.3 fF from VB, whose track ran
+beside pc's in the lower channel. With VB kept apart like VO, the supply tracks between the
+sensitive tracks and the rest, and the folding sinks moved to the left end of the lower row, the
+margin came to 48.5 degrees. XR1, XR3 and XR4 were still straight segments joined in metal1.
+Each segment has its own contact heads, which added about 5 % to XR1, and each join loaded the
+resistor. Drawn as snakes, they brought the margin to 50.5 degrees.
+
+On the extracted core the stability bench gives these least margins over its 36 points, each at
+50 mA, 1.2 V mode, 10 mOhm and -40 C.
+
+============  ==================
+Corner        Phase margin
+============  ==================
+ss_cold_3v6   50.5 deg
+ff_hot        53.7 deg
+tt            54.1 deg
+ss_cold       54.9 deg
+ff_hot_3v0    55.5 deg
+============  ==================
+
+The mode change bench gives these figures on the extracted core, with the release delay on the
+schematic for comparison. The release delay is at most 1 us at every corner and temperature.
+
+==========  ===========  ==========  ==========  ==================  ==================
+Corner      Temperature  Down        Up          Release, schematic  Release, extracted
+==========  ===========  ==========  ==========  ==================  ==================
+ss_cold     -40 C        34.2 us     10.0 us     0.66 us             0.79 us
+ss_cold     27 C         34.7 us     10.2 us     0.70 us             0.74 us
+ss_cold     125 C        36.0 us     11.5 us     0.65 us             0.69 us
+ff_hot      -40 C        25.5 us     5.1 us      0.54 us             0.64 us
+ff_hot      27 C         25.8 us     5.4 us      0.51 us             0.60 us
+ff_hot      125 C        26.7 us     6.1 us      0.49 us             0.51 us
+==========  ===========  ==========  ==========  ==================  ==================
+
+At tt, ss_cold_3v6 and ff_hot_3v0 the extracted release delay is 0.74 us at most. The peak VIN
+current of the 2.5 V to 1.2 V change, which has no limit, is higher on the extracted core. It is
+60.9 mA at ss_cold, -40 C (27.5 mA on the schematic) and 98.5 mA at ff_hot, -40 C (60.1 mA).
+
+The sink bench at ff_hot gives 0.18 uA and 0.21 uA of sink current in regulation on the
+extracted core, the same as on the schematic, and trip margins of 8.95 mV in 2.5 V mode and
+8.81 mV in 1.2 V mode, against 8.94 mV and 8.80 mV on the schematic.

@@ -21,8 +21,8 @@ set devices {
     XM17 pfet  10   1    1  m1    vpc   a1
     XM18 pfet  10   1    1  VO    vpc   a2
     XM19 pfet  5    4    1  VB    pc    VIN
-    XM20 nfet  120  1    12 VB    VB    VSS
-    XM21 nfet  10   1    1  GATE  VO    sd
+    XM20 nfet  120  1    12 vbd   vbd   VSS
+    XM21 nfet  10   1    1  GATE  drv   sd
     XM22 nfet  40   0.5  4  sl    nlim  VSS
     XM23 pfet  5    4    1  nlim  pc    VIN
     XM24 nfet  1    4    1  nlim  nlim  VSS
@@ -31,33 +31,46 @@ set devices {
     XM27 pfet  60   12   4  o1    VREF  dtail
     XM28 nfet  20   20   2  d1    d1    VSS
     XM29 nfet  20   20   2  o1    d1    VSS
-    XM30 nfet  40   20   4  o2    o1    VSS
+    XM30 nfet  8    4    1  o2    o1    VSS
     XM31 pfet  10   2    1  o2    pc    VIN
     XM32 pfet  2    0.5  1  DISCH o2    VIN
     XM33 nfet  1    0.5  1  DISCH o2    VSS
+    XM34 nfet  12   10   1  drv   IBC   VSS
+    XM35 pfet  5    4    1  VO    pc    VIN
 }
 
 # resistors: name, W, L, segments, first end, last end
 set resistors {
-    XR1  0.35  700  35  VO  VB
-    XR2  1.41  1    1   sl  sd
+    XR1  0.35  580  29  VO  VB
+    XR2  1.41  1    1   sd  sl
+    XR3  0.35  120  6   VO  drv
+    XR4  0.35  120  6   VB  vbd
+}
+
+# MIM capacitors: name, W, L, top plate, bottom plate
+set capacitors {
+    XC10 30  30  VB  VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
-# an array is one device, or a matched pair with its pattern
-# the OTA output VO stays inside the lower row, because every 10 fF on it costs about
-# 2.5 degrees of phase margin at 50 mA
+# an array is one device, or a matched pair with its pattern, and a group on "-" has no ring
+# VO and drv stay inside the lower row and o1 inside the upper one, so none of them needs a
+# spine. Every 10 fF on VO or drv costs about 2 degrees of phase margin at 50 mA, and o1 sets
+# how fast the detector releases the sink.
 set rows {
     {
-        {VIN  XM3 XM4 XM19 XM23 XM25 XM31 XM32 XM8 XM6}
+        {VIN XM3 XM4 XM23 XM25 XM8 XM6}
         {tail {XM9 XM10 centroid}}
         {dtail {XM26 XM27 centroid}}
-        {VSS {XM28 XM29 interdigitated}}
+        {VSS XM30 {XM28 XM29 interdigitated} XM33}
+        {VIN XM31 XM32}
+        {- XC10}
     }
     {
-        {VIN XM15 XM16 XM17 XM18}
-        {VSS XM14 XM21 XR1 XM13 XM20 XM5 XM7 XM2 XM1 XM22 XM24 XR2 XM30 XM33}
         {VSS {XM11 XM12 interdigitated}}
+        {VIN XM15 XM16 XM17 XM19 XM35 XM18}
+        {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
+        {VSS XR2 XM22 XM24 XM5 XM7 XM2 XM1}
     }
 }
 
@@ -70,6 +83,13 @@ set ring_margin 1.2
 set group_gap 4.0
 set row_gap 4.0
 set channel_gap 1.5
+set capacitor_room 4.0
+set quiet_pitch 2.0
+
+# nets kept apart from their neighbours: the three whose load costs phase margin or release
+# time, and VB, whose coupling into pc, the gate of the shift sources, costs phase margin too
+set quiet_nets {VO drv o1 VB}
+set supply_nets {VSS VIN}
 
 proc internal {x} {
     return [expr {int(round($x * 200.0))}]
@@ -138,6 +158,9 @@ foreach {name kind w l nf drain gate source} $devices {
 foreach {name w l segments first last} $resistors {
     dict set device $name [dict create kind res w $w l $l nf $segments drain $first source $last]
 }
+foreach {name w l top bottom} $capacitors {
+    dict set device $name [dict create kind cap w $w l $l nf 1 drain $top source $bottom]
+}
 
 proc field {name key} {
     return [dict get $::device $name $key]
@@ -205,20 +228,75 @@ proc distinct {items} {
     return $out
 }
 
+# drop positions across an array, centred on it, with a quiet net first and a wider gap on
+# each side of its drop
+proc drop_offsets {nets} {
+    set order {}
+    foreach net $nets {
+        if {$net in $::quiet_nets} {lappend order $net}
+    }
+    foreach net $nets {
+        if {$net ni $::quiet_nets} {lappend order $net}
+    }
+
+    set offsets {}
+    set position 0.0
+    foreach net $order {
+        if {$net in $::quiet_nets} {
+            set position [expr {$position + $::quiet_pitch - $::drop_pitch}]
+            dict set offsets $net $position
+            set position [expr {$position + $::quiet_pitch}]
+        } else {
+            dict set offsets $net $position
+            set position [expr {$position + $::drop_pitch}]
+        }
+    }
+    set span [expr {$position - $::drop_pitch}]
+    dict for {net offset} $offsets {
+        dict set offsets $net [expr {$offset - $span / 2.0}]
+    }
+    return [list $offsets $span]
+}
+
+# a resistor of several segments is one snake, without the extra heads and joins of separate
+# segments. The kit's snake adds 0.13 um a segment at the bends and loses 4.29 um at its two
+# end contacts (w = 0.35 um), so each segment is drawn long enough for the schematic's total.
+# Lengths are rounded to 10 nm, because between grid points the extracted total drifts.
+proc segment_length {name} {
+    set segments [field $name nf]
+    if {$segments == 1} {
+        return [field $name l]
+    }
+    if {[field $name w] != 0.35} {
+        error "$name: the snake correction holds for w = 0.35 um only"
+    }
+    set length [expr {([field $name l] + 4.29) / $segments - 0.13}]
+    return [expr {round($length * 100.0) / 100.0}]
+}
+
 # array geometry and nets
 proc describe {entry} {
     set first [lindex $entry 0]
     set kind [field $first kind]
     set l [field $first l]
+    if {$kind eq "cap"} {
+        # the generator's metal3 plate reaches 0.93 um past the MIM at the sides
+        set plate [expr {[field $first w] / 2.0 + 0.93}]
+        set half_width [expr {$plate + $::capacitor_room / 2.0}]
+        set nets [list [field $first drain] [field $first source]]
+        return [dict create kind cap name $first half_width $half_width half_height [expr {$l / 2.0 + 0.2}] \
+            plate $plate slot [expr {2 * $half_width + 1.0}] nets $nets]
+    }
     if {$kind eq "res"} {
         set w [field $first w]
         set segments [field $first nf]
         set pitch [expr {$w + 0.48}]
+        set length [segment_length $first]
         set half_width [expr {($segments - 1) * $pitch / 2.0 + $w / 2.0}]
-        set half_height [expr {[field $first l] / $segments / 2.0 + 2.2}]
+        set half_height [expr {$length / 2.0 + ($segments > 1 ? 0.6 : 2.2)}]
         set nets [list [field $first drain] [field $first source]]
         return [dict create kind res name $first half_width $half_width half_height $half_height \
-            slot [expr {2 * $half_width + 3.0}] nets $nets pitch $pitch]
+            slot [expr {2 * $half_width + 3.0}] nets $nets pitch $pitch length $length]
     }
 
     lassign [pattern $entry] owners diffs finger_w
@@ -233,7 +311,8 @@ proc describe {entry} {
     set nets [distinct [concat $gates $sd]]
     set half_width [expr {$count * $pitch / 2.0 + 0.145}]
     set half_height [expr {$finger_w / 2.0 + 0.6}]
-    set slot [expr {max(2 * $half_width + 1.0, [llength $nets] * $::drop_pitch + 0.5)}]
+    set span [lindex [drop_offsets $nets] 1]
+    set slot [expr {max(2 * $half_width + 1.0, $span + 1.5)}]
     return [dict create kind $kind name $first owners $owners diffs $diffs w $finger_w l $l \
         pitch $pitch gates $gates sd $sd nets $nets half_width $half_width \
         half_height $half_height slot $slot]
@@ -242,47 +321,70 @@ proc describe {entry} {
 # one array and its straps, returning {net x y} where each strap meets its drop
 proc draw_array {array x y side} {
     set name [dict get $array name]
-    set nets [dict get $array nets]
-    set count [llength $nets]
     set drops {}
-    for {set k 0} {$k < $count} {incr k} {
-        dict set drops [lindex $nets $k] [expr {$x + ($k - ($count - 1) / 2.0) * $::drop_pitch}]
+    dict for {net offset} [lindex [drop_offsets [dict get $array nets]] 0] {
+        dict set drops $net [expr {$x + $offset}]
     }
     set ends {}
 
+    if {[dict get $array kind] eq "cap"} {
+        set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+        dict set parameters w [field $name w]
+        dict set parameters l [field $name l]
+        set xc [expr {$x + $::capacitor_room / 2.0}]
+        place_device sky130::sky130_fd_pr__cap_mim_m3_1 [string tolower $name] $parameters $xc $y
+        set left [expr {$xc - [dict get $array plate]}]
+        set bottom [expr {$y - [dict get $array half_height]}]
+
+        # both plates leave on the left, their metal3 drops 1.34 um or more from the MIM (capm.11)
+        set x_bottom [expr {$left - 1.7}]
+        set y_bottom [expr {$bottom + 0.5}]
+        paint_box metal3 [expr {$x_bottom - 0.2}] [expr {$y_bottom - 0.3}] [expr {$left + 0.5}] [expr {$y_bottom + 0.3}]
+        set x_top [expr {$left - 2.8}]
+        paint_box metal4 [expr {$x_top - 0.3}] [expr {$y - 0.5}] [expr {$left + 2.0}] [expr {$y + 0.5}]
+        box values [internal [expr {$x_top - 0.16}]] [internal [expr {$y - 0.16}]] [internal [expr {$x_top + 0.16}]] [internal [expr {$y + 0.16}]]
+        sky130::via3_draw
+        return [list [list [field $name drain] $x_top $y] [list [field $name source] $x_bottom $y_bottom]]
+    }
+
     if {[dict get $array kind] eq "res"} {
         set w [field $name w]
-        set l [field $name l]
         set segments [field $name nf]
         set pitch [dict get $array pitch]
-        set length [expr {$l / $segments}]
-        set parameters [sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]_defaults]
+        set length [dict get $array length]
+        set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+        set parameters [${generator}_defaults]
         dict set parameters l $length
         dict set parameters nx $segments
+        dict set parameters snake [expr {$segments > 1}]
         dict set parameters guard 0
-        place_device sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] [string tolower $name] $parameters $x $y
-        set pad [expr {($length - 0.16) / 2.0 + 1.08}]
+        place_device $generator [string tolower $name] $parameters $x $y
         set x0 [expr {$x - ($segments - 1) * $pitch / 2.0}]
+        set xl [expr {$x0 + ($segments - 1) * $pitch}]
 
-        # series joins, alternately at the top and the bottom
-        for {set k 0} {$k < $segments - 1} {incr k} {
-            set yj [expr {$k % 2 ? $y - $pad : $y + $pad}]
-            set xa [expr {$x0 + $k * $pitch}]
-            paint_box metal1 [expr {$xa - 0.125}] [expr {$yj - 0.3}] [expr {$xa + $pitch + 0.125}] [expr {$yj + 0.3}]
+        # a snake has bare contacts at its two ends, a single segment has its own metal1
+        if {$segments > 1} {
+            set y0 [expr {$y - $length / 2.0 + 1.08}]
+            set yl [expr {$segments % 2 ? 2 * $y - $y0 : $y0}]
+            foreach xc [list $x0 $xl] yc [list $y0 $yl] {
+                box values [internal [expr {$xc - 0.085}]] [internal [expr {$yc - 0.9}]] [internal [expr {$xc + 0.085}]] [internal [expr {$yc + 0.9}]]
+                sky130::mcon_draw vert
+            }
+        } else {
+            set y0 [expr {$y - ($length - 0.16) / 2.0 - 1.08}]
+            set yl [expr {2 * $y - $y0}]
         }
 
         # ends out to the drops, first to the left and last to the right
-        set xl [expr {$x0 + ($segments - 1) * $pitch}]
-        set yl [expr {$segments % 2 ? $y + $pad : $y - $pad}]
         set left [expr {$x0 - 1.0}]
         set right [expr {$xl + 1.0}]
-        via1 $x0 [expr {$y - $pad}]
-        horizontal_wire metal2 [expr {$left - 0.3}] $x0 [expr {$y - $pad}] 0.38
-        via2 $left [expr {$y - $pad}]
+        via1 $x0 $y0
+        horizontal_wire metal2 [expr {$left - 0.3}] $x0 $y0 0.38
+        via2 $left $y0
         via1 $xl $yl
         horizontal_wire metal2 $xl [expr {$right + 0.3}] $yl 0.38
         via2 $right $yl
-        return [list [list [field $name drain] $left [expr {$y - $pad}]] [list [field $name source] $right $yl]]
+        return [list [list [field $name drain] $left $y0] [list [field $name source] $right $yl]]
     }
 
     set kind [dict get $array kind]
@@ -304,8 +406,11 @@ proc draw_array {array x y side} {
     set sd [dict get $array sd]
     set x0 [expr {$x - $count * $pitch / 2.0}]
 
-    # gate straps, the first gate net on the top contacts and a second on the bottom ones
-    foreach gate $gates yg [list [expr {$y + $pad}] [expr {$y - $pad}]] {
+    # gate straps, the first gate net on the contacts that face the channel and a second on
+    # the far ones
+    set near [expr {$side eq "top" ? $y + $pad : $y - $pad}]
+    set far [expr {$side eq "top" ? $y - $pad : $y + $pad}]
+    foreach gate $gates yg [list $near $far] {
         if {$gate eq ""} continue
         set xs [list [dict get $drops $gate]]
         for {set f 0} {$f < $count} {incr f} {
@@ -331,8 +436,10 @@ proc draw_array {array x y side} {
     }
 
     # source and drain straps at their own heights inside the diffusion
-    set low [expr {$y - $w / 2.0 + ([llength $gates] > 1 ? 0.26 : 0.19)}]
-    set high [expr {$y + $w / 2.0 - 0.26}]
+    set gate_below [expr {[llength $gates] > 1 || $side eq "bottom"}]
+    set gate_above [expr {[llength $gates] > 1 || $side eq "top"}]
+    set low [expr {$y - $w / 2.0 + ($gate_below ? 0.26 : 0.19)}]
+    set high [expr {$y + $w / 2.0 - ($gate_above ? 0.26 : 0.19)}]
     set levels [llength $sd]
     for {set k 0} {$k < $levels} {incr k} {
         set net [lindex $sd $k]
@@ -361,6 +468,8 @@ box values 0 0 0 0
 set row_top 0.0
 set ends {}
 set rings {}
+set reach_top {}
+set reach_bottom {}
 set row_index 0
 foreach row $rows {
     set side [expr {$row_index == 0 ? "top" : "bottom"}]
@@ -368,7 +477,9 @@ foreach row $rows {
     foreach group $row {
         foreach entry [lrange $group 1 end] {
             set array [describe $entry]
-            set half [expr {max($half, [dict get $array half_height])}]
+            if {[dict get $array kind] ne "cap"} {
+                set half [expr {max($half, [dict get $array half_height])}]
+            }
         }
     }
     set y [expr {$row_top - $half - $ring_margin - 0.3}]
@@ -383,7 +494,18 @@ foreach row $rows {
             set array [describe $entry]
             set slot [dict get $array slot]
             set center [expr {round(($x + $slot / 2.0) * 200.0) / 200.0}]
-            set group_ends [concat $group_ends [draw_array $array $center $y $side]]
+
+            # every array lines up with the row's edge at the channel, so its drops are short, but
+            # a capacitor taller than the row lines up with the far edge and reaches into the
+            # channel, where no other track runs this far out
+            set extra [expr {[dict get $array half_height] - $half}]
+            set ya [expr {$side eq "top" ? $y - $extra : $y + $extra}]
+            set ya [expr {round($ya * 200.0) / 200.0}]
+            if {[dict get $array kind] eq "cap"} {
+                set ya [expr {2 * $y - $ya}]
+                lappend reach_$side [expr {$ya + ($side eq "top" ? 1 : -1) * [dict get $array half_height]}]
+            }
+            set group_ends [concat $group_ends [draw_array $array $center $ya $side]]
             set x [expr {$x + $slot}]
         }
         set x [expr {$x + $ring_margin}]
@@ -391,21 +513,22 @@ foreach row $rows {
         set top [expr {$y + $half + $ring_margin}]
 
         # guard ring, tied to its net where that net's first drop crosses it
-        set kind [expr {$net eq "VSS" ? "n" : "p"}]
-        if {$kind eq "p"} {
-            guard_ring $left $bottom $x $top mvnsd mvnsc $side
-            paint_box nwell [expr {$left - 0.475}] [expr {$bottom - 0.475}] [expr {$x + 0.475}] [expr {$top + 0.475}]
-        } else {
-            guard_ring $left $bottom $x $top mvpsd mvpsc $side
-        }
-        set yr [expr {$side eq "top" ? $top : $bottom}]
-        foreach end $group_ends {
-            lassign $end end_net xe
-            if {$end_net eq $net} {
-                via1 $xe $yr
-                via2 $xe $yr
-                lappend group_ends [list $net $xe $yr]
-                break
+        if {$net ne "-"} {
+            if {$net eq "VSS"} {
+                guard_ring $left $bottom $x $top mvpsd mvpsc $side
+            } else {
+                guard_ring $left $bottom $x $top mvnsd mvnsc $side
+                paint_box nwell [expr {$left - 0.475}] [expr {$bottom - 0.475}] [expr {$x + 0.475}] [expr {$top + 0.475}]
+            }
+            set yr [expr {$side eq "top" ? $top : $bottom}]
+            foreach end $group_ends {
+                lassign $end end_net xe
+                if {$end_net eq $net} {
+                    via1 $xe $yr
+                    via2 $xe $yr
+                    lappend group_ends [list $net $xe $yr]
+                    break
+                }
             }
         }
         foreach end $group_ends {
@@ -426,21 +549,27 @@ foreach end $ends {
     set list [lindex $channel_nets $row]
     if {$net ni $list} {lset channel_nets $row [lappend list $net]}
 }
+# the nets that set the loop's phase margin and the sink's release take the tracks nearest
+# their row, each with a spare track beside it, and the supply tracks come next to screen
+# them from the rest
 set track_y {}
-set edge [expr {[lindex $rings 0 1] + $channel_gap}]
-set k 0
-foreach net [lindex $channel_nets 0] {
-    dict set track_y 0 $net [expr {$edge + ($k + 0.5) * $track_pitch}]
-    incr k
+set edges [list [expr {[lindex $rings 0 1] + $channel_gap}] [expr {[lindex $rings 1 0] - $channel_gap}]]
+set depth {}
+foreach row {0 1} direction {1 -1} {
+    set nets [lindex $channel_nets $row]
+    set order {}
+    foreach net [concat $quiet_nets $supply_nets $nets] {
+        if {$net in $nets && $net ni $order} {lappend order $net}
+    }
+    set k 0
+    foreach net $order {
+        dict set track_y $row $net [expr {[lindex $edges $row] + $direction * ($k + 0.5) * $track_pitch}]
+        incr k [expr {$net in $quiet_nets ? 2 : 1}]
+    }
+    lappend depth [expr {[lindex $edges $row] + $direction * $k * $track_pitch}]
 }
-set block_top [expr {$edge + $k * $track_pitch}]
-set edge [expr {[lindex $rings 1 0] - $channel_gap}]
-set k 0
-foreach net [lindex $channel_nets 1] {
-    dict set track_y 1 $net [expr {$edge - ($k + 0.5) * $track_pitch}]
-    incr k
-}
-set block_bottom [expr {$edge - $k * $track_pitch}]
+set block_top [tcl::mathfunc::max [lindex $depth 0] {*}$reach_top]
+set block_bottom [tcl::mathfunc::min [lindex $depth 1] {*}$reach_bottom]
 
 # metal3 drops from the straps to their tracks
 set track_x {}

@@ -2,11 +2,11 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test signoff crossings clean
+.PHONY: all netlists layout test signoff crossings clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/schematic_blocks.spice
 
 # xschem needs a ~/.xschem folder, and undo in memory when runs share a second
 build/netlists/%.spice: xschem/%.sch
@@ -14,26 +14,54 @@ build/netlists/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
 
+# the blocks around the drawn core, as plain subcircuits for signoff/yanlin_core.toml to include
+build/netlists/schematic_blocks.spice: $(filter-out build/netlists/yl_core.spice,$(NETLISTS))
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# magic writes the top cell and its generated device cells into the folder it runs in
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/yl_core.mag
+
+build/layout/yl_core.mag: layout/yl_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/yl_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@
+
 test:
 	python3 -m pip install --quiet numpy pytest
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/yanlin.toml
 
-# corners against the other supply end, outside CI; the rows' verdicts go to doc/crossings.txt
-CROSSINGS := ff_hot:3.0 ss_cold:3.6
-CROSSING_BENCHES := sink stability loadstep modechange startup whole error
+# passives against transistors, outside CI, through a configuration that adds the corners
+CROSSINGS_CONFIG := crossings/yanlin_crossings.toml
+CROSSING_CORNERS := ss_low_rc_cold_3v0 ss_low_rc_cold_3v6 ss_low_rc_hot_3v0 ss_low_rc_hot_3v6 \
+	ff_high_rc_cold_3v0 ff_high_rc_cold_3v6 ff_high_rc_hot_3v0 ff_high_rc_hot_3v6
+CROSSING_BENCHES := sink stability loadstep modechange startup whole dropout iq
+CROSSINGS_OUT ?= build/crossings
+JOBS ?= 2
 
+# signoff sim exits 1 when a row is missed, so the verdicts are kept and the status is
+# returned after the last corner
 crossings: netlists
-	@echo "# written by make crossings: signoff sim rows at each corner with the other supply end" > doc/crossings.txt
-	@for crossing in $(CROSSINGS); do \
-	  corner=$${crossing%%:*}; supply=$${crossing##*:}; \
+	signoff validate $(CROSSINGS_CONFIG)
+	@mkdir -p $(CROSSINGS_OUT)
+	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench but error, whose run takes 20 minutes" > doc/crossings.txt
+	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> doc/crossings.txt
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/yanlin.toml $$bench --corner $$corner --at vdd=$$supply \
-	      | grep '^row' >> doc/crossings.txt || echo "row $$bench: no verdict at $$corner vdd=$$supply" >> doc/crossings.txt; \
+	    log=$(CROSSINGS_OUT)/$$corner.$$bench.log; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	      --out $(CROSSINGS_OUT)/$$corner.$$bench > $$log 2>&1 || status=1; \
+	    grep '^row' $$log >> doc/crossings.txt \
+	      || { echo "row $$bench: no verdict at $$corner, see $$log" >> doc/crossings.txt; status=1; }; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -46,7 +46,7 @@ JOBS ?= 2
 
 # signoff sim exits 1 when a row is missed, so the verdicts are kept and the status is
 # returned after the last corner
-crossings: netlists
+crossings: netlists layout
 	signoff validate $(CROSSINGS_CONFIG)
 	@mkdir -p $(CROSSINGS_OUT)
 	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench but error, whose run takes 20 minutes" > doc/crossings.txt

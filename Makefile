@@ -2,7 +2,7 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout test signoff crossings clean
+.PHONY: all netlists layout test signoff crossings sink-mc100 clean
 
 all: netlists
 
@@ -62,6 +62,31 @@ crossings: netlists layout
 	  done; \
 	done; \
 	exit $$status
+
+# operating points of the sink bench over 100 mismatch samples at tt, with a seed that CI does
+# not use; counts how each operating point was found, from ngspice's notes in every run log
+MC100_SEED ?= 4242
+MC100_OUT ?= build/sink_mc100
+
+sink-mc100: netlists layout
+	@rm -rf $(MC100_OUT)
+	@echo "# written by make sink-mc100: signoff sim signoff/yanlin.toml sink --corner tt --samples 100 --seed $(MC100_SEED)" > doc/sink_mc100.txt
+	@status=0; \
+	signoff sim signoff/yanlin.toml sink --corner tt --samples 100 --seed $(MC100_SEED) -j $(JOBS) \
+	  --out $(MC100_OUT) > $(MC100_OUT).log 2>&1 || status=1; \
+	grep '^row\|^Not a sign-off' $(MC100_OUT).log >> doc/sink_mc100.txt || status=1; \
+	logs=$$(find $(MC100_OUT) -name run.log); \
+	count() { cat $$logs | grep -c "$$1"; }; \
+	echo "run folders: $$(echo $$logs | wc -w) (100 samples and three temperatures)" >> doc/sink_mc100.txt; \
+	echo "operating points solved: $$(count 'Doing analysis')" >> doc/sink_mc100.txt; \
+	echo "  by Newton from the start point: $$(( $$(count 'Doing analysis') - $$(count 'Starting dynamic gmin stepping') ))" >> doc/sink_mc100.txt; \
+	echo "  by dynamic gmin stepping: $$(( $$(count 'Starting dynamic gmin stepping') - $$(count 'Dynamic gmin stepping failed') ))" >> doc/sink_mc100.txt; \
+	echo "  by true gmin stepping: $$(count 'True gmin stepping completed')" >> doc/sink_mc100.txt; \
+	echo "  by source stepping: $$(count 'Source stepping completed')" >> doc/sink_mc100.txt; \
+	echo "  by the transient fallback: $$(count 'Transient op finished successfully')" >> doc/sink_mc100.txt; \
+	echo "  not found (transient fallback failed): $$(count 'Transient op failed')" >> doc/sink_mc100.txt; \
+	test $$(count 'Transient op failed') -eq 0 || status=1; \
+	cat doc/sink_mc100.txt; exit $$status
 
 clean:
 	rm -rf build

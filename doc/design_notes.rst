@@ -109,11 +109,47 @@ mismatch sample at 125 C reached -0.92 %. It is -0.75 % with the new one.
 Operating point
 ---------------
 
-ngspice's Newton, gmin and source stepping fail on this circuit for some corners and mismatch
-samples, and its fallback, a 10 us transient, stops long before the 1 uF output settles. The
-error bench then read 2.18 V at one point of a 2.5 V grid. Every simulation now sets
-``optran 1 1 1 1u 3m 0``, so the fallback is a 3 ms power-up that settles, and every static
-bench checks that the bias left its zero state.
+ngspice's fallback after a failed Newton, gmin and source stepping, a 10 us transient, stops long
+before the 1 uF output settles. The error bench then read 2.18 V at one point of a 2.5 V grid.
+Every simulation now sets ``optran 1 1 1 1u 3m 0``, so the fallback is a 3 ms power-up that
+settles, and every static bench checks that the bias left its zero state.
+
+Newton from ngspice's start point, every node at 0 V, fails on every operating point of the
+regulator, in the first cut and now. ``make sink-mc100`` (sink bench, tt, 100 mismatch samples,
+seed 4242, doc/sink_mc100.txt) found all 412 operating points through the fallbacks: 42 by
+dynamic gmin stepping, 300 by true gmin stepping, 58 by source stepping and 12 (2.9 %) by the
+3 ms transient, and none was lost. The sink bench at tt over 30 samples of seed 11 needed the
+transient for 10 of 132 operating points with the first cut's circuit and for 6 with the present
+one.
+
+The search for the cause used hand decks of one sample (sample 15 of CI's draw at tt, 2.5 V mode)
+with the stepping turned off. A .nodeset of every node at its solved value lets Newton converge.
+Taken out of that set one group at a time, only the OTA's folding node f2 together with its output
+VO cannot be found by Newton while every other node starts at its solution. The core alone, fed
+5 uA by a current source, with FB at VREF and the pass gate held, fails the same way. There,
+setting either cascode gate (ncas from the weak diode XM5, vpc from XM6) by a source lets Newton
+converge, and so does widening XM5 from 1.5 to 6 um, which would take f2 down to 0.13 V and the
+folding sinks to the edge of triode. The whole regulator with both cascode gates set by sources
+still fails, and nodesets of f1 and f2 alone do not help, even at 0.2592 and 0.2554 V against
+0.25924 and 0.25538 V solved (nor anywhere from 0.2 to 0.3 V). The basin is narrow and moves
+with small changes; no node lacks a DC path, the bias starts from its own start-up, and the level
+shifters' latches follow their inputs.
+
+Three attempts at the count of transient fallbacks, each counted over the operating points of
+the sink bench's decks (both modes, operating point only; sets of 66 from CI's draw and from
+seed 11, 206 from the 100-sample draw; 4 and 3 of 66 and 6 of 206 as drawn):
+
+1. .nodeset of the bias nodes (nb, pb, ns, st) at rounded values: 4 and 2 of 66. With the
+   loop's nodes (VOUT, FB, the pass gate) and the core's bias nodes added, the one sample that
+   needed the transient still did.
+2. The bias start-up changed: the injector XM9 at W = 4 um gave 3 and 1 of 66; one pull-up
+   device instead of three gave 2 and 4; a continuous current from the pull-ups into nb, with
+   the switch removed, gave 1 and 2 of 66 and 3 of 206.
+3. As a diagnosis, the bias replaced by ideal current sources: 1 and 0 of 66, but 6 of 206.
+
+A 1 pS shunt on every node (ngspice's gshunt) gave 1 of the 66 of seed 11. None moved the
+count beyond sampling noise, so the circuit is unchanged, and the item stays pending as
+``newton``.
 
 Detector release after the 2.5 V to 1.2 V change
 ------------------------------------------------
@@ -192,8 +228,8 @@ above (33.6 dB there, against 35.3 dB before them):
    it), the load line became flatter than the trim target assumes, and the larger pass leaks more
    at ff, 125 C. It was not taken.
 
-The sign-off run on the schematic after these changes gave 34.2 dB at ff_hot_3v0, 2.5 V mode.
-The row stays unmet and pending.
+The sign-off run on the schematic after these changes gave 34.2 dB at ff_hot_3v0, 2.5 V mode,
+and so did the run of 2026-12-25 with yl_core extracted. The row stays unmet and pending.
 
 Layout of yl_core
 -----------------

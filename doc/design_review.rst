@@ -124,3 +124,82 @@ Second review
        register on a rising SLOAD, and the logic bench must replay the pin sequence of the
        trim procedure for all 32 codes.
      - pending (yl_trim)
+
+Review of the first cut
+-----------------------
+
+The first cut met every transistor row on the schematic at three corners; this review ran its
+benches at conditions no row asked for. Figures below are from the full ``signoff run`` of
+2026-12-25 with yl_core extracted (the run named in the README), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Newton fails on the regulator, so operating points come from ngspice's fallbacks, and
+       a 30-sample sink run at tt with another seed than CI's lost one sample to a failed
+       transient fallback.
+     - high
+     - Not mended at the cause. Newton from the start point fails on every operating point;
+       hand decks place the first trouble at the OTA's folding node f2 with its output VO and
+       the weak diodes that set its cascode gates, and three attempts (nodesets, the bias
+       start-up, an ideal bias as a diagnosis) left the transient count within sampling
+       noise. ``make sink-mc100`` (tt, 100 samples, seed 4242): every sample simulated, 12 of
+       412 operating points by the 3 ms transient, none lost. Sink bench at tt, 30 samples of
+       seed 11: 10 of 132 with the first cut, 6 of 132 now.
+     - make sink-mc100 (doc/sink_mc100.txt); pending (newton); "Operating point" in the
+       design notes
+   * - C2
+     - Sink-off margin at ff, 125 C, no load about 4 sigma: the OTA's output cascode in
+       triode at VO = 0.372 V.
+     - high
+     - A 120 kOhm level shift between VO and the driver gate, with its 1.2 uA supplied into
+       VO and a copy under the balance diode, keeps the output branch saturated (VO 0.595 V at
+       ff, 125 C, no load, hand deck); detector taps 1.5 % below the feedback taps. Margin
+       sigma over mean 0.121 at ff_hot and 0.118 at ff_hot_3v0 over
+       CI's 30 samples (the mean 8.3 and 8.4 sigma from zero); seed 7 at ff_hot and ff_hot_3v0: 0.128 and 0.126.
+     - sink_margin_mc (ff_hot, ff_hot_3v0, 30 samples, at most 1/6); sink_off_mc; the core's
+       sink_off on its extraction
+   * - C3
+     - DISCH stays high 4.4 to 6 us after the output reached its target, so sink and pass
+       conduct together.
+     - medium
+     - The detector's second-stage device M30 at W = 8 um, L = 4 um instead of 40 and 20 um,
+       the same W/L, so the trip is unchanged and o1 carries 60 fF instead of 1.6 pF.
+       Release 0.51 to 0.79 us over the five corners at -40, 27 and 125 C
+       (worst ss_cold, -40 C). In make crossings it misses at ff with high R and C, -40 C, 3.6 V
+       (1.17 us).
+     - release (1 us, -40, 27 and 125 C at every corner); pending (crossings)
+   * - C4
+     - The 1.2 V to 2.5 V change draws 135 to 284 mA from VIN.
+     - medium
+     - Printed at every corner, no limit yet: 11 to 99 mA in the 2.5 V to 1.2 V change and
+       129 to 283 mA in the 1.2 V to 2.5 V change, both worst at ff_hot, -40 C.
+     - modechange prints peak_vin_down_ma and peak_vin_up_ma
+   * - C5
+     - The undershoot was measured against the level before the first step, which can
+       understate a later step's dip.
+     - medium
+     - Each step is measured from the level just before it; the transient dip and the static
+       droop are printed apart; the row's figure is the worst dip.
+     - tests/test_post.py: test_loadstep_measures_each_step_from_its_own_level,
+       test_loadstep_deepest_dip_from_a_higher_level, test_loadstep_dip_and_droop_apart
+   * - C6
+     - The sink's reference amplifier XM4 at the edge of saturation at ss, -40 C (Vds 92 mV,
+       Vdsat 89 mV).
+     - low
+     - The pair's bodies go to VIN, so the body effect raises its threshold: Vds - Vdsat of
+       0.18 to 0.25 V over tt, ss and ff at both temperature ends (hand decks).
+     - mode_down at ss_cold and ss_cold_3v6
+   * - C7
+     - Iq at ff, 125 C about 1.6 times the typical figure.
+     - low
+     - Printed at every corner: 79 uA (ss_cold, 1.2 V mode) to 180 uA (ff_hot,
+       2.5 V mode), 111 and 114 uA at tt. The iq row stays at typical.
+     - iq_corners (stretch row of the project's own, no limit)

@@ -3,7 +3,7 @@
 Yanlin is a PMOS-pass low-dropout regulator hard macro on SKY130, built from g5v0d10v5 devices.
 It runs from VIN of 3.0 to 3.6 V and gives 2.5 V or 1.2 V, chosen by the MODE pin, for loads of
 0 to 50 mA on an external 1 uF capacitor with 10 to 100 mOhm ESR. The output capacitor sets the
-dominant pole. An overshoot detector compares a divider tap 1 % below the feedback tap with VREF
+dominant pole. An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF
 and turns on a current-limited NMOS sink while the output stands above that threshold, so the
 change from 2.5 V to 1.2 V is set by the sink and not by the load. A 5-bit trim in the top leg
 of the divider scales both modes by 0.2 % a step.
@@ -26,47 +26,84 @@ of the divider scales both modes by 0.2 % a step.
 
 ## Results
 
-From `signoff run signoff/yanlin.toml` of 2026-12-24, on the schematic (before yl_core was
-drawn), over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, high R and C) and ff_hot
-(3.6 V, 125 C, low R and C), each row at the temperatures of its own `at` list.
-Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
+From `signoff run signoff/yanlin.toml` of 2026-12-25, with yl_core simulated from its
+extracted layout (capacitance only) and the other blocks from their schematics, over the five
+corners of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V,
+-40 C), both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with
+low R and C. Each row runs at the temperatures of its own `at` list. signoff words every row
+"on the schematic" in this kind of configuration; its note lists the blocks simulated from
+netlists, and yl_core is not among them. Error figures are the worst signed deviation over
+3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.70 % | tt |
-| Whole run, every corner, untrimmed | within 3 % | -0.79 % | ss_cold |
-| Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.29 % | ff_hot |
-| Error after trim, 2.5 V mode | within 1 % | -0.73 % | ss_cold, 125 C |
-| Error after trim, 1.2 V mode | within 1 % | 0.60 % | ff_hot, 125 C |
+| Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.68 % | tt |
+| Whole run, every corner, untrimmed | within 3 % | -0.91 % | ff_hot_3v0 |
+| Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.21 % | ss_cold_3v6 |
+| Error after trim, 2.5 V mode | within 1 % | -0.63 % | ss_cold, 27 C |
+| Error after trim, 1.2 V mode | within 1 % | 0.53 % | ff_hot, 125 C |
 | Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.75 % | tt, 125 C |
-| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.69 % | tt, 125 C |
-| Untrimmed error, 2.5 V mode (printed) | none | -0.90 % | tt |
-| Untrimmed error, 1.2 V mode (printed) | none | -0.70 % | tt |
-| 2.5 V to 1.2 V at no load, to 2 % | 100 us | 37.6 us | ss_cold, 125 C |
-| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.0 us | ss_cold, 125 C |
+| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.59 % | tt, 125 C |
+| Untrimmed error, 2.5 V mode (printed) | none | -0.98 % | tt, 125 C |
+| Untrimmed error, 1.2 V mode (printed) | none | -0.78 % | tt, 125 C |
+| 2.5 V to 1.2 V at no load, to 2 % | 100 us | 36.0 us | ss_cold, 125 C |
+| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.5 us | ss_cold, 125 C |
 | Sink current in regulation | 0.5 uA | 0.21 uA | ff_hot, 125 C |
-| Sink current in regulation, 30 mismatch samples | 0.5 uA | 0.72 nA | tt |
-| Undershoot, 0 to 50 mA in 100 ns | 80 mV | 23.3 mV | ff_hot, 2.5 V, 100 mOhm |
+| Sink current in regulation, 30 mismatch samples | 0.5 uA | 0.21 uA | ff_hot |
+| Undershoot, 0 to 50 mA in 100 ns | 80 mV | 24.8 mV | ff_hot_3v0, 2.5 V, 10 mOhm |
 | Settling to 1 % after the step | 10 us | 0 us (never leaves the band) | every corner |
-| Phase margin at 0, 1 and 50 mA | 45 deg | 55.9 deg | ss_cold, 1.2 V, 50 mA, 10 mOhm, -40 C |
-| Dropout at 50 mA, 2.5 V mode | 350 mV | 324 mV | ss_cold, 125 C |
-| Quiescent current at no load | 120 uA | 113.1 uA | tt, 2.5 V mode |
-| Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 35.9 dB, unmet | ss_cold, 2.5 V |
+| Phase margin at 0, 1 and 50 mA | 45 deg | 50.5 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
+| Dropout at 50 mA, 2.5 V mode | 350 mV | 339 mV | ss_cold, 125 C |
+| Quiescent current at no load | 120 uA | 114.4 uA | tt, 2.5 V mode |
+| Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 34.2 dB, unmet | ff_hot_3v0, 2.5 V |
+| Sink released after the 2.5 V to 1.2 V change (own row) | 1 us | 0.79 us | ss_cold, -40 C |
+| Trip margin, sigma over mean, 30 samples (own row) | 1/6 | 0.121 | ff_hot |
+| Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 
-The sink bench also prints the detector's trip above regulation at no load, referred to the
-comparator input: 7.0 to 8.3 mV at tt over temperature, 5.6 mV at ff_hot, 125 C, and 5.2 mV
-at least, with a mean of 8.0 mV and a sigma of 1.25 mV, over the 30 mismatch samples in both
-modes. The model, its agreement and yield rows, the trim logic and its flow, and the
-planted faults are not built yet. They stand in `signoff/pending`.
+The modechange bench also prints the peak current drawn from VIN: 11 to 99 mA in the 2.5 V to
+1.2 V change and 129 to 283 mA in the 1.2 V to 2.5 V change, both worst at ff_hot, -40 C. No
+limit is set on it yet. The sink bench prints the detector's trip above regulation at no load,
+referred to the comparator input: 8.3 to 9.2 mV without mismatch at the five corners, and a
+mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
 
-The curves below are drawn by `doc/plots.py` from the tables of the same run at tt, on the
-schematic.
+`signoff run signoff/yanlin_core.toml` of the same day judged the drawn core alone: DRC clean
+in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extracted, the planted
+layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),
+SIGNOFF PASS.
+
+The model, its agreement and yield rows, the trim logic and its flow, the second planted circuit
+fault and the fault in the logic are not built yet. They stand in `signoff/pending` with the
+stretch row for supply rejection, the release missed at one crossing of passives against
+transistors, and Newton's failure from the start point (below).
+
+The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
 
 ![Whole run at tt](doc/whole_tt.png)
 
 ![Mode changes at tt](doc/modechange_tt.png)
 
 ![Loop gain at tt](doc/loop_tt.png)
+
+### yl_core as drawn
+
+yl_core measures 443.0 um by 101.4 um (44,920 um2). `make layout` draws it with
+`layout/yl_core.tcl` from the kit's device generators; the picture is drawn by
+`doc/layout_image.py`. "Layout of yl_core" in `doc/design_notes.rst` gives the floorplan and
+the matching.
+
+![yl_core](doc/yl_core_layout.png)
+
+### Runs outside CI
+
+- `make crossings` runs every bench but error at ss with low R and C and at ff with high R and
+  C, at both temperature ends and both supply ends, with the core extracted, and writes
+  `doc/crossings.txt`. In its run of 2026-12-25 every row was met except the release, 1.17 us
+  at ff with high R and C, -40 C, 3.6 V; iq and function_tt, held to tt by the specification,
+  are printed there without a verdict that counts.
+- `make sink-mc100` runs the sink bench at tt over 100 mismatch samples with seed 4242 and
+  writes `doc/sink_mc100.txt`: every sample simulated, and of 412 operating points none came
+  from Newton at its start point, 400 from gmin or source stepping and 12 from the 3 ms
+  transient fallback.
 
 ## Running it
 
@@ -93,7 +130,7 @@ with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `s
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |
 | `yanlin/` | waveform measurements, post-processing of the benches, the trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), and `crossings.txt`, written by `make crossings` (corners at the other supply end, outside CI) |
+| `doc/` | design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` written by `make crossings` and `sink_mc100.txt` written by `make sink-mc100` (both outside CI) |
 
 ## Pins of yl_ldo
 

@@ -198,9 +198,26 @@ The margin still carried the detector's old systematic offset, which the release
 removed. The detector taps now sit 1.5 % below the feedback taps instead of 1 %, which is still
 near the 1 % that the specification names and adds 3 mV at the comparator input. ``signoff sim``
 of the sink bench at ff_hot then gave a trip margin of 7.0 to 11.7 mV over 30 mismatch samples
-with a sigma of 1.08 mV, and 8.3 to 9.0 mV without mismatch at -40, 27 and 125 C. The cost is a
+with a sigma of 1.08 mV, and 8.3 to 9.0 mV without mismatch at -40, 27 and 125 C. A draw of
+seed 7 (30 samples) gave 6.5 to 11.6 mV at ff_hot and 6.7 to 11.9 mV at ff_hot_3v0, sigma over
+mean 0.128 and 0.126, against the 1/6 of the project's row. The cost is a
 longer residue after an overshoot: 1.5 % of 2.5 V takes about 1.9 ms to bleed at 20 uA, so a
 reading 1 ms after an overshoot can stand up to 0.7 % high.
+
+Release at ff with high R and C
+-------------------------------
+
+``make crossings`` gave a release of 1.17 us at ff with high R and C, -40 C, 3.6 V, against the
+project's own 1 us row. A hand deck of that run (yl_core extracted) shows no fight there: the
+pass is off while the sink pulls the output down at 36 mV/us, the tap crosses VREF three times
+within 0.4 us although the output falls steadily, and the detector's o1 then takes
+0.8 us to fall from 1.76 V, where the first stage's reference-side device has sat in triode,
+to the second stage's trip. The output reaches 1.187 V before DISCH falls.
+
+One attempt, not taken: a second tail source of 10 uA, switched in by o2 while the detector is
+tripped, so Iq in regulation is unchanged. The first release came 1.13 us after the tap's first
+fall, but the pass then lifted the output to 1.2465 V, 46 mV above 1.2 V and above the trip;
+the detector tripped again and the release became 3.85 us. The case stays pending.
 
 Headroom of the sink's reference amplifier
 ------------------------------------------

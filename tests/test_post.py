@@ -135,11 +135,15 @@ def load_table(path, dips, tau=1e-6, levels=(1.2, 1.2, 1.2), droops=(0.004, 0.00
     write_table(path, ["time", "v(vout)", "i(vload)"], [t, vout, load])
 
 
+def loadstep_figures(folder, capsys, dips, **table):
+    load_table(folder / "load.txt", dips, **table)
+    post.loadstep(folder)
+    return figures(capsys)
+
+
 def test_loadstep_picks_the_deepest_dip_in_any_order(tmp_path, capsys):
     for dips in ((0.03, 0.06, 0.02), (0.06, 0.02, 0.03), (0.02, 0.03, 0.06)):
-        load_table(tmp_path / "load.txt", dips)
-        post.loadstep(tmp_path)
-        values = figures(capsys)
+        values = loadstep_figures(tmp_path, capsys, dips)
         assert values["undershoot_mv"][0] == pytest.approx(60, rel=1e-3)
         assert values["dip_mv"][0] == pytest.approx(60, rel=1e-3)
 
@@ -147,9 +151,7 @@ def test_loadstep_picks_the_deepest_dip_in_any_order(tmp_path, capsys):
 def test_loadstep_measures_each_step_from_its_own_level(tmp_path, capsys):
     # the same 20 mV dip from three levels; against the first level it would read 35 mV
     for levels in ((1.2, 1.215, 1.185), (1.185, 1.2, 1.215), (1.215, 1.185, 1.2)):
-        load_table(tmp_path / "load.txt", (0.02, 0.02, 0.02), levels=levels)
-        post.loadstep(tmp_path)
-        values = figures(capsys)
+        values = loadstep_figures(tmp_path, capsys, (0.02, 0.02, 0.02), levels=levels)
         assert values["undershoot_mv"][0] == pytest.approx(20, rel=1e-3)
         assert values["dip_mv"][0] == pytest.approx(20, rel=1e-3)
         assert values["droop_mv"][0] == pytest.approx(4, rel=1e-3)
@@ -159,9 +161,8 @@ def test_loadstep_deepest_dip_from_a_higher_level(tmp_path, capsys):
     for order in ((0, 1, 2), (2, 1, 0)):
         levels = np.array([1.2, 1.21, 1.19])[list(order)]
         dips = np.array([0.01, 0.03, 0.02])[list(order)]
-        load_table(tmp_path / "load.txt", dips, levels=levels)
-        post.loadstep(tmp_path)
-        assert figures(capsys)["undershoot_mv"][0] == pytest.approx(30, rel=1e-3)
+        values = loadstep_figures(tmp_path, capsys, dips, levels=levels)
+        assert values["undershoot_mv"][0] == pytest.approx(30, rel=1e-3)
 
 
 def test_loadstep_dip_and_droop_apart(tmp_path, capsys):
@@ -169,22 +170,17 @@ def test_loadstep_dip_and_droop_apart(tmp_path, capsys):
     dips = (0.010, 0.015, 0.012)
     droops = (0.025, 0.020, 0.030)
     for order in ((0, 1, 2), (2, 0, 1)):
-        load_table(tmp_path / "load.txt", [dips[i] for i in order], tau=0.5e-6,
-                   droops=[droops[i] for i in order])
-        post.loadstep(tmp_path)
-        values = figures(capsys)
+        values = loadstep_figures(tmp_path, capsys, [dips[i] for i in order], tau=0.5e-6,
+                                  droops=[droops[i] for i in order])
         assert values["dip_mv"][0] == pytest.approx(15, rel=1e-3)
         assert values["droop_mv"][0] == pytest.approx(30, rel=1e-3)
         assert values["undershoot_mv"][0] == pytest.approx(30, rel=1e-3)
 
 
 def test_loadstep_settling_against_final_value(tmp_path, capsys):
-    load_table(tmp_path / "load.txt", (0.03, 0.03, 0.03), tau=1e-6)
-    post.loadstep(tmp_path)
-    settle = figures(capsys)["settle_us"][0]
-    load_table(tmp_path / "load.txt", (0.03, 0.03, 0.03), tau=2e-6)
-    post.loadstep(tmp_path)
-    assert figures(capsys)["settle_us"][0] == pytest.approx(2 * settle, rel=0.02)
+    settle = loadstep_figures(tmp_path, capsys, (0.03, 0.03, 0.03), tau=1e-6)["settle_us"][0]
+    slower = loadstep_figures(tmp_path, capsys, (0.03, 0.03, 0.03), tau=2e-6)["settle_us"][0]
+    assert slower == pytest.approx(2 * settle, rel=0.02)
     assert 1 < settle < 10
 
 

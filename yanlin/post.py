@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yanlin.measure import (MeasureError, dropout, mean_between, percent_error,
+from yanlin.measure import (MeasureError, dropout, mean_between, overshoot, percent_error,
                             phase_margin, read_table, settle_time, undershoot, worst)
 
 TARGETS = {0: 1.2, 1: 2.5}
@@ -56,13 +56,6 @@ def release_delay(t, tap, vref, disch, vin, down, up):
     return releases[-1] - trips[0]
 
 
-def peak(t, signal, start, stop):
-    inside = (t >= start) & (t <= stop)
-    if not inside.any():
-        raise MeasureError(f"no samples between {start:g} and {stop:g}")
-    return float(np.max(signal[inside]))
-
-
 # benches
 
 def stability(folder):
@@ -105,8 +98,9 @@ def modechange(folder):
                                            table["v(vin)"], down, up))
 
     drawn = -table["i(vin)"]
-    show("peak_vin_down_ma", 1e3 * peak(t, drawn, down, up))
-    show("peak_vin_up_ma", 1e3 * peak(t, drawn, up, t[-1]))
+    # the peak current drawn is its excursion above zero
+    show("peak_vin_down_ma", 1e3 * overshoot(t, drawn, down, up, 0.0))
+    show("peak_vin_up_ma", 1e3 * overshoot(t, drawn, up, t[-1], 0.0))
 
 
 def loadstep(folder):

@@ -51,6 +51,7 @@ crossings: netlists layout
 	@mkdir -p $(CROSSINGS_OUT)
 	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench but error, whose run takes 20 minutes" > doc/crossings.txt
 	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> doc/crossings.txt
+	@echo "# yl_core is simulated from its extracted layout and the other blocks from their schematics; signoff words each row 'on the schematic' in this kind of configuration" >> doc/crossings.txt
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \

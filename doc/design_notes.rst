@@ -5,8 +5,9 @@ Each entry is a failure met while the transistors were brought up, first at typi
 over the corners and the review of the first cut, with its cause and the fix that closed it.
 Figures are from ngspice on the schematic, from the ``signoff sim`` run of the bench named, or
 from a hand deck (the kit's models at the corner named, the leaf netlists and one bench's
-stimulus) where none is named, made just after each fix. Later fixes moved some of them; the
-README holds those of the last whole run.
+stimulus) where none is named, made just after each fix. A figure from a run with yl_core
+simulated from its extracted layout says so. Later fixes moved some of them; the README holds
+those of the last whole run.
 
 Port names against net names
 ----------------------------
@@ -119,14 +120,14 @@ regulator, in the first cut and now. ``make sink-mc100`` (sink bench, tt, 100 mi
 seed 4242, doc/sink_mc100.txt) found all 412 operating points through the fallbacks: 42 by
 dynamic gmin stepping, 300 by true gmin stepping, 58 by source stepping and 12 (2.9 %) by the
 3 ms transient, and none was lost. The sink bench at tt over 30 samples of seed 11 needed the
-transient for 10 of 132 operating points with the first cut's circuit and for 6 with the present
-one.
+transient for 10 of 132 operating points with the first cut's circuit (all on the schematic) and
+for 6 with the present one (yl_core extracted).
 
-The search for the cause used hand decks of one sample (sample 15 of CI's draw at tt, 2.5 V mode)
-with the stepping turned off. A .nodeset of every node at its solved value lets Newton converge.
+The search for the cause used hand decks of one sample (sample 15 of CI's draw at tt, 2.5 V mode,
+taken from the run folder of ``signoff sim`` with yl_core extracted) with the stepping turned off. A .nodeset of every node at its solved value lets Newton converge.
 Taken out of that set one group at a time, only the OTA's folding node f2 together with its output
-VO cannot be found by Newton while every other node starts at its solution. The core alone, fed
-5 uA by a current source, with FB at VREF and the pass gate held, fails the same way. There,
+VO cannot be found by Newton while every other node starts at its solution. The core alone, from its
+schematic netlist, fed 5 uA by a current source, with FB at VREF and the pass gate held, fails the same way. There,
 setting either cascode gate (ncas from the weak diode XM5, vpc from XM6) by a source lets Newton
 converge, and so does widening XM5 from 1.5 to 6 um, which would take f2 down to 0.13 V and the
 folding sinks to the edge of triode. The whole regulator with both cascode gates set by sources
@@ -136,7 +137,7 @@ with small changes; no node lacks a DC path, the bias starts from its own start-
 shifters' latches follow their inputs.
 
 Three attempts at the count of transient fallbacks, each counted over the operating points of
-the sink bench's decks (both modes, operating point only; sets of 66 from CI's draw and from
+the sink bench's decks from the run folders, yl_core extracted (both modes, operating point only; sets of 66 from CI's draw and from
 seed 11, 206 from the 100-sample draw; 4 and 3 of 66 and 6 of 206 as drawn):
 
 1. .nodeset of the bias nodes (nb, pb, ns, st) at rounded values: 4 and 2 of 66. With the

@@ -152,7 +152,7 @@ benches at conditions no row asked for. Figures below are from the full ``signof
        start-up, an ideal bias as a diagnosis) left the transient count within sampling
        noise. ``make sink-mc100`` (tt, 100 samples, seed 4242): every sample simulated, 12 of
        412 operating points by the 3 ms transient, none lost. Sink bench at tt, 30 samples of
-       seed 11: 10 of 132 with the first cut, 6 of 132 now.
+       seed 11: 10 of 132 with the first cut (schematic), 6 of 132 now (yl_core extracted).
      - make sink-mc100 (doc/sink_mc100.txt); pending (newton); "Operating point" in the
        design notes
    * - C2
@@ -160,10 +160,11 @@ benches at conditions no row asked for. Figures below are from the full ``signof
        triode at VO = 0.372 V.
      - high
      - A 120 kOhm level shift between VO and the driver gate, with its 1.2 uA supplied into
-       VO and a copy under the balance diode, keeps the output branch saturated (VO 0.595 V at
-       ff, 125 C, no load, hand deck); detector taps 1.5 % below the feedback taps. Margin
-       sigma over mean 0.121 at ff_hot and 0.118 at ff_hot_3v0 over
-       CI's 30 samples (the mean 8.3 and 8.4 sigma from zero); seed 7 at ff_hot and ff_hot_3v0: 0.128 and 0.126.
+       VO and a copy under the balance diode, keeps the output branch saturated (VO 0.595 V
+       at ff, 125 C, no load, hand deck on the schematic); detector taps 1.5 % below the
+       feedback taps. Margin sigma over mean 0.121 at ff_hot and 0.118 at ff_hot_3v0 over
+       CI's 30 samples (the mean 8.3 and 8.4 sigma from zero); 0.128 and 0.126 over 30
+       samples of seed 7 (``signoff sim``, yl_core extracted).
      - sink_margin_mc (ff_hot, ff_hot_3v0, 30 samples, at most 1/6); sink_off_mc; the core's
        sink_off on its extraction
    * - C3
@@ -195,7 +196,8 @@ benches at conditions no row asked for. Figures below are from the full ``signof
        Vdsat 89 mV).
      - low
      - The pair's bodies go to VIN, so the body effect raises its threshold: Vds - Vdsat of
-       0.18 to 0.25 V over tt, ss and ff at both temperature ends (hand decks).
+       0.18 to 0.25 V over tt, ss and ff at both temperature ends (hand decks on the
+       schematic).
      - mode_down at ss_cold and ss_cold_3v6
    * - C7
      - Iq at ff, 125 C about 1.6 times the typical figure.

@@ -63,8 +63,8 @@ netlists, and yl_core is not among them. Error figures are the worst signed devi
 The modechange bench also prints the peak current drawn from VIN: 11 to 99 mA in the 2.5 V to
 1.2 V change and 129 to 283 mA in the 1.2 V to 2.5 V change, both worst at ff_hot, -40 C. No
 limit is set on it yet. The sink bench prints the detector's trip above regulation at no load,
-referred to the comparator input: 8.3 to 9.2 mV without mismatch at the five corners, and a
-mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
+referred to the comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at
+-40, 27 and 125 C, and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
 
 `signoff run signoff/yanlin_core.toml` of the same day judged the drawn core alone: DRC clean
 in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extracted, the planted

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from yanlin import trim
@@ -42,3 +44,19 @@ def test_reading_must_be_a_positive_number():
         trim.pick_code(float("nan"))
     with pytest.raises(ValueError):
         trim.pick_code(0.0)
+
+
+def test_pin_sequence_shifts_trim4_first_then_loads():
+    events = trim.pin_sequence(-5)
+    rising = [sdi for (_, sclk, sdi, _), (_, before, _, _) in zip(events[1:], events) if sclk and not before]
+    assert rising == trim.code_bits(-5) == [1, 1, 0, 1, 1]
+    times = [time for time, *_ in events]
+    assert times == sorted(times)
+    loads = [time for time, _, _, sload in events if sload]
+    assert len(loads) == 1 and loads[0] > max(time for time, sclk, _, _ in events if sclk)
+
+
+def test_committed_sequences_match_the_procedure(tmp_path):
+    written = trim.write_sequences(tmp_path / "sequences.txt") or tmp_path / "sequences.txt"
+    committed = Path(__file__).parent / "cases/trim_sequences.txt"
+    assert committed.read_text() == written.read_text()

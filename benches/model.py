@@ -1,0 +1,60 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from yanlin import fixture, model, trim
+from yanlin.measure import MeasureError
+
+MODES = ((1, "2v5"), (0, "1v2"))
+CODES = range(trim.CODE_MIN, trim.CODE_MAX + 1)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # transistors first, then the blocks of the same run and so of the same mismatch draw
+    control = []
+    for mode, tag in MODES:
+        control += fixture.closed_output(f"vout_{tag}", mode=mode)
+    for mode, tag in MODES:
+        control += fixture.balance(f"amp_{tag}", mode, fixture.TARGETS[mode])
+        for code in CODES:
+            control += fixture.divider_ratio(f"beta_{tag}_{fixture.code_name(code)}", mode, code,
+                                             fixture.TARGETS[mode])
+    figures = fixture.simulate("model", "yanlin static-error model", control, folder)
+
+    inl = []
+    dnl = []
+    for mode, tag in MODES:
+        (measured,) = fixture.expect(figures, [f"vout_{tag}"], folder)
+        vref, offset, gain = fixture.amplifier(figures, f"amp_{tag}", folder)
+        ratios = fixture.expect(figures, [f"beta_{tag}_{fixture.code_name(code)}"
+                                          for code in CODES], folder)
+        beta = ratios[list(CODES).index(0)]
+        predicted = model.output(vref, offset, beta, gain, fixture.TARGETS[mode])
+        step, deviation = model.trim_fit(list(CODES), ratios)
+        inl.append(deviation[np.argmax(np.abs(deviation))])
+        dnl.append(model.worst_step_error(list(CODES), ratios))
+        print(f"agree_{tag}_mv = {(predicted - measured) * 1e3:.6g}")
+        print(f"vout_model_{tag}_v = {predicted:.8g}")
+        print(f"vout_transistors_{tag}_v = {measured:.8g}")
+        print(f"offset_{tag}_mv = {offset * 1e3:.6g}")
+        print(f"gain_{tag}_db = {20 * np.log10(gain):.5g}")
+        print(f"beta_{tag} = {beta:.8g}")
+        print(f"step_{tag}_pct = {step * 100:.6g}")
+    print(f"trim_inl_lsb = {max(inl, key=abs):.4g}")
+    print(f"trim_dnl_lsb = {max(dnl, key=abs):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

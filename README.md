@@ -71,10 +71,10 @@ in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extra
 layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),
 SIGNOFF PASS.
 
-The model, its agreement and yield rows, the trim logic and its flow, the second planted circuit
-fault and the fault in the logic are not built yet. They stand in `signoff/pending` with the
-stretch row for supply rejection, the release missed at one crossing of passives against
-transistors, and Newton's failure from the start point (below).
+The model, its agreement and yield rows, the flow of the trim logic and the second planted
+circuit fault are not built yet. They stand in `signoff/pending` with the stretch row for supply
+rejection, the release missed at one crossing of passives against transistors, and Newton's
+failure from the start point (below).
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
 
@@ -116,8 +116,9 @@ Two commands, from the repository's root on a machine with the tools below:
 are copied unchanged into `signoff/yanlin.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is a row of `signoff/pending`.
 
-Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, GNU make, Python 3.11
-with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `signoff`.
+Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, GNU make, Icarus
+Verilog 12 or later (installed by `.ci/run` from Debian when it is missing), Python 3.11 with numpy
+and pytest (installed by `.ci/run` and `make test` from PyPI), and `signoff`.
 
 ## Layout of the repository
 
@@ -127,7 +128,9 @@ with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `s
 | `layout/yl_core.tcl` | the Magic script that draws yl_core, run by `make layout` into `build/layout/` |
 | `spice/yl_ldo.spice` | the macro, hand-written SPICE over the leaf cells |
 | `benches/` | one ngspice deck a figure, the board around the macro, and the error bench (Python) |
+| `benches/logic/` | the self-checking testbench of yl_trim and its reset test, run by `benches/logic.py` |
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |
+| `rtl/yl_trim.sv` | the serial trim register, in SystemVerilog |
 | `yanlin/` | waveform measurements, post-processing of the benches, the trim procedure |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` written by `make crossings` and `sink_mc100.txt` written by `make sink-mc100` (both outside CI) |
@@ -152,3 +155,30 @@ above 2.5 V, the 1 mA point of the tt load line that puts the no-load and 50 mA 
 far from 2.5 V. Both figures are constants in `yanlin/trim.py` until the model supplies them.
 The error bench runs this procedure on the transistors at 27 C and then verifies both modes at
 the row's temperature.
+
+## Serial trim register
+
+yl_trim holds the trim code for yl_ldo_top, on VDIG. The code is shifted in on rising SCLK with
+TRIM[4] first and copied to TRIM on a rising SLOAD, so the outputs hold still while a new code is
+shifted. RST_N clears both registers to 00000 without a clock. SDO is the last stage of the shift
+register, and five further clocks read the shifted code back with TRIM[4] first. The trim
+procedure writes at 10 MHz, and `python3 -m yanlin.trim` writes its pin sequence for every code
+to `tests/cases/trim_sequences.txt`.
+
+| Pin | Direction | Function |
+|---|---|---|
+| SCLK | input | shift clock, rising edge |
+| SDI | input | serial data, TRIM[4] first |
+| SLOAD | input | copies the shift register to TRIM on its rising edge |
+| RST_N | input | asynchronous reset, active low |
+| SDO | output | last stage of the shift register |
+| TRIM[4:0] | output | trim code, two's complement |
+
+`benches/logic.py` simulates two testbenches with Icarus and prints two figures. The
+self-checking testbench replays the pin sequence of all 32 codes, reads each code back through
+SDO, and then drives 20,000 random steps of SCLK, SDI, SLOAD and RST_N from a fixed seed, with
+310 resets among them. One pin changes a step and the steps are 10 ns apart, so SDI never moves
+at a clock edge. TRIM and SDO are compared after every step with a model that keeps the last five
+bits written since reset, and `failures` counts the mismatches. The reset test asserts RST_N
+while every other input is unknown or floating, then raises SCLK and SLOAD and returns them to
+unknown levels while the reset is held, and `unknown_outputs` counts the output bits left X or Z.

@@ -2,7 +2,7 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout test signoff crossings sink-mc100 clean
+.PHONY: all netlists layout flow test signoff crossings sink-mc100 clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ build/layout/yl_core.mag: layout/yl_core.tcl
 	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/yl_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $@
+
+# yl_trim through OpenROAD-flow-scripts into build/flow, with its slack at the slow and fast corners
+flow:
+	flow/run.sh
 
 test:
 	python3 -m pip install --quiet numpy pytest

@@ -71,7 +71,7 @@ in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extra
 layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),
 SIGNOFF PASS.
 
-The model, its agreement and yield rows, the trim logic and its flow, the second planted circuit
+The model, its agreement and yield rows, the benches of the trim logic, the second planted circuit
 fault and the fault in the logic are not built yet. They stand in `signoff/pending` with the
 stretch row for supply rejection, the release missed at one crossing of passives against
 transistors, and Newton's failure from the start point (below).
@@ -92,6 +92,41 @@ yl_core measures 443.0 um by 101.4 um (44,920 um2). `make layout` draws it with
 the matching.
 
 ![yl_core](doc/yl_core_layout.png)
+
+### yl_trim through OpenROAD
+
+`flow/run.sh` puts `rtl/yl_trim.sv` through the stock OpenROAD-flow-scripts on sky130hd, with
+`flow/config.mk` and `flow/constraint.sdc`. It is run by `make flow` into `build/flow/`, and by
+signoff as the bench flow into its own run folder. The routed block is then timed by
+`flow/slack.tcl` with its extracted parasitics and a 5 % derate, at the slow Liberty corner
+(ss, 100 C, 1.60 V) and at the fast one (ff, -40 C, 1.95 V), one corner loaded at a time. The
+router's violation count is read from the detailed-route log. Yosys's gate-level netlist in
+sky130_fd_sc_hd cells is kept at `build/flow/results/sky130hd/yl_trim/base/1_2_yosys.v`.
+
+The constraints follow the serial write of the trim procedure.
+
+| Pin | Constraint |
+|---|---|
+| SCLK | clock, 100 ns period |
+| SLOAD | clock of 100 ns in phase with SCLK, high for 50 ns, because it rises one period after the last shift |
+| SDI | 0 to 20 ns after the falling edge of SCLK |
+| SDO | output delay of 0 to 30 ns against SCLK |
+| TRIM[4:0] | output delay of 0 to 30 ns against SLOAD |
+| RST_N | asynchronous, at most 50 ns to every register, no removal check |
+
+The shift register's hold check against SLOAD is removed, because the next write's first SCLK
+edge comes at least a period after SLOAD rises. Port delays count from the mean clock arrival at
+the registers, so timing is repaired once more after the clock tree is built.
+
+| Row | Limit | Value |
+|---|---|---|
+| Setup slack, slow corner | 0 ns | 29.095 ns |
+| Hold slack, slow corner | 0 ns | 0.635 ns |
+| Setup slack, fast corner | 0 ns | 29.577 ns |
+| Hold slack, fast corner | 0 ns | 0.159 ns |
+| Router violations | 0 | 0 |
+
+These are the figures of `signoff sim signoff/yanlin.toml flow`, which takes about a minute.
 
 ### Runs outside CI
 
@@ -116,7 +151,8 @@ Two commands, from the repository's root on a machine with the tools below:
 are copied unchanged into `signoff/yanlin.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is a row of `signoff/pending`.
 
-Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, GNU make, Python 3.11
+Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, OpenROAD and Yosys
+with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3.11
 with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `signoff`.
 
 ## Layout of the repository
@@ -125,6 +161,8 @@ with numpy and pytest (installed by `.ci/run` and `make test` from PyPI), and `s
 |---|---|
 | `xschem/` | leaf cells: yl_bias, yl_core, yl_pass, yl_divider, yl_sink, yl_level_shifter |
 | `layout/yl_core.tcl` | the Magic script that draws yl_core, run by `make layout` into `build/layout/` |
+| `rtl/yl_trim.sv` | the serial trim register |
+| `flow/` | the OpenROAD flow of yl_trim: configuration, constraints, the post-tree repair, the run script and the timing script |
 | `spice/yl_ldo.spice` | the macro, hand-written SPICE over the leaf cells |
 | `benches/` | one ngspice deck a figure, the board around the macro, and the error bench (Python) |
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |

@@ -7,11 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from yanlin import fixture, model, trim
+from yanlin import fixture, model
 from yanlin.measure import MeasureError
 
 MODES = ((1, "2v5"), (0, "1v2"))
-CODES = range(trim.CODE_MIN, trim.CODE_MAX + 1)
+CODES = fixture.CODES
 
 
 def main():
@@ -35,11 +35,11 @@ def main():
         vref, offset, gain = fixture.amplifier(figures, f"amp_{tag}", folder)
         ratios = fixture.expect(figures, [f"beta_{tag}_{fixture.code_name(code)}"
                                           for code in CODES], folder)
-        beta = ratios[list(CODES).index(0)]
+        beta = ratios[CODES.index(0)]
         predicted = model.output(vref, offset, beta, gain, fixture.TARGETS[mode])
-        step, deviation = model.trim_fit(list(CODES), ratios)
+        step, deviation = model.trim_fit(CODES, ratios)
         inl.append(deviation[np.argmax(np.abs(deviation))])
-        dnl.append(model.worst_step_error(list(CODES), ratios))
+        dnl.append(model.worst_step_error(CODES, ratios))
         print(f"agree_{tag}_mv = {(predicted - measured) * 1e3:.6g}")
         print(f"vout_model_{tag}_v = {predicted:.8g}")
         print(f"vout_transistors_{tag}_v = {measured:.8g}")

@@ -7,21 +7,22 @@ from yanlin import trim
 
 def test_code_from_a_low_reading():
     # 0.6 % low against the target needs +3 steps of 0.2 %
-    target = trim.read_target()
-    assert trim.pick_code(target / 1.006) == 3
-    assert trim.pick_code(target / 0.994) == -3
+    target = 2.506
+    assert trim.pick_code(target / 1.006, target, 0.002) == 3
+    assert trim.pick_code(target / 0.994, target, 0.002) == -3
+    assert trim.pick_code(target / 1.006, target, 0.001) == 6
 
 
 def test_code_rounds_to_the_nearest_step():
     target = 2.5
-    assert trim.pick_code(target / (1 + 0.0029), target) == 1
-    assert trim.pick_code(target / (1 + 0.0031), target) == 2
-    assert trim.pick_code(target * (1 + 0.0031), target) == -2
+    assert trim.pick_code(target / (1 + 0.0029), target, 0.002) == 1
+    assert trim.pick_code(target / (1 + 0.0031), target, 0.002) == 2
+    assert trim.pick_code(target * (1 + 0.0031), target, 0.002) == -2
 
 
 def test_code_is_clamped_to_the_register():
-    assert trim.pick_code(2.0) == 15
-    assert trim.pick_code(3.0) == -16
+    assert trim.pick_code(2.0, 2.5, 0.002) == 15
+    assert trim.pick_code(3.0, 2.5, 0.002) == -16
 
 
 def test_bits_are_twos_complement_msb_first():
@@ -41,9 +42,31 @@ def test_bits_refuse_codes_outside_the_register():
 
 def test_reading_must_be_a_positive_number():
     with pytest.raises(ValueError):
-        trim.pick_code(float("nan"))
+        trim.pick_code(float("nan"), 2.5, 0.002)
     with pytest.raises(ValueError):
-        trim.pick_code(0.0)
+        trim.pick_code(0.0, 2.5, 0.002)
+    with pytest.raises(ValueError):
+        trim.pick_code(2.5, 2.5, -0.002)
+
+
+def test_constants_from_the_model():
+    # a divider whose 1 / beta grows 0.2 % a code, and a load line of 2.510, 2.506 and 2.490 V
+    codes = list(range(-16, 16))
+    ratios = [0.24 / (1 + 0.002 * code) for code in codes]
+    step, target = trim.constants(codes, ratios, [2.510, 2.506, 2.490])
+    assert step == pytest.approx(0.002)
+    assert target == pytest.approx(2.5 * 2.506 / 2.5)
+    step, target = trim.constants(codes, ratios, [2.500, 2.499, 2.480])
+    assert target == pytest.approx(2.5 * 2.499 / 2.490)
+
+
+def test_verify_checks_both_modes():
+    assert trim.verify({1: 2.51, 0: 1.203})[0]
+    assert not trim.verify({1: 2.51, 0: 1.21})[0]
+    assert trim.verify({1: 2.49, 0: 1.2})[0]
+    assert not trim.verify({1: 2.485, 0: 1.2})[0]
+    passed, errors = trim.verify({1: 2.4, 0: 1.2})
+    assert not passed and errors[1] == pytest.approx(-0.04) and errors[0] == 0
 
 
 def test_pin_sequence_shifts_trim4_first_then_loads():

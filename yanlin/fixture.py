@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from yanlin import model, trim
 from yanlin.measure import MeasureError
 
@@ -43,7 +45,7 @@ FIGURE = re.compile(r"^(fig_\w+) = (\S+)$")
 
 def settings(temp=None, vin=None, load=None, mode=None, code=None, loop=None, vx=None,
              vforce=None):
-    lines = [] if temp is None else [f"option temp={temp}"]
+    lines = []
     for name, value in (("vin_set", vin), ("load_set", load), ("mode_set", mode),
                         ("loop", loop), ("vx_set", vx), ("vforce_set", vforce)):
         if value is not None:
@@ -51,7 +53,8 @@ def settings(temp=None, vin=None, load=None, mode=None, code=None, loop=None, vx
     if code is not None:
         lines += [f"alterparam b{4 - position}={bit}"
                   for position, bit in enumerate(trim.code_bits(code))]
-    return lines + ["reset"]
+    # reset reads the deck's .temp again, so the temperature is set after it
+    return lines + ["reset"] + ([] if temp is None else [f"option temp={temp}"])
 
 
 def live_checks():
@@ -83,28 +86,36 @@ def divider_ratio(name, mode, code, held, temp=None):
     ]
 
 
-def deck_text(title, control):
-    circuit = CIRCUIT.format(header=os.environ["SIGNOFF_HEADER"],
+def deck_text(title, control, header=None):
+    circuit = CIRCUIT.format(header=header or os.environ["SIGNOFF_HEADER"],
                              netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
     return "\n".join([f"* {title}", circuit, ".control", "set numdgt=12",
                       "optran 1 1 1 1u 3m 0", *control, ".endc", ".end", ""])
 
 
-def simulate(name, title, control, folder):
+def simulate(name, title, control, folder, header=None):
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck_text(title, control))
+    path.write_text(deck_text(title, control, header))
     log = path.with_suffix(".log")
-    with open(log, "w") as out:
+    # ngspice's notes go to stderr unbuffered and would split the printed lines
+    with open(log, "w") as out, open(path.with_suffix(".err"), "w") as err:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1800)
+                                stderr=err, timeout=1800)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
+    return read_figures(log.read_text(), log)
+
+
+def read_figures(text, log):
     figures = {}
-    for line in log.read_text().splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            figures[match.group(1)[len("fig_"):]] = float(match.group(2))
+            value = float(match.group(2))
+            if not np.isfinite(value):
+                raise MeasureError(f"{match.group(1)} is {value}, see {log}")
+            figures[match.group(1)[len("fig_"):]] = value
     return figures
 
 
@@ -116,10 +127,10 @@ def expect(figures, names, log):
 
 
 def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0):
-    # the error amplifier's balance with the output held: its feedback input is swept in three
-    # passes for zero net current into the output, because the pass runs below threshold at no
-    # load and the current is far from linear over a millivolt; G_m comes from +-0.1 mV about the
-    # balance and G_out from a 2 mV step of the held output
+    # the error amplifier's balance with the output held: its feedback input is swept for zero
+    # net current into the output, first in 2 mV and then in 0.25 mV steps, because the pass
+    # runs below threshold at no load and the current is far from linear over a millivolt; a
+    # last sweep of three inputs at three held outputs gives the crossing, G_m and G_out
     return settings(temp=temp, vin=vin, load=load, mode=mode, code=code, loop=0,
                     vforce=held) + [
         "dc vx 0.56 0.64 2e-3",
@@ -127,39 +138,75 @@ def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0):
         "meas dc coarse when net=0",
         "let low = coarse - 3e-3",
         "let high = coarse + 3e-3",
-        "dc vx $&low $&high 1e-4",
+        "dc vx $&low $&high 2.5e-4",
         "let net = i(vforce)",
         "meas dc medium when net=0",
-        "let low = medium - 1.5e-4",
-        "let high = medium + 1.5e-4",
-        "dc vx $&low $&high 5e-6",
-        "let net = i(vforce)",
-        f"meas dc fig_{name}_input when net=0",
-        f"meas dc i_low find net at=fig_{name}_input-1e-4",
-        f"meas dc i_high find net at=fig_{name}_input+1e-4",
-        f"let fig_{name}_gm = (i_low - i_high)/2e-4",
-        f"print fig_{name}_input fig_{name}_gm",
-        f"alterparam vx_set=$&fig_{name}_input",
-        f"alterparam vforce_set={held - 1e-3}",
-        "reset",
-        "op",
-        f"let fig_{name}_below = i(vforce)",
-        f"let fig_{name}_vref = v(xboard.vref)",
-        f"print fig_{name}_below fig_{name}_vref",
-        f"alterparam vforce_set={held + 1e-3}",
-        "reset",
-        "op",
-        f"let fig_{name}_above = i(vforce)",
-        f"print fig_{name}_above",
+        "let low = medium - 6e-5",
+        "let high = medium + 9e-5",
+        f"dc vx $&low $&high 6e-5 vforce {held - 1e-3} {held + 1.5e-3} 1e-3",
+    ] + [line for index in range(9) for line in (
+        f"let fig_{name}_x{index} = v(fbx)[{index}]",
+        f"let fig_{name}_v{index} = v(vout)[{index}]",
+        f"let fig_{name}_i{index} = i(vforce)[{index}]",
+    )] + [
+        f"let fig_{name}_vref = v(xboard.vref)[4]",
+        "print " + " ".join(f"fig_{name}_{kind}{index}" for index in range(9) for kind in "xvi"),
+        f"print fig_{name}_vref",
     ]
 
 
 def amplifier(figures, name, log):
-    # reference, offset at the balance, and the gain G_m / G_out
-    vin, gm, vref, below, above = expect(
-        figures, [f"{name}_{key}" for key in ("input", "gm", "vref", "below", "above")], log)
-    return vref, vin - vref, model.gain(gm, (below - above) / 2e-3)
+    """Reference, offset and gain G_m / G_out from the last sweep of balance().
+
+    At each held output the net current is a parabola through three inputs; its root at the
+    middle output is the balance, and G_m and G_out are its slopes there.
+    """
+    keys = [f"{name}_{kind}{index}" for index in range(9) for kind in "xvi"]
+    values = np.array(expect(figures, keys, log)).reshape(3, 3, 3)
+    (vref,) = expect(figures, [f"{name}_vref"], log)
+    inputs, held, current = values[..., 0], values[..., 1], values[..., 2]
+    if not (np.all(np.diff(inputs, axis=1) > 0) and np.allclose(inputs, inputs[0], atol=1e-9)
+            and np.all(np.diff(held[:, 0]) > 0) and np.allclose(held.T, held[:, 0], atol=1e-6)):
+        raise MeasureError(f"{name}: the last sweep is not three inputs at three outputs, see {log}")
+    fits = [np.polyfit(inputs[row], current[row], 2) for row in range(3)]
+    roots = np.roots(fits[1])
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise MeasureError(f"{name}: the net current does not cross zero, see {log}")
+    balance = roots[np.argmin(np.abs(roots - inputs[1, 1]))]
+    if abs(balance - inputs[1, 1]) > inputs[1, 2] - inputs[1, 0]:
+        raise MeasureError(f"{name}: the balance lies outside the last sweep, see {log}")
+    transconductance = -np.polyval(np.polyder(fits[1]), balance)
+    output_conductance = -(np.polyval(fits[2], balance) - np.polyval(fits[0], balance)) / (
+        held[2].mean() - held[0].mean())
+    return vref, balance - vref, model.gain(transconductance, output_conductance)
 
 
 def code_name(code):
     return f"m{-code}" if code < 0 else f"p{code}"
+
+
+CODES = list(range(trim.CODE_MIN, trim.CODE_MAX + 1))
+
+
+def tester_blocks():
+    # the model's blocks at the read conditions: the divider at every code in 2.5 V mode, and
+    # the error amplifier at each load of the load line
+    control = []
+    for code in CODES:
+        control += divider_ratio(f"tester_beta_{code_name(code)}", 1, code, TARGETS[1],
+                                 temp=trim.READ_TEMP)
+    for index, load in enumerate(trim.LINE_LOADS):
+        control += balance(f"tester_amp_{index}", 1, TARGETS[1], load=load,
+                           vin=trim.READ_VIN, temp=trim.READ_TEMP)
+    return control
+
+
+def tester_constants(figures, log):
+    # trim step and read target of the procedure, from the model of this run's blocks
+    ratios = expect(figures, [f"tester_beta_{code_name(code)}" for code in CODES], log)
+    line = []
+    for index, _ in enumerate(trim.LINE_LOADS):
+        vref, offset, gain = amplifier(figures, f"tester_amp_{index}", log)
+        line.append(model.output(vref, offset, ratios[CODES.index(0)], gain, TARGETS[1]))
+    return trim.constants(CODES, ratios, line)

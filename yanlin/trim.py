@@ -2,36 +2,45 @@ import math
 import sys
 from pathlib import Path
 
+from yanlin import model
+
 CODE_MIN = -16
 CODE_MAX = 15
 BITS = 5
-
-# nominal step of the trim leg; the model replaces it with the divider bench's figure
-STEP = 0.002
-
-# output at 1 mA above the centre of the 0 to 50 mA load line, as a fraction of 2.5 V,
-# from the schematic at tt, 3.3 V, code 0 (0 mA 2.5029 V, 1 mA 2.4983 V, 50 mA 2.4825 V)
-LOAD_LINE_OFFSET = 0.0023
 
 TARGET_2V5 = 2.5
 READ_LOAD = 1e-3
 READ_TEMP = 27.0
 READ_VIN = 3.3
+LINE_LOADS = (0.0, READ_LOAD, 50e-3)
+
+# both modes after the write, 27 C, 3.3 V, 1 mA
+VERIFY_LIMIT = 0.005
 
 
-def read_target():
-    return TARGET_2V5 * (1 + LOAD_LINE_OFFSET)
+def constants(codes, ratios, outputs):
+    """Trim step and read target from the model at the read conditions.
+
+    ratios are the divider's feedback ratios at each code in 2.5 V mode, and outputs the model's
+    output at code 0 for each load of LINE_LOADS.
+    """
+    step, _ = model.trim_fit(codes, ratios)
+    return step, model.read_target(TARGET_2V5, LINE_LOADS, outputs, READ_LOAD)
 
 
-def pick_code(measured, target=None, step=STEP):
-    if target is None:
-        target = read_target()
+def pick_code(measured, target, step):
     if not (math.isfinite(measured) and measured > 0):
         raise ValueError(f"measured output {measured!r} is not a positive number")
     if not step > 0:
         raise ValueError(f"trim step {step!r} is not positive")
     code = round((target / measured - 1) / step)
     return max(CODE_MIN, min(CODE_MAX, code))
+
+
+def verify(outputs):
+    """Pass or fail of the written part, from its output in each mode (1 for 2.5 V, 0 for 1.2 V)."""
+    errors = {mode: outputs[mode] / target - 1 for mode, target in ((1, 2.5), (0, 1.2))}
+    return all(abs(error) <= VERIFY_LIMIT for error in errors.values()), errors
 
 
 def code_bits(code):

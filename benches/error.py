@@ -22,11 +22,18 @@ def tester(folder):
     return measured, step, target
 
 
-def outputs(points, folder):
+def outputs(points, folder, code, temp):
     control = []
-    for index, (temp, vin, load, mode, code) in enumerate(points):
-        control += fixture.closed_output(f"point_{index}", temp=temp, vin=vin, load=load,
-                                         mode=mode, code=code)
+    for index, (point_temp, vin, load, mode, point_code) in enumerate(points):
+        control += fixture.closed_output(f"point_{index}", temp=point_temp, vin=vin, load=load,
+                                         mode=mode, code=point_code)
+
+    # load lines for the datasheet
+    control += ["set wr_singlescale", "set wr_vecnames"]
+    for mode, tag in ((1, "2v5"), (0, "1v2")):
+        control += fixture.settings(temp=temp, vin=trim.READ_VIN, load=0, mode=mode, code=code,
+                                    loop=1)
+        control += ["dc iload 0 0.05 2.5e-3", f"wrdata loadline_{tag}.txt v(vout)"]
     figures = fixture.simulate("grid", "yanlin static output error", control, folder)
     return fixture.expect(figures, [f"point_{index}" for index in range(len(points))], folder)
 
@@ -47,7 +54,7 @@ def main():
     cases = [(trimmed, mode) for trimmed in (True, False) for mode in (1, 0)]
     grid = [(temp, vin, load, mode, code if trimmed else 0)
             for trimmed, mode in cases for vin in LINES for load in LOADS]
-    values = outputs(checks + grid, folder)
+    values = outputs(checks + grid, folder, code, temp)
     passed, verified = trim.verify({1: values[0], 0: values[1]})
     print(f"verify_2v5_pct = {verified[1] * 100:.4g}")
     print(f"verify_1v2_pct = {verified[0] * 100:.4g}")

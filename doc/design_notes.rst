@@ -410,3 +410,66 @@ current of the 2.5 V to 1.2 V change, which has no limit, is higher on the extra
 The sink bench at ff_hot gives 0.18 uA and 0.21 uA of sink current in regulation on the
 extracted core, the same as on the schematic, and trip margins of 8.95 mV in 2.5 V mode and
 8.81 mV in 1.2 V mode, against 8.94 mV and 8.80 mV on the schematic.
+
+Static-error model
+------------------
+
+The model (``yanlin/model.py``) opens the loop at the OTA's feedback input and holds the
+output at its target V_h. The error amplifier, which is the OTA loaded by the driver and the pass
+and with the divider and the bleed on the output, balances at an input of VREF + V_os, and its
+net output current falls by G_m for each volt on that input and by G_out for each volt on the
+output. With the divider ratio beta the closed loop gives
+
+    V_OUT = (VREF + V_os) / beta / (1 + 1 / (A beta)) + V_h / (1 + A beta),   A = G_m / G_out
+
+The trim scales 1 / beta by (1 + s code), and load enters through V_os, which is found again at
+each load. The model bench (``benches/model.py``) and the tester's part of the error bench take
+every parameter from block simulations of the same run: the divider ratio at each of the 32
+codes with the output held, and the balance of the error amplifier with the output held.
+
+One draw for the blocks and the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice draws the kit's mismatch (AGAUSS in the device wrappers) once, when it expands the
+instances, in instance order and from the seed of ``.option seed``. A second deck with another
+netlist draws other numbers for the same devices. The bench therefore writes one circuit for
+everything it measures: yl_ldo_open on the board, with three fixture resistors that either close
+the loop (FBD to FBC) or open it, drive FBC from a source and hold VOUT from another source
+(``yanlin/fixture.py``). The fixture is switched by ``alterparam`` and ``reset``, which keep the
+draw, so the transistor figure (closed loop, the operating point of VOUT) and the block figures
+(open loop) come from the same devices with the same mismatch. The error bench's two decks carry
+the same circuit text, so they expand the same instances in the same order with the same seed.
+
+That the draw is kept shows in the figures. In ``signoff sim signoff/yanlin.toml model --corner
+tt`` of 2026-12-25 (schematic blocks, yl_core extracted) the untrimmed output spread by 3.6 mV
+(sigma) in 2.5 V mode over CI's 10 samples, and the model followed each sample to within
+0.014 mV. A block draw apart from the transistors' would have missed by about the output's
+spread.
+
+Balance search
+~~~~~~~~~~~~~~
+
+The first search swept the feedback input in 1 mV steps and interpolated the zero of the net
+current. It missed the balance by 0.36 mV at tt, no load, because the pass runs below threshold
+there and the current changes by a factor of e every 0.35 mV. The search now sweeps in 2 mV steps,
+then in 0.25 mV steps about the first crossing, and ends with three inputs 60 uV apart at three
+held outputs 1 mV apart, through which a parabola gives the balance, G_m and G_out. The balance
+at tt agrees with a sweep in 2 uV steps to 0.1 uV.
+
+Trim read at the row's temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The error bench set the read's 27 C with ``option temp=27`` before ``reset``. ``reset`` reads the
+deck's ``.temp`` again, so every operating point of the runs at -40 C and 125 C was at the row's
+temperature, and the part was trimmed at the temperature where it was then checked. The
+temperature is now set after ``reset``, and a test holds that order. At tt, 125 C the worst trimmed
+error in 2.5 V mode moved from -0.62 % to -0.81 % and in 1.2 V mode from 0.52 % to -0.60 %, and the 10-sample rows from -0.75 %
+to -0.84 % (2.5 V mode) and from 0.59 % to 0.70 % (1.2 V mode), all within the 1 % limit
+(``signoff sim signoff/yanlin.toml error --corner tt`` of 2026-12-25).
+
+Printed figures split by notes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the tester deck lost figures: ngspice writes its notes on gmin stepping to
+stderr without buffering, and they landed inside the printed lines. The decks' stdout and stderr
+now go to separate files, and a figure that is missing, or is not a number, fails the run.

@@ -1,4 +1,4 @@
-"""Draws the README's curves from the benches' tables of a sign-off run at tt.
+"""Draws the README's and the datasheet's curves from the benches' tables of a sign-off run.
 
 Run `signoff run signoff/yanlin.toml` first; the PNG files in doc/ are written by this script.
 """
@@ -72,7 +72,73 @@ def loop():
     figure.savefig(ROOT / "doc/loop_tt.png")
 
 
+def loadline():
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
+    for axis, tag, title in zip(axes, ("2v5", "1v2"), ("2.5 V mode", "1.2 V mode")):
+        for temp in ("-40", "27", "125"):
+            table = read_table(RUNS / f"error/tt_temp_{temp}/loadline_{tag}.txt", ["v(vout)"])
+            axis.plot(table["i-sweep"] * 1e3, table["v(vout)"], label=f"{temp} C")
+        axis.set_title(f"{title}, trimmed at 27 C, tt, 3.3 V", fontsize=9)
+        axis.set_xlabel("load (mA)")
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
+    axes[0].set_ylabel("VOUT (V)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/loadline_tt.png")
+
+
+def loadstep():
+    table = read_table(RUNS / "loadstep/tt_esr_0.01_sel_1/load.txt", ["v(vout)", "i(vload)"])
+    t = table["time"] * 1e6
+    inside = (t > 15) & (t < 90)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 3.5), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(t[inside], table["v(vout)"][inside], linewidth=0.8)
+    top.set_ylabel("VOUT (V)")
+    top.set_title("0 to 50 mA in 100 ns at tt, 2.5 V mode, 10 mOhm (yl_core extracted)")
+    bottom.plot(t[inside], table["i(vload)"][inside] * 1e3, linewidth=0.8, color="tab:red")
+    bottom.set_ylabel("load (mA)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/loadstep_tt.png")
+
+
+def psrr():
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    for sel, label in (("1", "2.5 V mode"), ("0", "1.2 V mode")):
+        table = read_table(RUNS / f"psrr/tt_sel_{sel}/psrr.txt", ["v(vout)"])
+        axis.semilogx(table["frequency"], -20 * np.log10(np.abs(table["v(vout)"])), label=label)
+    axis.set_title("Supply rejection at tt, 50 mA (yl_core extracted)")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/psrr_tt.png")
+
+
+def dropout():
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    for corner in ("tt_temp_27", "ss_cold_temp_125", "ff_hot_temp_-40"):
+        table = read_table(RUNS / f"dropout/{corner}/dropout.txt", ["v(vout)"],
+                           strictly_increasing=False)
+        axis.plot(table["v-sweep"], table["v(vout)"], label=corner.replace("_temp_", ", ") + " C")
+    axis.set_title("Output against VIN at 50 mA, 2.5 V mode (yl_core extracted)")
+    axis.set_xlabel("VIN (V)")
+    axis.set_ylabel("VOUT (V)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/dropout.png")
+
+
 if __name__ == "__main__":
     whole()
     modechange()
     loop()
+    loadline()
+    loadstep()
+    psrr()
+    dropout()

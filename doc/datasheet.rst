@@ -1,0 +1,148 @@
+Yanlin: 50 mA LDO with selectable 2.5 V or 1.2 V output
+=========================================================
+
+Description
+-----------
+
+Yanlin is a low-dropout linear regulator hard macro on SKY130, built from g5v0d10v5 devices. It
+runs from 3.0 to 3.6 V and gives 2.5 V or 1.2 V, chosen by the MODE pin, to loads of 0 to 50 mA
+on an external 1 uF capacitor with 10 to 100 mOhm ESR. A PMOS pass is driven in current mode by a
+folded-cascode OTA, and the output capacitor sets the dominant pole.
+
+An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF and turns on
+a current-limited NMOS sink while the output stands above that threshold. The change from 2.5 V
+to 1.2 V is therefore set by the sink and not by the load, and takes under 40 us at no load. A
+constant bleed of about 20 uA removes what the sink leaves.
+
+A 5-bit trim in the top leg of the divider scales both modes alike by about 0.2 % a step over
+-3.2 % to +3.0 %. yl_ldo_top holds the code in a serial register (yl_trim) that the tester writes
+through SCLK, SDI and SLOAD after one reading at 27 C.
+
+::
+
+   VIN ─┬──────────────┬────────────────────────────────┬──────────────┐
+        │              │                                │              │
+     yl_bias ──5 uA──► yl_core                        yl_pass          │
+     beta multiplier   OTA, driver, detector          3.2 mm pass ─────┼── VOUT ── 1 uF + ESR
+     20 uA bleed       │ DISCH                                         │
+                       └──────────► yl_sink (800:1 mirror of VREF/R) ──┤
+   VREF ─────────────► ▲ FB, DET ◄── yl_divider: 500 kOhm string ◄─────┘
+                                     trim leg on top, taps for each mode
+   MODE ───────────────► level shifters (VDIG to VIN) ◄── TRIM[4:0] ◄── yl_trim ◄── SCLK, SDI, SLOAD, RST_N
+                                                                          └──► SDO
+
+Pins
+----
+
+=========  =========  =============  ======================================================
+Pin        Direction  Level          Function
+=========  =========  =============  ======================================================
+VIN        supply     3.0 to 3.6 V   input and supply of the analog blocks
+VSS        ground     0 V
+VOUT       output     2.5 or 1.2 V   0 to 50 mA, 1 uF external, ESR 10 to 100 mOhm
+VREF       input      0.6 V          reference, gates only
+MODE       input      VDIG           low selects 1.2 V, high selects 2.5 V
+VDIG       supply     1.6 to 1.95 V  logic supply of yl_trim and the level shifters' inputs
+SCLK       input      VDIG           shift clock of yl_trim, rising edge, up to 10 MHz
+SDI        input      VDIG           serial trim data, TRIM[4] first
+SLOAD      input      VDIG           copies the shift register to the trim code on its rising edge
+RST_N      input      VDIG           asynchronous reset of yl_trim to code 00000, active low
+SDO        output     VDIG           last stage of the shift register, for read-back
+=========  =========  =============  ======================================================
+
+yl_ldo, the regulator without yl_trim, has TRIM[4:0] as VDIG-level inputs in place of SCLK, SDI,
+SLOAD, RST_N and SDO. Without VDIG every level shifter reads low, so the output comes up at
+1.2 V with the nominal code.
+
+Operating conditions
+--------------------
+
+=========================  ==================  ==========================================
+Condition                  Range               Note
+=========================  ==================  ==========================================
+VIN                        3.0 to 3.6 V        dropout at 50 mA leaves 2.5 V mode below it
+VDIG                       1.6 to 1.95 V       may rise up to 200 us after VIN
+Load                       0 to 50 mA
+Output capacitor           1 uF                ESR 10 to 100 mOhm
+VREF                       0.6 V               gates only, no DC current
+Junction temperature       -40 to 125 C
+=========================  ==================  ==========================================
+
+Characteristics
+---------------
+
+Every figure below comes from one run of ``signoff run signoff/yanlin.toml`` over five corners:
+tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and
+C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Rows with their
+own temperature list run at -40, 27 and 125 C at each corner, and mismatch rows use CI's fixed
+seeds. On transistors, yl_core (OTA, driver and detector) is simulated from its extracted layout,
+capacitance only, and the other blocks from their schematics. Min and max are over every corner,
+condition and sample; typ is the tt figure, and where tt has several conditions the worst of them.
+Errors are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
+
+.. include:: characteristics.rst
+
+The trimmed error is read once at 27 C and then held over line, load and temperature, so the
+drift over temperature is not trimmed. Quiescent current is held to 120 uA at tt only. It follows
+the bias, which runs from 1.65 uA a branch at ss, -40 C to 4.2 uA at ff, 125 C, and the bleed
+with it. The peak VIN current in a mode change is set by the driver's limiter and the sink, and
+has no limit. It is highest at ff and -40 C, where the 1.2 V to 2.5 V change charges 1 uF through
+the fully driven pass.
+
+Rows not met
+------------
+
+Supply rejection at 10 kHz and 50 mA is a stretch row of the specification (40 dB) and is not
+met. Three attempts are recorded in the design notes, section "Supply rejection". Every other
+row of the tables above is met. The project's list of open items, ``signoff/pending``, also holds
+the release delay at one crossing of passives against transistors (ff with high R and C, -40 C,
+3.6 V), which ``make crossings`` runs outside CI, and Newton's failure from the start point,
+which the simulator's fallbacks cover.
+
+Trim procedure
+--------------
+
+The tester holds VIN = 3.3 V, 27 C, MODE high and a 1 mA load, with the nominal code after
+RST_N. It waits 1 ms and reads VOUT once, then picks
+
+    code = round((target / VOUT - 1) / step), clamped to -16 to +15.
+
+The step is the model's trim step in 2.5 V mode, a least-squares fit over the 32 codes of the
+divider. The target is the model's output at 1 mA on its load line at the read conditions,
+scaled so that the outputs at no load and 50 mA lie equally far from 2.5 V. At tt these come to
+a step of 0.198 % and a target of 2.5058 V. The code is written through SCLK, SDI and SLOAD as
+below, and both modes are read again at 1 mA. A part passes when each lies within 0.5 % of
+2.5 V and 1.2 V.
+
+The code is two's complement and is shifted in with TRIM[4] first. ``python3 -m yanlin.trim``
+writes the sequence of every code to ``tests/cases/trim_sequences.txt``.
+
+=======================  =================  ==================================================
+Event                    Time               Note
+=======================  =================  ==================================================
+SDI set to bit k         k x 100 ns         k = 0 for TRIM[4] to 4 for TRIM[0], SCLK low
+SCLK rises               k x 100 + 50 ns    shifts bit k in
+SCLK falls               (k + 1) x 100 ns
+SLOAD rises              550 ns             TRIM takes the shifted code
+SLOAD falls              600 ns
+=======================  =================  ==================================================
+
+yl_trim is timed after routing for SCLK at 10 MHz with SDI changing up to 20 ns after SCLK
+falls, and SLOAD rising a period after the last SCLK rise.
+
+Curves
+------
+
+.. image:: loadline_tt.png
+
+.. image:: modechange_tt.png
+
+.. image:: loadstep_tt.png
+
+.. image:: loop_tt.png
+
+.. image:: psrr_tt.png
+
+.. image:: dropout.png
+
+.. image:: yl_core_layout.png

@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 all: netlists
 
-netlists: $(NETLISTS) build/netlists/schematic_blocks.spice
+netlists: $(NETLISTS) build/netlists/schematic_blocks.spice build/netlists/yl_trim_gates.spice
 
 # xschem needs a ~/.xschem folder, and undo in memory when runs share a second
 build/netlists/%.spice: xschem/%.sch
@@ -17,6 +17,15 @@ build/netlists/%.spice: xschem/%.sch
 # the blocks around the drawn core, as plain subcircuits for signoff/yanlin_core.toml to include
 build/netlists/schematic_blocks.spice: $(filter-out build/netlists/yl_core.spice,$(NETLISTS))
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# the trim register in the kit's standard cells, and as a subcircuit over their SPICE
+build/netlists/yl_trim_gates.v: rtl/yl_trim.sv synth/yl_trim.tcl
+	@mkdir -p build/netlists
+	yosys -q -l build/netlists/yl_trim_synth.log -c synth/yl_trim.tcl
+	@test -s $@
+
+build/netlists/yl_trim_gates.spice: build/netlists/yl_trim_gates.v yanlin/gates.py
+	python3 -m yanlin.gates $< $@
 
 # magic writes the top cell and its generated device cells into the folder it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,6 @@
+* yl_ldo_top: the regulator with its serial trim register
+
+.subckt yl_ldo_top VIN VSS VOUT VREF MODE VDIG SCLK SDI SLOAD RST_N SDO
+xtrim VDIG VSS SCLK SDI SLOAD RST_N SDO trim4 trim3 trim2 trim1 trim0 yl_trim
+xldo VIN VSS VOUT VREF MODE trim4 trim3 trim2 trim1 trim0 VDIG yl_ldo
+.ends

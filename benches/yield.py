@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,27 +24,37 @@ MODEL_SAMPLES = 2000
 DRAW_SEED = 2000
 LIMIT_PCT = 1.0
 
+# ngspice runs of one thread each, side by side
+WORKERS = 4
 
-def nominal(folder):
+
+def nominal(folder, pool):
     # the run's own draw: the tester's blocks, the divider, and the error amplifier at the ends
-    # of line and load, in both modes and at both ends of temperature
-    # the code table at 27 C only: every segment and the string are of one resistor, so the
+    # of line and load, in both modes and at both ends of temperature; the divider's code table
+    # is taken at 27 C only, because the segments and the string are of one resistor and the
     # trim scales alike at every temperature
-    control = fixture.tester_blocks()
+    decks = {"tester": fixture.tester_blocks()}
     for mode, tag in MODES:
+        control = []
         for code in fixture.CODES:
             control += fixture.divider_ratio(f"table_{tag}_{fixture.code_name(code)}", mode, code,
                                              fixture.TARGETS[mode], temp=trim.READ_TEMP)
+        decks[f"table_{tag}"] = control
         for place, temp in enumerate(TEMPS):
-            control += fixture.divider_ratio(f"beta_{tag}_t{place}", mode, 0,
-                                             fixture.TARGETS[mode], temp=temp)
+            control = fixture.divider_ratio(f"beta_{tag}_t{place}", mode, 0,
+                                            fixture.TARGETS[mode], temp=temp)
             for line, vin in enumerate(LINES):
                 for index, load in enumerate(LOADS):
                     control += fixture.balance(f"amp_{tag}_t{place}_v{line}_l{index}", mode,
                                                fixture.TARGETS[mode], load=load, vin=vin,
                                                temp=temp)
-    figures = fixture.simulate("nominal", "yanlin yield, blocks without mismatch", control,
-                               folder)
+            decks[f"grid_{tag}_t{place}"] = control
+    runs = {name: pool.submit(fixture.simulate, f"nominal_{name}",
+                              "yanlin yield, blocks without mismatch", control, folder)
+            for name, control in decks.items()}
+    figures = {}
+    for run in runs.values():
+        figures.update(run.result())
 
     ratios = {}
     amplifiers = {}
@@ -81,27 +92,29 @@ def mismatch_header(seed, folder):
     return path
 
 
-def spread(folder):
-    # per seed: offset at no load, divider ratio at code 0 and trim scale, 27 C, 3.3 V
-    rows = []
-    for seed in SEEDS:
-        control = []
-        for mode, tag in MODES:
-            control += fixture.balance(f"amp_{tag}", mode, fixture.TARGETS[mode],
-                                       vin=trim.READ_VIN, temp=trim.READ_TEMP)
-            for code in CHORD:
-                control += fixture.divider_ratio(f"beta_{tag}_{fixture.code_name(code)}", mode,
-                                                 code, fixture.TARGETS[mode], temp=trim.READ_TEMP)
-        figures = fixture.simulate(f"sample_{seed}", f"yanlin yield, blocks at seed {seed}",
-                                   control, folder, header=mismatch_header(seed, folder))
-        row = []
-        for mode, tag in MODES:
-            _, offset, _ = fixture.amplifier(figures, f"amp_{tag}", folder)
-            low, middle, high = fixture.expect(
-                figures, [f"beta_{tag}_{fixture.code_name(code)}" for code in CHORD], folder)
-            row += [offset, np.log(middle), (middle / high - middle / low) / (CHORD[2] - CHORD[0])]
-        rows.append(row)
-    rows = np.array(rows)
+def sample(seed, folder):
+    # offset at no load, divider ratio at code 0 and trim scale, 27 C, 3.3 V
+    control = []
+    for mode, tag in MODES:
+        control += fixture.balance(f"amp_{tag}", mode, fixture.TARGETS[mode],
+                                   vin=trim.READ_VIN, temp=trim.READ_TEMP)
+        for code in CHORD:
+            control += fixture.divider_ratio(f"beta_{tag}_{fixture.code_name(code)}", mode,
+                                             code, fixture.TARGETS[mode], temp=trim.READ_TEMP)
+    figures = fixture.simulate(f"sample_{seed}", f"yanlin yield, blocks at seed {seed}",
+                               control, folder, header=mismatch_header(seed, folder))
+    row = []
+    for mode, tag in MODES:
+        _, offset, _ = fixture.amplifier(figures, f"amp_{tag}", folder)
+        low, middle, high = fixture.expect(
+            figures, [f"beta_{tag}_{fixture.code_name(code)}" for code in CHORD], folder)
+        row += [offset, np.log(middle), (middle / high - middle / low) / (CHORD[2] - CHORD[0])]
+    return row
+
+
+def spread(folder, pool):
+    rows = np.array([run.result() for run in
+                     [pool.submit(sample, seed, folder) for seed in SEEDS]])
     if np.ptp(rows[:, 0]) == 0:
         raise MeasureError("every seed gave the same offset, so mismatch was not drawn")
     return rows
@@ -139,8 +152,9 @@ def trimmed_errors(ratios, amplifiers, tester, shift):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    ratios, amplifiers, tester = nominal(folder)
-    rows = spread(folder)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ratios, amplifiers, tester = nominal(folder, pool)
+        rows = spread(folder, pool)
     deviations = rows - rows.mean(axis=0)
 
     # parameters drawn with the covariance of the simulated seeds

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT = Path(os.environ.get("PDK_ROOT", "no_pdk_root")) / "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = KIT / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_SPICE = KIT / "spice/sky130_fd_sc_hd.spice"
 

@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from yanlin import fixture
+from yanlin.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+WRITTEN = (5, -5)
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+def model_step(folder):
+    # the model's step for the same two codes, from the divider of this run
+    control = []
+    for code in (0,) + WRITTEN:
+        control += fixture.divider_ratio(f"beta_{fixture.code_name(code)}", 1, code,
+                                         fixture.TARGETS[1])
+    figures = fixture.simulate("divider", "yanlin top, divider at the written codes", control,
+                               folder)
+    base, plus, minus = fixture.expect(
+        figures, [f"beta_{fixture.code_name(code)}" for code in (0,) + WRITTEN], folder)
+    return (base / plus - base / minus) / (WRITTEN[0] - WRITTEN[1])
+
+
+def serial_write(folder):
+    # benches/top.sp with the run's models and cells, and paths from the project's root
+    text = (ROOT / "benches/top.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    body = re.sub(r"(?m)^\.include (?!/)(\S+)", lambda match: f".include {ROOT / match.group(1)}",
+                  body)
+    deck = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", body])
+    path = Path(folder) / "top.sp"
+    path.write_text(deck)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out, open(path.with_suffix(".err"), "w") as err:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
+                                timeout=1800)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    names = ["vout_code0_v", "vout_plus5_v", "vout_minus5_v", "step_pct", "drift_pct",
+             "trim_code0", "trim_plus5", "trim_minus5", "sdo_plus5", "sdo_minus5"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not printed, see {log}")
+    return {name: figures[name] for name in names}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    step = model_step(folder)
+    figures = serial_write(folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.8g}")
+    print(f"model_step_pct = {100 * step:.6g}")
+    print(f"step_error_pct = {100 * (figures['step_pct'] / (100 * step) - 1):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

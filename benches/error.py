@@ -10,6 +10,7 @@ from yanlin.measure import MeasureError, percent_error, worst_magnitude
 
 LINES = (3.0, 3.3, 3.6)
 LOADS = (0.0, 1e-3, 50e-3)
+MODES = ((1, "2v5"), (0, "1v2"))
 
 
 def tester(folder):
@@ -22,20 +23,32 @@ def tester(folder):
     return measured, step, target
 
 
-def outputs(points, folder, code, temp):
+def outputs(code, temp, folder):
+    # the tester's check of both modes, then line and load at the row's temperature, trimmed
+    # and at code 0, then the trimmed load lines at 3.3 V for the datasheet
     control = []
-    for index, (point_temp, vin, load, mode, point_code) in enumerate(points):
-        control += fixture.closed_output(f"point_{index}", temp=point_temp, vin=vin, load=load,
-                                         mode=mode, code=point_code)
-
-    # load lines for the datasheet
+    for mode, tag in MODES:
+        control += fixture.closed_output(f"verify_{tag}", temp=trim.READ_TEMP, vin=trim.READ_VIN,
+                                         load=trim.READ_LOAD, mode=mode, code=code)
+    points = [(trimmed, mode, vin, load) for trimmed in (True, False) for mode, _ in MODES
+              for vin in LINES for load in LOADS]
+    for index, (trimmed, mode, vin, load) in enumerate(points):
+        control += fixture.closed_output(f"point_{index}", temp=temp, vin=vin, load=load,
+                                         mode=mode, code=code if trimmed else 0)
     control += ["set wr_singlescale", "set wr_vecnames"]
-    for mode, tag in ((1, "2v5"), (0, "1v2")):
+    for mode, tag in MODES:
         control += fixture.settings(temp=temp, vin=trim.READ_VIN, load=0, mode=mode, code=code,
                                     loop=1)
         control += ["dc iload 0 0.05 2.5e-3", f"wrdata loadline_{tag}.txt v(vout)"]
     figures = fixture.simulate("grid", "yanlin static output error", control, folder)
-    return fixture.expect(figures, [f"point_{index}" for index in range(len(points))], folder)
+
+    verified = dict(zip([mode for mode, _ in MODES], fixture.expect(
+        figures, [f"verify_{tag}" for _, tag in MODES], folder)))
+    values = fixture.expect(figures, [f"point_{index}" for index in range(len(points))], folder)
+    errors = {(trimmed, mode): [] for trimmed in (True, False) for mode, _ in MODES}
+    for (trimmed, mode, _, _), vout in zip(points, values):
+        errors[trimmed, mode].append(percent_error(vout, fixture.TARGETS[mode]))
+    return verified, errors
 
 
 def main():
@@ -49,26 +62,16 @@ def main():
     print(f"read_target_v = {target:.6g}")
     print(f"code = {code}")
 
-    # verification at the tester, then line and load at the row's temperature
-    checks = [(trim.READ_TEMP, trim.READ_VIN, trim.READ_LOAD, mode, code) for mode in (1, 0)]
-    cases = [(trimmed, mode) for trimmed in (True, False) for mode in (1, 0)]
-    grid = [(temp, vin, load, mode, code if trimmed else 0)
-            for trimmed, mode in cases for vin in LINES for load in LOADS]
-    values = outputs(checks + grid, folder, code, temp)
-    passed, verified = trim.verify({1: values[0], 0: values[1]})
-    print(f"verify_2v5_pct = {verified[1] * 100:.4g}")
-    print(f"verify_1v2_pct = {verified[0] * 100:.4g}")
+    verified, errors = outputs(code, temp, folder)
+    passed, deviations = trim.verify(verified)
+    print(f"verify_2v5_pct = {deviations[1] * 100:.4g}")
+    print(f"verify_1v2_pct = {deviations[0] * 100:.4g}")
     if not passed:
         print("note: the part fails the tester's verification")
-
-    errors = {case: [] for case in cases}
-    for case, (_, _, _, mode, _), vout in zip(
-            [case for case in cases for _ in LINES for _ in LOADS], grid, values[len(checks):]):
-        errors[case].append(percent_error(vout, fixture.TARGETS[mode]))
-    print(f"error_2v5_pct = {worst_magnitude(errors[(True, 1)]):.6g}")
-    print(f"error_1v2_pct = {worst_magnitude(errors[(True, 0)]):.6g}")
-    print(f"untrimmed_2v5_pct = {worst_magnitude(errors[(False, 1)]):.6g}")
-    print(f"untrimmed_1v2_pct = {worst_magnitude(errors[(False, 0)]):.6g}")
+    print(f"error_2v5_pct = {worst_magnitude(errors[True, 1]):.6g}")
+    print(f"error_1v2_pct = {worst_magnitude(errors[True, 0]):.6g}")
+    print(f"untrimmed_2v5_pct = {worst_magnitude(errors[False, 1]):.6g}")
+    print(f"untrimmed_1v2_pct = {worst_magnitude(errors[False, 0]):.6g}")
     return 0
 
 

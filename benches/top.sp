@@ -4,7 +4,7 @@
 .include spice/yl_ldo.spice
 .include spice/yl_ldo_top.spice
 .include benches/board_top.spice
-.param esr=0.05 t_release=1u t_plus=100u t_minus=300u t_stop=600u
+.param esr=0.05 t_release=1u t_plus=60u t_minus=160u t_stop=300u
 .include benches/top_pins.spice
 
 .csparam write_plus = {t_plus}

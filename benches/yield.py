@@ -73,11 +73,9 @@ def nominal(folder, pool):
 
 
 def tester_parts(figures, folder):
-    ratios = np.array(fixture.expect(
-        figures, [f"tester_beta_{fixture.code_name(code)}" for code in fixture.CODES], folder))
-    amplifiers = [fixture.amplifier(figures, f"tester_amp_{index}", folder)
-                  for index, _ in enumerate(trim.LINE_LOADS)]
-    return ratios, amplifiers
+    # the error amplifier along the load line at the read conditions
+    return [fixture.amplifier(figures, f"tester_amp_{index}", folder)
+            for index, _ in enumerate(trim.LINE_LOADS)]
 
 
 def mismatch_header(seed, folder):
@@ -132,12 +130,12 @@ def trimmed_errors(ratios, amplifiers, tester, shift):
         scale = base / table[fixture.CODES.index(code)] - 1
         return base * beta_shift[mode] / (1 + scale + scale_shift[mode] * code)
 
-    tester_ratios, tester_amplifiers = tester
-    line = [model.output(vref, offset + offset_shift[1], beta(tester_ratios, 1, 0), gain,
+    read_table = ratios[1, TEMPS.index(trim.READ_TEMP)]
+    line = [model.output(vref, offset + offset_shift[1], beta(read_table, 1, 0), gain,
                          fixture.TARGETS[1])
-            for vref, offset, gain in tester_amplifiers]
-    sample_ratios = [beta(tester_ratios, 1, code) for code in fixture.CODES]
-    step, target = trim.constants(fixture.CODES, sample_ratios, line)
+            for vref, offset, gain in tester]
+    sample_ratios = [beta(read_table, 1, code) for code in fixture.TESTER_CODES]
+    step, target = trim.constants(fixture.TESTER_CODES, sample_ratios, line)
     read = line[trim.LINE_LOADS.index(trim.READ_LOAD)]
     code = trim.pick_code(read, target, step)
 

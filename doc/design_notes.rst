@@ -451,8 +451,9 @@ Balance search
 
 The first search swept the feedback input in 1 mV steps and interpolated the zero of the net
 current. It missed the balance by 0.36 mV at tt, no load, because the pass runs below threshold
-there and the current changes by a factor of e every 0.35 mV. The search now sweeps in 2 mV steps,
-then in 0.25 mV steps about the first crossing, and ends with three inputs 60 uV apart at three
+there and the current changes by a factor of e every 0.35 mV. The search now sweeps within 20 mV of
+VREF in 2 mV steps (the balances of the first sign-off run lay from -6.6 mV to +2.0 mV), then in
+0.3 mV steps about the first crossing, and ends with three inputs 60 uV apart at three
 held outputs 1 mV apart, through which a parabola gives the balance, G_m and G_out. The balance
 at tt agrees with a sweep in 2 uV steps to 0.1 uV.
 
@@ -473,3 +474,17 @@ Printed figures split by notes
 The first runs of the tester deck lost figures: ngspice writes its notes on gmin stepping to
 stderr without buffering, and they landed inside the printed lines. The decks' stdout and stderr
 now go to separate files, and a figure that is missing, or is not a number, fails the run.
+
+Serial write on transistors
+---------------------------
+
+yl_ldo_top simulates yl_trim as the kit's sky130_fd_sc_hd cells (10 dfrtp_1 from Yosys), with
+3 fF of estimated wire load on each signal net. In the first top runs the shift register raced
+at ss_cold and ff_hot and the codes 7, 9 and 1 came back in place of 5. The cells' netlists carry
+almost no charge on their inner nodes, so ngspice stepped 1 to 2 ns through a clock edge, longer
+than a flip-flop's clock-to-output delay, and one stage took its neighbour's new bit. Buffers on
+the inputs, a tighter charge tolerance and gear integration did not help, and a 100 ps largest
+step did but made the run too slow. The pin sources of ``benches/top_pins.spice`` (written by
+``python3 -m yanlin.serial``) now carry a point every 50 ps through each edge, which keeps the
+waveforms and forces short steps only there. The bench reads the code back from the register's
+outputs and prints it beside the output step.

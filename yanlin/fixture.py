@@ -128,17 +128,18 @@ def expect(figures, names, log):
 
 def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0):
     # the error amplifier's balance with the output held: its feedback input is swept for zero
-    # net current into the output, first in 2 mV and then in 0.25 mV steps, because the pass
-    # runs below threshold at no load and the current is far from linear over a millivolt; a
-    # last sweep of three inputs at three held outputs gives the crossing, G_m and G_out
+    # net current into the output, within 20 mV of VREF in 2 mV and then in 0.3 mV steps,
+    # because the pass runs below threshold at no load and the current is far from linear over
+    # a millivolt; a last sweep of three inputs at three held outputs gives the crossing, G_m
+    # and G_out
     return settings(temp=temp, vin=vin, load=load, mode=mode, code=code, loop=0,
                     vforce=held) + [
-        "dc vx 0.56 0.64 2e-3",
+        "dc vx 0.58 0.62 2e-3",
         "let net = i(vforce)",
         "meas dc coarse when net=0",
         "let low = coarse - 3e-3",
         "let high = coarse + 3e-3",
-        "dc vx $&low $&high 2.5e-4",
+        "dc vx $&low $&high 3e-4",
         "let net = i(vforce)",
         "meas dc medium when net=0",
         "let low = medium - 6e-5",
@@ -189,11 +190,15 @@ def code_name(code):
 CODES = list(range(trim.CODE_MIN, trim.CODE_MAX + 1))
 
 
+# the tester's step is fitted at the ends and the middle of the code range
+TESTER_CODES = [trim.CODE_MIN, 0, trim.CODE_MAX]
+
+
 def tester_blocks():
-    # the model's blocks at the read conditions: the divider at every code in 2.5 V mode, and
-    # the error amplifier at each load of the load line
+    # the model's blocks at the read conditions: the divider in 2.5 V mode, and the error
+    # amplifier at each load of the load line
     control = []
-    for code in CODES:
+    for code in TESTER_CODES:
         control += divider_ratio(f"tester_beta_{code_name(code)}", 1, code, TARGETS[1],
                                  temp=trim.READ_TEMP)
     for index, load in enumerate(trim.LINE_LOADS):
@@ -204,9 +209,9 @@ def tester_blocks():
 
 def tester_constants(figures, log):
     # trim step and read target of the procedure, from the model of this run's blocks
-    ratios = expect(figures, [f"tester_beta_{code_name(code)}" for code in CODES], log)
+    ratios = expect(figures, [f"tester_beta_{code_name(code)}" for code in TESTER_CODES], log)
     line = []
     for index, _ in enumerate(trim.LINE_LOADS):
         vref, offset, gain = amplifier(figures, f"tester_amp_{index}", log)
-        line.append(model.output(vref, offset, ratios[CODES.index(0)], gain, TARGETS[1]))
-    return trim.constants(CODES, ratios, line)
+        line.append(model.output(vref, offset, ratios[TESTER_CODES.index(0)], gain, TARGETS[1]))
+    return trim.constants(TESTER_CODES, ratios, line)

@@ -33,17 +33,17 @@ corners of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_co
 low R and C. Each row runs at the temperatures of its own `at` list. signoff words every row
 "on the schematic" in this kind of configuration; its note lists the blocks simulated from
 netlists, and yl_core is not among them. Error figures are the worst signed deviation over
-3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
+3.0, 3.3 and 3.6 V and 0, 1 and 50 mA, after a trim read once at 27 C.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.68 % | tt |
 | Whole run, every corner, untrimmed | within 3 % | -0.91 % | ff_hot_3v0 |
 | Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.21 % | ss_cold_3v6 |
-| Error after trim, 2.5 V mode | within 1 % | -0.63 % | ss_cold, 27 C |
-| Error after trim, 1.2 V mode | within 1 % | 0.53 % | ff_hot, 125 C |
-| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.75 % | tt, 125 C |
-| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.59 % | tt, 125 C |
+| Error after trim, 2.5 V mode | within 1 % | -0.81 % | tt, 125 C |
+| Error after trim, 1.2 V mode | within 1 % | -0.60 % | tt, 125 C |
+| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.84 % | tt, 125 C |
+| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.70 % | tt, -40 C |
 | Untrimmed error, 2.5 V mode (printed) | none | -0.98 % | tt, 125 C |
 | Untrimmed error, 1.2 V mode (printed) | none | -0.78 % | tt, 125 C |
 | 2.5 V to 1.2 V at no load, to 2 % | 100 us | 36.0 us | ss_cold, 125 C |
@@ -55,26 +55,40 @@ netlists, and yl_core is not among them. Error figures are the worst signed devi
 | Phase margin at 0, 1 and 50 mA | 45 deg | 50.5 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
 | Dropout at 50 mA, 2.5 V mode | 350 mV | 339 mV | ss_cold, 125 C |
 | Quiescent current at no load | 120 uA | 114.4 uA | tt, 2.5 V mode |
+| Model minus transistors, untrimmed, no load, 2.5 V mode | within 3 mV | 0.009 mV | ss_cold |
+| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | ss_cold |
+| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.014 mV | tt |
+| Model minus transistors, 10 mismatch samples, 1.2 V mode | within 3 mV | -0.002 mV | tt |
+| Trim logic bench, failed checks | 0 | 0 | RTL, Icarus |
+| Reset test, unknown outputs | 0 | 0 | RTL, Icarus |
+| yl_trim routed, setup slack at the slow and fast corners | 0 ns | 29.10 ns, 29.58 ns | 10 MHz, 5 % derate |
+| yl_trim routed, hold slack at the slow and fast corners | 0 ns | 0.635 ns, 0.159 ns | 5 % derate |
+| yl_trim routed, router violations | 0 | 0 | |
 | Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 34.2 dB, unmet | ff_hot_3v0, 2.5 V |
+| Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 %, worst -0.84 % | tt |
 | Sink released after the 2.5 V to 1.2 V change (own row) | 1 us | 0.79 us | ss_cold, -40 C |
 | Trip margin, sigma over mean, 30 samples (own row) | 1/6 | 0.121 | ff_hot |
+| Trim step, 2.5 V and 1.2 V modes (own rows) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
+| Trim step error against the fitted step (own row) | 0.5 LSB | 0.40 LSB | ff_hot |
+| Trim deviation from the fitted line (own row) | 0.5 LSB | -0.40 LSB | ff_hot |
+| Step written through the serial pins against the model (own row) | within 2 % | TOPSTEP | TOPWHERE |
 | Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
+| Peak VIN current, 2.5 V to 1.2 V (own stretch row, printed) | none | 11 to 99 mA | ff_hot, -40 C at most |
+| Peak VIN current, 1.2 V to 2.5 V (own stretch row, printed) | none | 129 to 283 mA | ff_hot, -40 C at most |
 
-The modechange bench also prints the peak current drawn from VIN: 11 to 99 mA in the 2.5 V to
-1.2 V change and 129 to 283 mA in the 1.2 V to 2.5 V change, both worst at ff_hot, -40 C. No
-limit is set on it yet. The sink bench prints the detector's trip above regulation at no load,
-referred to the comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at
--40, 27 and 125 C, and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
+The sink bench prints the detector's trip above regulation at no load, referred to the
+comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at -40, 27 and 125 C,
+and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
 
 `signoff run signoff/yanlin_core.toml` of the same day judged the drawn core alone: DRC clean
 in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extracted, the planted
 layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),
 SIGNOFF PASS.
 
-The model, its agreement and yield rows, the flow of the trim logic and the second planted
-circuit fault are not built yet. They stand in `signoff/pending` with the stretch row for supply
+Every part of the specification is built. `signoff/pending` holds the stretch row for supply
 rejection, the release missed at one crossing of passives against transistors, and Newton's
-failure from the start point (below).
+failure from the start point (below). The datasheet, `doc/datasheet.rst`, gives minimum,
+typical and maximum of every row from the same run.
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
 
@@ -151,10 +165,10 @@ Two commands, from the repository's root on a machine with the tools below:
 are copied unchanged into `signoff/yanlin.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is a row of `signoff/pending`.
 
-Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, OpenROAD and Yosys
+Required tools: ngspice 45, xschem and Magic with the sky130A kit under `PDK_ROOT`, Yosys, OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Icarus Verilog 12 or later (installed by
-`.ci/run` from Debian when it is missing), Python 3.11 with numpy and pytest (installed by `.ci/run`
-and `make test` from PyPI), and `signoff`.
+`.ci/run` from Debian when it is missing), Python 3.11 with numpy and pytest (installed by
+`.ci/run` and `make test` from PyPI), and `signoff`. `doc/plots.py` also needs matplotlib.
 
 ## Layout of the repository
 
@@ -162,18 +176,22 @@ and `make test` from PyPI), and `signoff`.
 |---|---|
 | `xschem/` | leaf cells: yl_bias, yl_core, yl_pass, yl_divider, yl_sink, yl_level_shifter |
 | `layout/yl_core.tcl` | the Magic script that draws yl_core, run by `make layout` into `build/layout/` |
-| `rtl/yl_trim.sv` | the serial trim register |
+| `spice/yl_ldo.spice`, `spice/yl_ldo_top.spice` | the macro and the macro with its trim register, hand-written SPICE over the leaf cells |
+| `rtl/yl_trim.sv` | the serial trim register, in SystemVerilog |
+| `synth/yl_trim.tcl` | Yosys script that maps yl_trim to sky130_fd_sc_hd cells for yl_ldo_top, run by `make netlists` |
 | `flow/` | the OpenROAD flow of yl_trim: configuration, constraints, the post-tree repair, the run script and the timing script |
-| `spice/yl_ldo.spice` | the macro, hand-written SPICE over the leaf cells |
-| `benches/` | one ngspice deck a figure, the board around the macro, and the error bench (Python) |
+| `benches/` | one ngspice deck a figure, the boards around the macro, and the command benches (Python): error, model, yield, top |
 | `benches/logic/` | the self-checking testbench of yl_trim and its reset test, run by `benches/logic.py` |
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |
-| `rtl/yl_trim.sv` | the serial trim register, in SystemVerilog |
-| `yanlin/` | waveform measurements, post-processing of the benches, the trim procedure |
+| `yanlin/` | waveform measurements, post-processing of the benches, the static-error model, the bench fixture of the model, the trim procedure, the gate-level netlist writer and the pin-source writer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` written by `make crossings` and `sink_mc100.txt` written by `make sink-mc100` (both outside CI) |
+| `tests/` | Python tests, planted faults (`tests/faults/`) and the trim procedure's pin sequence (`tests/cases/`) |
+| `doc/` | datasheet and its table script, design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` written by `make crossings` and `sink_mc100.txt` written by `make sink-mc100` (both outside CI) |
 
 ## Pins of yl_ldo
+
+yl_ldo_top has the same pins with SCLK, SDI, SLOAD, RST_N and SDO of yl_trim (below) in place of
+TRIM[4:0]; `doc/datasheet.rst` lists them.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -188,11 +206,30 @@ and `make test` from PyPI), and `signoff`.
 ## Trim procedure
 
 The tester holds VIN = 3.3 V, 27 C, MODE high and a 1 mA load with code 0, reads VOUT once and
-picks code = round((target / VOUT - 1) / 0.002), clamped to -16 to +15. The target is 0.23 %
-above 2.5 V, the 1 mA point of the tt load line that puts the no-load and 50 mA outputs equally
-far from 2.5 V. Both figures are constants in `yanlin/trim.py` until the model supplies them.
-The error bench runs this procedure on the transistors at 27 C and then verifies both modes at
-the row's temperature.
+picks code = round((target / VOUT - 1) / step), clamped to -16 to +15. It writes the code through
+SCLK, SDI and SLOAD, and then reads both modes at 1 mA, which must lie within 0.5 % of 2.5 V and
+1.2 V. The step and the target come from the model at the read conditions (`yanlin/trim.py`
+over `yanlin/model.py`): the step is the least-squares trim step of the divider at codes -16, 0
+and +15 in 2.5 V mode, and the target is the model's 1 mA output scaled so that its no-load and 50 mA
+outputs lie equally far from 2.5 V. At tt they are 0.198 % and 2.5058 V. The error bench runs
+the procedure on the transistors, with the model's blocks simulated in the same run, and then
+holds the code over line, load and the row's temperature. `doc/datasheet.rst` gives the pin
+timing of the write.
+
+## Static-error model
+
+`yanlin/model.py` gives the untrimmed output from VREF, the error amplifier's input offset V_os
+and gain A = G_m / G_out with the output held at V_h, and the divider ratio beta:
+
+    V_OUT = (VREF + V_os) / beta / (1 + 1 / (A beta)) + V_h / (1 + A beta)
+
+The trim scales 1 / beta by (1 + step x code), and the load line enters through V_os, found again
+at each load. `benches/model.py` takes every parameter from block simulations of the same run
+and mismatch draw as the transistor figure it is compared with; the design notes, section
+"Static-error model", show how one draw serves both. `benches/yield.py` measures the spread of
+the offset, the divider ratio and the trim scale over 20 mismatch seeds of its own, draws 2,000
+model samples with that covariance, applies the trim procedure to each and counts the samples
+within 1 % over 3.0 and 3.6 V, 0 and 50 mA and -40, 27 and 125 C in both modes.
 
 ## Serial trim register
 

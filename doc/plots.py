@@ -78,7 +78,7 @@ def loadline():
         for temp in ("-40", "27", "125"):
             table = read_table(RUNS / f"error/tt_temp_{temp}/loadline_{tag}.txt", ["v(vout)"])
             axis.plot(table["i-sweep"] * 1e3, table["v(vout)"], label=f"{temp} C")
-        axis.set_title(f"{title}, trimmed at 27 C, tt, 3.3 V", fontsize=9)
+        axis.set_title(f"{title}, trimmed at 27 C, tt, 3.3 V, yl_core extracted", fontsize=8)
         axis.set_xlabel("load (mA)")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=8)

@@ -26,7 +26,8 @@ of the divider scales both modes by 0.2 % a step.
 
 ## Results
 
-From `signoff run signoff/yanlin.toml` of 2026-12-25, with yl_core simulated from its
+From `signoff run signoff/yanlin.toml` of 2026-12-25 (`.ci/run` on a clean clone of commit
+9fe0ae1, 21 minutes 49 s on 8 cores, both configurations SIGNOFF PASS), with yl_core simulated from its
 extracted layout (capacitance only) and the other blocks from their schematics, over the five
 corners of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V,
 -40 C), both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with
@@ -65,13 +66,13 @@ netlists, and yl_core is not among them. Error figures are the worst signed devi
 | yl_trim routed, hold slack at the slow and fast corners | 0 ns | 0.635 ns, 0.159 ns | 5 % derate |
 | yl_trim routed, router violations | 0 | 0 | |
 | Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 34.2 dB, unmet | ff_hot_3v0, 2.5 V |
-| Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 %, worst -0.84 % | tt |
+| Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 %, worst sample -0.86 % | tt |
 | Sink released after the 2.5 V to 1.2 V change (own row) | 1 us | 0.79 us | ss_cold, -40 C |
 | Trip margin, sigma over mean, 30 samples (own row) | 1/6 | 0.121 | ff_hot |
 | Trim step, 2.5 V and 1.2 V modes (own rows) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
 | Trim step error against the fitted step (own row) | 0.5 LSB | 0.40 LSB | ff_hot |
 | Trim deviation from the fitted line (own row) | 0.5 LSB | -0.40 LSB | ff_hot |
-| Step written through the serial pins against the model (own row) | within 2 % | TOPSTEP | TOPWHERE |
+| Step written through the serial pins against the model (own row) | within 2 % | -0.16 % | ff_hot |
 | Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 | Peak VIN current, 2.5 V to 1.2 V (own stretch row, printed) | none | 11 to 99 mA | ff_hot, -40 C at most |
 | Peak VIN current, 1.2 V to 2.5 V (own stretch row, printed) | none | 129 to 283 mA | ff_hot, -40 C at most |
@@ -257,3 +258,17 @@ at a clock edge. TRIM and SDO are compared after every step with a model that ke
 bits written since reset, and `failures` counts the mismatches. The reset test asserts RST_N
 while every other input is unknown or floating, then raises SCLK and SLOAD and returns them to
 unknown levels while the reset is held, and `unknown_outputs` counts the output bits left X or Z.
+
+## yl_ldo_top
+
+yl_ldo_top (`spice/yl_ldo_top.spice`) is yl_ldo with yl_trim inside, so TRIM[4:0] are internal
+nets and the tester writes the code through SCLK, SDI and SLOAD. `make netlists` maps
+`rtl/yl_trim.sv` to sky130_fd_sc_hd cells with Yosys (`synth/yl_trim.tcl`, ten dfrtp_1 cells)
+and writes the gate-level netlist as SPICE over the kit's cell netlists
+(`python3 -m yanlin.gates`), with 3 fF of estimated wire load on each signal net. The bench
+`benches/top.py` simulates it on transistors at every corner, VDIG at the corner's level. It
+releases RST_N, writes codes +5 and -5 at 10 MHz through 1 kOhm with 10 ns edges, reads the
+output at 1 mA after each write, and compares the step with the model's step for the same two
+codes from the divider of the same run. The pin sources are written by `python3 -m yanlin.serial`
+into `benches/top_pins.spice`; the design notes, section "Serial write on transistors", say why
+they carry extra points at each edge.

@@ -120,10 +120,12 @@ Second review
      - The serial trim protocol is undefined; a tester sending MSB first into an LSB-first
        register sets -16 for +1.
      - medium
-     - Not built yet. yl_trim shifts TRIM[4] first on rising SCLK, copies to the shadow
-       register on a rising SLOAD, and the logic bench must replay the pin sequence of the
-       trim procedure for all 32 codes.
-     - pending (yl_trim)
+     - yl_trim shifts TRIM[4] first on rising SCLK and copies to the shadow register on a
+       rising SLOAD. The trim procedure writes its pin sequence for every code to
+       tests/cases/trim_sequences.txt, the logic bench replays all 32 codes from it, and the
+       top bench writes +5 and -5 through the pins on transistors. The planted fault
+       shift_trim0_first (TRIM[0] first) gives 21,904 failed checks.
+     - logic_bench; top_step
 
 Review of the first cut
 -----------------------

@@ -81,6 +81,12 @@ The sink bench prints the detector's trip above regulation at no load, referred 
 comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at -40, 27 and 125 C,
 and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
 
+The planted faults (`tests/faults/`) are each caught in the same run: the feed-forward capacitor
+returned to VSS fails the phase margin; the 8 LSB trim segment drawn at the 4 LSB length moves
+the model's trim step from 0.198 % to 0.182 % and gives a step error of 4.7 to 4.9 LSB against
+the 0.5 LSB of trim_dnl; the trim register shifting TRIM[0] first gives 21,904 failed checks in
+the logic bench; and the core's input pair with its drains crossed fails LVS.
+
 `signoff run signoff/yanlin_core.toml` of the same day judged the drawn core alone: DRC clean
 in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extracted, the planted
 layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),

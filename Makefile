@@ -54,6 +54,8 @@ CROSSINGS_CONFIG := crossings/yanlin_crossings.toml
 CROSSING_CORNERS := ss_low_rc_cold_3v0 ss_low_rc_cold_3v6 ss_low_rc_hot_3v0 ss_low_rc_hot_3v6 \
 	ff_high_rc_cold_3v0 ff_high_rc_cold_3v6 ff_high_rc_hot_3v0 ff_high_rc_hot_3v6
 CROSSING_BENCHES := sink stability loadstep modechange startup whole dropout iq
+# the model's benches without their mismatch samples, which CI runs at tt
+CROSSING_NOMINAL_BENCHES := error model top
 CROSSINGS_OUT ?= build/crossings
 JOBS ?= 2
 
@@ -62,14 +64,15 @@ JOBS ?= 2
 crossings: netlists layout
 	signoff validate $(CROSSINGS_CONFIG)
 	@mkdir -p $(CROSSINGS_OUT)
-	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench but error, whose run takes 20 minutes" > doc/crossings.txt
+	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench on transistors but yield, which runs at tt only; error, model and top without mismatch samples; logic and flow have no SPICE corner" > doc/crossings.txt
 	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> doc/crossings.txt
 	@echo "# yl_core is simulated from its extracted layout and the other blocks from their schematics; signoff words each row 'on the schematic' in this kind of configuration" >> doc/crossings.txt
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
+	  for bench in $(CROSSING_BENCHES) $(CROSSING_NOMINAL_BENCHES); do \
 	    log=$(CROSSINGS_OUT)/$$corner.$$bench.log; \
-	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner -j $(JOBS) \
+	    samples=; case " $(CROSSING_NOMINAL_BENCHES) " in *" $$bench "*) samples="--samples 0";; esac; \
+	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$samples -j $(JOBS) \
 	      --out $(CROSSINGS_OUT)/$$corner.$$bench > $$log 2>&1 || status=1; \
 	    grep '^row' $$log >> doc/crossings.txt \
 	      || { echo "row $$bench: no verdict at $$corner, see $$log" >> doc/crossings.txt; status=1; }; \

@@ -488,3 +488,11 @@ step did but made the run too slow. The pin sources of ``benches/top_pins.spice`
 ``python3 -m yanlin.serial``) now carry a point every 50 ps through each edge, which keeps the
 waveforms and forces short steps only there. The bench reads the code back from the register's
 outputs and prints it beside the output step.
+
+Another draw
+~~~~~~~~~~~~
+
+With seed 77 in place of CI's draw (``signoff sim signoff/yanlin.toml model --corner tt --samples
+10 --seed 77``, and the same for the error bench, 2026-12-25) the model followed the transistors
+within 0.017 mV in 2.5 V mode and 0.0024 mV in 1.2 V mode, and the trimmed error stayed within
+-0.83 % (2.5 V mode, 125 C) and -0.69 % (1.2 V mode, 125 C).

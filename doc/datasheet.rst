@@ -111,7 +111,7 @@ RST_N. It waits 1 ms and reads VOUT once, then picks
 The step is the model's trim step in 2.5 V mode, a least-squares fit of the divider at codes
 -16, 0 and +15. The target is the model's output at 1 mA on its load line at the read conditions,
 scaled so that the outputs at no load and 50 mA lie equally far from 2.5 V. At tt these come to
-a step of 0.198 % and a target of 2.5058 V. The code is written through SCLK, SDI and SLOAD as
+a step of 0.197 % and a target of 2.5058 V. The code is written through SCLK, SDI and SLOAD as
 below, and both modes are read again at 1 mA. A part passes when each lies within 0.5 % of
 2.5 V and 1.2 V.
 

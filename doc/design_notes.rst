@@ -424,8 +424,9 @@ output. With the divider ratio beta the closed loop gives
 
 The trim scales 1 / beta by (1 + s code), and load enters through V_os, which is found again at
 each load. The model bench (``benches/model.py``) and the tester's part of the error bench take
-every parameter from block simulations of the same run: the divider ratio at each of the 32
-codes with the output held, and the balance of the error amplifier with the output held.
+every parameter from block simulations of the same run: the divider ratio with the output held
+(at each of the 32 codes in the model bench, at -16, 0 and +15 for the tester's step), and the
+balance of the error amplifier with the output held.
 
 One draw for the blocks and the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -497,3 +497,18 @@ With seed 77 in place of CI's draw (``signoff sim signoff/yanlin.toml model --co
 10 --seed 77``, and the same for the error bench, 2026-12-25) the model followed the transistors
 within 0.017 mV in 2.5 V mode and 0.0024 mV in 1.2 V mode, and the trimmed error stayed within
 -0.83 % (2.5 V mode, 125 C) and -0.69 % (1.2 V mode, 125 C).
+
+Yield
+~~~~~
+
+``benches/yield.py`` runs at tt without CI's mismatch, so it writes its own copies of the corner's
+header with the kit's mismatch switched on, at seeds 7001 to 7020, and simulates the blocks at
+27 C, 3.3 V and no load with each: the balance in both modes and the divider at codes -16, 0 and
++15. The 20 rows of offset, log ratio at code 0 and trim scale (both modes) give the covariance
+from which 2,000 model samples are drawn (numpy, seed 2000). The nominal model, from the run's
+own header, covers -40, 27 and 125 C, 3.0 and 3.6 V and 0 and 50 mA in both modes, with the
+divider's code table taken at 27 C. Each sample is trimmed by the procedure and counted when
+every point lies within 1 %. The offset drift with temperature, line and load is taken as the
+nominal one for every sample; the error bench's mismatch rows at -40 and 125 C check the
+transistors for CI's 10 samples. In the run of 9fe0ae1 the offset spread over the 20 seeds was
+0.71 mV (sigma), the codes ran from -1 to +4, and every sample passed with the worst at -0.86 %.

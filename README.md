@@ -151,11 +151,14 @@ These are the figures of `signoff sim signoff/yanlin.toml flow`, which takes abo
 
 ### Runs outside CI
 
-- `make crossings` runs every bench but error at ss with low R and C and at ff with high R and
-  C, at both temperature ends and both supply ends, with the core extracted, and writes
-  `doc/crossings.txt`. In its run of 2026-12-25 every row was met except the release, 1.17 us
-  at ff with high R and C, -40 C, 3.6 V; iq and function_tt, held to tt by the specification,
-  are printed there without a verdict that counts.
+- `make crossings` runs every bench on transistors but yield at ss with low R and C and at ff
+  with high R and C, at both temperature ends and both supply ends, with the core extracted, and
+  writes `doc/crossings.txt`; error, model and top run there without mismatch samples. In its
+  run of 2026-12-25 every row was met except the release, 1.17 us at ff with high R and C,
+  -40 C, 3.6 V. The trimmed error stayed within -0.83 %, the model within 0.010 mV of the
+  transistors, the serial write's step within 0.17 % of the model's and the trim's step error
+  within 0.46 LSB (ss with low R and C, 125 C). iq and function_tt, held to tt by the
+  specification, are printed there without a verdict that counts.
 - `make sink-mc100` runs the sink bench at tt over 100 mismatch samples with seed 4242 and
   writes `doc/sink_mc100.txt`: every sample simulated, and of 412 operating points none came
   from Newton at its start point, 400 from gmin or source stepping and 12 from the 3 ms

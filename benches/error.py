@@ -1,12 +1,11 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yanlin import fixture, trim
-from yanlin.measure import MeasureError, percent_error, worst_magnitude
+from yanlin.measure import percent_error, worst_magnitude
 
 LINES = (3.0, 3.3, 3.6)
 LOADS = (0.0, 1e-3, 50e-3)
@@ -76,8 +75,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.command(main)

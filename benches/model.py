@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +7,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yanlin import fixture, model
-from yanlin.measure import MeasureError
 
 MODES = ((1, "2v5"), (0, "1v2"))
 CODES = fixture.CODES
@@ -53,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.command(main)

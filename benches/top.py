@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,9 @@ PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 def model_step(folder):
-    # the model's step for the same two codes, from the divider of this run
+    # the model's step for the same two codes, from the divider of this run; this deck's
+    # circuit differs from the top deck's, so it would draw other mismatch, and the bench
+    # has no mismatch rows
     control = []
     for code in (0,) + WRITTEN:
         control += fixture.divider_ratio(f"beta_{fixture.code_name(code)}", 1, code,
@@ -39,13 +40,8 @@ def serial_write(folder):
     path = Path(folder) / "top.sp"
     path.write_text(deck)
     log = path.with_suffix(".log")
-    with open(log, "w") as out, open(path.with_suffix(".err"), "w") as err:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
-                                timeout=1800)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
     figures = {}
-    for line in log.read_text().splitlines():
+    for line in fixture.run_deck(path).splitlines():
         match = PRINTED.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -69,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.command(main)

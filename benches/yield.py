@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,7 +32,7 @@ def nominal(folder, pool):
     # of line and load, in both modes and at both ends of temperature; the divider's code table
     # is taken at 27 C only, because the segments and the string are of one resistor and the
     # trim scales alike at every temperature
-    decks = {"tester": fixture.tester_blocks()}
+    decks = {"tester": fixture.tester_line()}
     for mode, tag in MODES:
         control = []
         for code in fixture.CODES:
@@ -177,8 +176,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.command(main)

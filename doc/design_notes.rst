@@ -469,6 +469,23 @@ error in 2.5 V mode moved from -0.62 % to -0.81 % and in 1.2 V mode from 0.52 % 
 to -0.84 % (2.5 V mode) and from 0.59 % to 0.70 % (1.2 V mode), all within the 1 % limit
 (``signoff sim signoff/yanlin.toml error --corner tt`` of 2026-12-25).
 
+Last sweep of the balance
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the tester deck at -40 C and 125 C failed with "the balance lies outside the
+last sweep". The last sweep ran from 60 uV below to 60 uV above the crossing in 60 uV steps, and
+rounding left ngspice two inputs in place of three, so the nine points were not the grid the
+parabola assumed. The sweep now ends half a step past its last input, and the fit refuses any
+sweep that is not three rising inputs at three rising held outputs (tests/test_fixture.py).
+
+Error grid by sweeps
+~~~~~~~~~~~~~~~~~~~~
+
+One attempt to shorten the error bench replaced its 36 operating points by four nested sweeps
+of load (1 mA steps) and line, each point started from the last. The grid deck then took 150 s
+against 40 s, because each swept point of the closed loop cost about 0.25 s, so the operating
+points were kept and only the two load lines of the datasheet are swept (2.5 mA steps).
+
 Printed figures split by notes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

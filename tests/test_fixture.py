@@ -81,3 +81,16 @@ def test_settings_set_the_temperature_after_reset():
     assert lines.index("option temp=-40") > lines.index("reset")
     assert [line for line in lines if line.startswith("alterparam b")] == [
         f"alterparam b{bit}=1" for bit in (4, 3, 2, 1, 0)]
+
+
+def test_a_failed_measure_fails_the_command(capsys):
+    def broken():
+        raise MeasureError("no balance")
+
+    with pytest.raises(SystemExit) as stop:
+        fixture.command(broken)
+    assert stop.value.code == 1
+    assert "error: no balance" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        fixture.command(lambda: 0)
+    assert stop.value.code == 0

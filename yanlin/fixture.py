@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -94,17 +95,20 @@ def deck_text(title, control, header=None):
 
 
 def simulate(name, title, control, folder, header=None):
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck_text(title, control, header))
-    log = path.with_suffix(".log")
+    return read_figures(run_deck(path), path.with_suffix(".log"))
+
+
+def run_deck(path):
     # ngspice's notes go to stderr unbuffered and would split the printed lines
+    log = path.with_suffix(".log")
     with open(log, "w") as out, open(path.with_suffix(".err"), "w") as err:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                                 stderr=err, timeout=1800)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
-    return read_figures(log.read_text(), log)
+    return log.read_text()
 
 
 def read_figures(text, log):
@@ -201,6 +205,11 @@ def tester_blocks():
     for code in TESTER_CODES:
         control += divider_ratio(f"tester_beta_{code_name(code)}", 1, code, TARGETS[1],
                                  temp=trim.READ_TEMP)
+    return control + tester_line()
+
+
+def tester_line():
+    control = []
     for index, load in enumerate(trim.LINE_LOADS):
         control += balance(f"tester_amp_{index}", 1, TARGETS[1], load=load,
                            vin=trim.READ_VIN, temp=trim.READ_TEMP)
@@ -215,3 +224,12 @@ def tester_constants(figures, log):
         vref, offset, gain = amplifier(figures, f"tester_amp_{index}", log)
         line.append(model.output(vref, offset, ratios[TESTER_CODES.index(0)], gain, TARGETS[1]))
     return trim.constants(TESTER_CODES, ratios, line)
+
+
+def command(main):
+    # exit status of a command bench: a failed simulation or measure is a failed run
+    try:
+        sys.exit(main())
+    except (MeasureError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

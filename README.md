@@ -147,7 +147,8 @@ the registers, so timing is repaired once more after the clock tree is built.
 | Hold slack, fast corner | 0 ns | 0.159 ns |
 | Router violations | 0 | 0 |
 
-These are the figures of `signoff sim signoff/yanlin.toml flow`, which takes about a minute.
+These are the figures of `signoff sim signoff/yanlin.toml flow`, which takes about a minute, and
+of the sign-off run above.
 
 ### Runs outside CI
 
@@ -221,7 +222,8 @@ SCLK, SDI and SLOAD, and then reads both modes at 1 mA, which must lie within 0.
 1.2 V. The step and the target come from the model at the read conditions (`yanlin/trim.py`
 over `yanlin/model.py`): the step is the least-squares trim step of the divider at codes -16, 0
 and +15 in 2.5 V mode, and the target is the model's 1 mA output scaled so that its no-load and 50 mA
-outputs lie equally far from 2.5 V. At tt they are 0.197 % and 2.5058 V. The error bench runs
+outputs lie equally far from 2.5 V. At tt the error bench of the run above printed 0.197 % and
+2.5058 V. The error bench runs
 the procedure on the transistors, with the model's blocks simulated in the same run, and then
 holds the code over line, load and the row's temperature. `doc/datasheet.rst` gives the pin
 timing of the write.

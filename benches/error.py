@@ -47,7 +47,8 @@ def outputs(code, temp, folder):
     errors = {(trimmed, mode): [] for trimmed in (True, False) for mode, _ in MODES}
     for (trimmed, mode, _, _), vout in zip(points, values):
         errors[trimmed, mode].append(percent_error(vout, fixture.TARGETS[mode]))
-    return verified, errors
+    outputs = dict(zip(points, values))
+    return verified, errors, outputs
 
 
 def main():
@@ -61,7 +62,7 @@ def main():
     print(f"read_target_v = {target:.6g}")
     print(f"code = {code}")
 
-    verified, errors = outputs(code, temp, folder)
+    verified, errors, points = outputs(code, temp, folder)
     passed, deviations = trim.verify(verified)
     print(f"verify_2v5_pct = {deviations[1] * 100:.4g}")
     print(f"verify_1v2_pct = {deviations[0] * 100:.4g}")
@@ -71,6 +72,10 @@ def main():
     print(f"error_1v2_pct = {worst_magnitude(errors[True, 0]):.6g}")
     print(f"untrimmed_2v5_pct = {worst_magnitude(errors[False, 1]):.6g}")
     print(f"untrimmed_1v2_pct = {worst_magnitude(errors[False, 0]):.6g}")
+    for mode, tag in MODES:
+        full, none = (points[True, mode, trim.READ_VIN, load] for load in (LOADS[-1], LOADS[0]))
+        change = full - none
+        print(f"load_reg_{tag}_mv = {1e3 * change:.6g}")
     return 0
 
 

@@ -25,6 +25,12 @@ ELECTRICAL = [
     ("untrimmed_1v2", "Output error, 1.2 V mode, code 0", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", TRANSISTORS),
     ("function", "Settled error in the whole run, code 0", "start-up, mode changes, load steps", TRANSISTORS),
     ("startup", "Error after start-up, code 0", "1 us and 200 us ramps, VDIG on time or 200 us late", TRANSISTORS),
+    ("startup_early", "Output before VDIG, 1.2 V mode, code 0", "0.1 us to 10 ms ramps, VDIG 200 us after", TRANSISTORS),
+    ("startup_early_mc", "Output before VDIG, mismatch", "ss_cold, 1 us ramp, 30 samples", TRANSISTORS),
+    ("startup_time", "Start-up time, VIN ramp to 2 % of 1.2 V", "1 us and 200 us ramps", TRANSISTORS),
+    ("line_regulation", "Line regulation, 3.0 to 3.6 V", "1 and 50 mA, both modes", TRANSISTORS),
+    ("load_regulation_2v5", "Load regulation, 2.5 V mode", "0 to 50 mA, 3.3 V, trimmed, -40 to 125 C", TRANSISTORS),
+    ("load_regulation_1v2", "Load regulation, 1.2 V mode", "0 to 50 mA, 3.3 V, trimmed, -40 to 125 C", TRANSISTORS),
     ("mode_down", "2.5 V to 1.2 V change, to 2 %", "no load", TRANSISTORS),
     ("mode_up", "1.2 V to 2.5 V change, to 2 %", "no load", TRANSISTORS),
     ("release", "Sink released after the 2.5 V to 1.2 V change", "no load", TRANSISTORS),
@@ -36,8 +42,11 @@ ELECTRICAL = [
     ("load_settle", "Settling to 1 % after the step", "as above", TRANSISTORS),
     ("phase_margin", "Phase margin", "0, 1, 50 mA, both modes, 10 and 100 mOhm, -40 to 125 C", TRANSISTORS),
     ("dropout", "Dropout at 50 mA", "2.5 V mode, output 2 % low", TRANSISTORS),
+    ("dropout_mc", "Dropout at 50 mA, mean -/+ 3 sigma", "ss_cold, 125 C, 30 samples", TRANSISTORS),
+    ("short_circuit", "Current limit, VIN current into a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
     ("iq", "Quiescent current", "tt, no load, both modes", TRANSISTORS),
     ("iq_corners", "Quiescent current over the corners", "no load, both modes", TRANSISTORS),
+    ("iq_mc", "Quiescent current, mean -/+ 3 sigma", "tt, 30 samples, both modes", TRANSISTORS),
     ("psrr", "Supply rejection at 10 kHz", "50 mA, both modes", TRANSISTORS),
     ("trim_step", "Trim step, 2.5 V mode", "fit over 32 codes", "divider, transistors"),
     ("trim_step_1v2", "Trim step, 1.2 V mode", "fit over 32 codes", "divider, transistors"),
@@ -49,6 +58,8 @@ ELECTRICAL = [
     ("model_1v2_mc", "Model minus transistors, 1.2 V mode, mismatch", "tt, 10 samples", "model and transistors"),
     ("yield", "Trimmed yield", "2,000 model samples at tt", "model"),
     ("top_step", "Trim step written through SCLK, SDI, SLOAD", "codes +5 and -5, against the model", "transistors with yl_trim's gates"),
+    ("top_reset", "Output after power-up with RST_N held", "against code 0 after a reset", "transistors with yl_trim's gates"),
+    ("top_reset_code", "Trim code after power-up with RST_N held", "20 us after release", "transistors with yl_trim's gates"),
 ]
 
 LOGIC = [
@@ -174,6 +185,10 @@ def main(argv):
                          "Peak VIN current, 2.5 V to 1.2 V, by corner (mA, -40 to 125 C)")
     text += corner_table("peak_vin_up", values,
                          "Peak VIN current, 1.2 V to 2.5 V, by corner (mA, -40 to 125 C)")
+    text += corner_table("short_circuit", values,
+                         "Current into a 0.5 Ohm short, by corner (mA, -40 to 125 C)")
+    text += corner_table("line_regulation", values,
+                         "Line regulation, by corner (mV/V, 1 and 50 mA, both modes)")
     OUTPUT.write_text("\n".join(text))
     return 0
 

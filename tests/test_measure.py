@@ -8,6 +8,7 @@ import pytest
 from yanlin.measure import (
     MeasureError,
     dropout,
+    line_regulation,
     mean_between,
     overshoot,
     percent_error,
@@ -339,6 +340,33 @@ def test_mean_window_errors():
         mean_between(t, np.where(t == 3, np.inf, t), 0.0, 10.0)
     with pytest.raises(MeasureError, match="fewer"):
         mean_between(t[:1], t[:1], 0.0, 0.0)
+
+
+# line regulation
+
+@pytest.mark.parametrize("order", ["up", "down"])
+def test_line_regulation_slope(order):
+    vin = np.linspace(2.9, 3.7, 17)
+    if order == "down":
+        vin = vin[::-1]
+    vout = 1.2 - 0.002 * vin
+    assert line_regulation(vin, vout, 3.0, 3.6) == pytest.approx(-0.002)
+
+
+def test_line_regulation_reads_the_ends_not_the_sweep():
+    vin = np.linspace(2.5, 3.6, 23)
+    vout = np.where(vin < 3.0, 2.5 - (3.0 - vin), 2.5 + 0.01 * (vin - 3.0))
+    assert line_regulation(vin, vout, 3.0, 3.6) == pytest.approx(0.01)
+
+
+def test_line_regulation_garbled():
+    vin = np.linspace(3.0, 3.6, 5)
+    with pytest.raises(MeasureError, match="non-finite"):
+        line_regulation(vin, np.array([2.5, np.nan, 2.5, 2.5, 2.5]), 3.0, 3.6)
+    with pytest.raises(MeasureError, match="shapes"):
+        line_regulation(vin, vin[:4], 3.0, 3.6)
+    with pytest.raises(MeasureError, match="not below"):
+        line_regulation(vin, vin, 3.6, 3.0)
 
 
 # dropout

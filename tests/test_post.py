@@ -276,6 +276,28 @@ def test_dropout_from_a_downward_sweep(tmp_path, capsys):
     assert figures(capsys)["dropout_mv"][0] == pytest.approx(250, abs=0.5)
 
 
+def test_line_regulation_from_a_sweep(tmp_path, capsys):
+    vin = np.arange(3.0, 3.6001, 0.05)
+    vout = 2.5 + 0.004 * (vin - 3.3)
+    write_table(tmp_path / "line.txt", ["v-sweep", "v(vout)"], [vin, vout])
+    post.line(tmp_path)
+    assert figures(capsys)["line_mv_per_v"][0] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_line_regulation_short_sweep_fails(tmp_path):
+    vin = np.arange(3.0, 3.5001, 0.05)
+    write_table(tmp_path / "line.txt", ["v-sweep", "v(vout)"], [vin, 2.5 + 0 * vin])
+    with pytest.raises(MeasureError, match="covers"):
+        post.line(tmp_path)
+
+
+def test_line_regulation_needs_a_dc_sweep(tmp_path):
+    t = np.linspace(0, 1e-3, 11)
+    write_table(tmp_path / "line.txt", ["time", "v(vout)"], [t, 2.5 + 0 * t])
+    with pytest.raises(MeasureError, match="v-sweep"):
+        post.line(tmp_path)
+
+
 def test_main_reports_a_garbled_table(tmp_path, monkeypatch, capsys):
     (tmp_path / "psrr.txt").write_text(" frequency       v(vout)\n 1.0e+03 abc \n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from yanlin.measure import (MeasureError, dropout, mean_between, overshoot, percent_error,
-                            phase_margin, read_table, settle_time, undershoot, worst)
+from yanlin.measure import (MeasureError, dropout, line_regulation, mean_between, overshoot,
+                            percent_error, phase_margin, read_table, settle_time, undershoot,
+                            worst)
 
 TARGETS = {0: 1.2, 1: 2.5}
 MODE_NAMES = {0: "1v2", 1: "2v5"}
@@ -76,6 +77,11 @@ def psrr(folder):
 def dropout_sweep(folder):
     table = read_table(folder / "dropout.txt", ["v(vout)"], strictly_increasing=False)
     show("dropout_mv", 1e3 * dropout(table["v-sweep"], table["v(vout)"], 0.02))
+
+
+def line(folder):
+    table = read_table(folder / "line.txt", ["v-sweep", "v(vout)"])
+    show("line_mv_per_v", 1e3 * line_regulation(table["v-sweep"], table["v(vout)"], 3.0, 3.6))
 
 
 def modechange(folder):
@@ -192,6 +198,7 @@ BENCHES = {
     "stability": stability,
     "psrr": psrr,
     "dropout": dropout_sweep,
+    "line": line,
     "modechange": modechange,
     "loadstep": loadstep,
     "whole": whole,

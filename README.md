@@ -181,6 +181,11 @@ with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Icarus Verilog 12 or lat
 `.ci/run` from Debian when it is missing), Python 3.11 with numpy and pytest (installed by
 `.ci/run` and `make test` from PyPI), and `signoff`. `doc/plots.py` also needs matplotlib.
 
+The kit's models need ngspice's `set ngbehavior=hsa`, which the project's `.spiceinit` sets for
+an ngspice started in the repository's root. A deck run by hand from elsewhere, or one of the
+netlists included in another project, stops with "could not find a valid modelname" unless that
+line is in the `.spiceinit` that ngspice reads there.
+
 ## Layout of the repository
 
 | Path | Contents |

@@ -556,5 +556,5 @@ it. MODE follows VDIG, so the output starts at 1.2 V and changes to 2.5 V as VDI
 largest step is held to 0.5 us through the run, a two-hundredth of the ramp, so the flip-flops'
 power-up is not left to the step control. At tt (``signoff sim signoff/yanlin.toml top --corner
 tt``, schematic, yl_core extracted) the code read 00000 while RST_N was held and 20 us after its
-release, and the output 350 us after the release stood within 0.0001 % of the same part's output
+release, and the output 330 us after the release stood within 0.0001 % of the same part's output
 at code 0 after a normal reset.

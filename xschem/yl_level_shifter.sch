@@ -24,19 +24,19 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=INB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
 T {drives only the M8 gate} 100 -6 0 0 0.2 0.2 {}
 T {latch} 410 -300 0 0 0.3 0.3 {}
-T {skewed so LATCHB wins the power-up race without VDIG, which holds OUT low} 410 -270 0 0 0.2 0.2 {}
+T {skewed toward LATCH low; without VDIG, M17 forces that state and the latch has no other} 410 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 -200 0 0 {name=M3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 430 -200 0 0 {name=l9 lab=LATCH}
 C {devices/lab_pin.sym} 470 -200 0 1 {name=l10 lab=VIN}
 C {devices/lab_pin.sym} 470 -230 0 1 {name=l11 lab=VIN}
 C {devices/lab_pin.sym} 470 -170 0 1 {name=l12 lab=LATCHB}
-T {8x M6, sets power-up state} 550 -206 0 0 0.2 0.2 {}
+T {8x M6, favours LATCHB high in the ramp} 550 -206 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 0 0 0 {name=M4 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l13 lab=LATCH}
 C {devices/lab_pin.sym} 470 0 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 470 -30 0 1 {name=l15 lab=LATCHB}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l16 lab=VSS}
-T {long, so M7 sets power-up state} 550 -6 0 0 0.2 0.2 {}
+T {long, keeps the skew} 550 -6 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 450 200 0 0 {name=M5 W=4 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 430 200 0 0 {name=l17 lab=IN}
 C {devices/lab_pin.sym} 470 200 0 1 {name=l18 lab=VSS}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 880 -200 0 0 {name=l21 lab=LATCHB}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l22 lab=VIN}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l23 lab=VIN}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l24 lab=LATCH}
-T {long and weak, LATCH starts low} 1000 -206 0 0 0.2 0.2 {}
+T {long and weak, so M17 overrides it} 1000 -206 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l25 lab=LATCHB}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l26 lab=VSS}
@@ -102,3 +102,42 @@ C {devices/lab_pin.sym} 600 460 0 1 {name=l56 lab=VSS}
 C {devices/capa.sym} 800 430 0 0 {name=C5 m=1 value=2f}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l57 lab=OUTB}
 C {devices/lab_pin.sym} 800 460 0 1 {name=l58 lab=VSS}
+T {VDIG detector} 2210 -300 0 0 0.3 0.3 {}
+T {HOLD sits near VIN - 1 V without VDIG and at VSS with it} 2210 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 -200 0 0 {name=M13 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2230 -200 0 0 {name=l61 lab=DROP1}
+C {devices/lab_pin.sym} 2270 -200 0 1 {name=l62 lab=VIN}
+C {devices/lab_pin.sym} 2270 -230 0 1 {name=l63 lab=VIN}
+C {devices/lab_pin.sym} 2270 -170 0 1 {name=l64 lab=DROP1}
+T {diode, with M14 takes part of VIN - VDIG so the stack draws under 1 nA} 2350 -206 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 0 0 0 {name=M14 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2230 0 0 0 {name=l65 lab=DROP2}
+C {devices/lab_pin.sym} 2270 0 0 1 {name=l66 lab=VIN}
+C {devices/lab_pin.sym} 2270 -30 0 1 {name=l67 lab=DROP1}
+C {devices/lab_pin.sym} 2270 30 0 1 {name=l68 lab=DROP2}
+T {second diode, matches M13} 2350 -6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2250 200 0 0 {name=M15 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2230 200 0 0 {name=l69 lab=VDIG}
+C {devices/lab_pin.sym} 2270 200 0 1 {name=l70 lab=VIN}
+C {devices/lab_pin.sym} 2270 170 0 1 {name=l71 lab=DROP2}
+C {devices/lab_pin.sym} 2270 230 0 1 {name=l72 lab=HOLD}
+T {pulls HOLD up while VDIG is low, long for the current limit} 2350 194 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2250 400 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2230 400 0 0 {name=l73 lab=VDIG}
+C {devices/lab_pin.sym} 2270 400 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 2270 370 0 1 {name=l75 lab=HOLD}
+C {devices/lab_pin.sym} 2270 430 0 1 {name=l76 lab=VSS}
+T {sinks the stack's nA with 1.6 V on the gate, releases M17} 2350 394 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2850 0 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2830 0 0 0 {name=l77 lab=HOLD}
+C {devices/lab_pin.sym} 2870 0 0 1 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 2870 -30 0 1 {name=l79 lab=LATCH}
+C {devices/lab_pin.sym} 2870 30 0 1 {name=l80 lab=VSS}
+T {about 20x M6, holds LATCH low without VDIG} 2950 -6 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 300 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2850 270 0 0 {name=l81 lab=HOLD}
+C {devices/lab_pin.sym} 2850 330 0 0 {name=l82 lab=VIN}
+T {HOLD follows a fast ramp before the stack conducts, 10x its other load} 2950 294 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 430 0 0 {name=C7 m=1 value=2f}
+C {devices/lab_pin.sym} 1000 400 0 1 {name=l83 lab=HOLD}
+C {devices/lab_pin.sym} 1000 460 0 1 {name=l84 lab=VSS}

@@ -285,14 +285,22 @@ def test_main_reports_a_garbled_table(tmp_path, monkeypatch, capsys):
 
 # startup
 
-def startup_table(path, vdig_delay):
-    t = np.linspace(0, 1.2e-3 + vdig_delay, 12001)
-    vin = np.clip(t / 1e-6, 0, 1) * 3.3
-    vdig = np.clip((t - vdig_delay) / 10e-6, 0, 1) * 1.8
-    vout = np.where(vdig > 0.9, 2.505, 1.197)
+STARTUP_COLUMNS = ["time", "v(vout)", "v(vin)", "v(vdig)", "v(request)",
+                   "@r.xboard.xdut.xbias.xr1.rbody[i]"]
+
+
+def startup_table(path, vdig_delay, vout=None, request=0.0):
+    # VIN ramps from 1 us to 2 us, the output rises to 1.2 V in 5 us and to 2.5 V with VDIG
+    t = np.linspace(0, 1.2e-3 + vdig_delay, 120001)
+    vin = np.clip((t - 1e-6) / 1e-6, 0, 1) * 3.3
+    vdig = np.clip((t - 1e-6 - vdig_delay) / 10e-6, 0, 1) * 1.8
+    if vout is None:
+        vout = np.where(vdig > 0.9, 2.505, np.clip((t - 1e-6) / 5e-6, 0, 1) * 1.197)
+    else:
+        vout = vout(t)
     bias = np.full_like(t, -2.5e-6)
-    write_table(path, ["time", "v(vout)", "v(vin)", "v(vdig)",
-                       "@r.xboard.xdut.xbias.xr1.rbody[i]"], [t, vout, vin, vdig, bias])
+    write_table(path, STARTUP_COLUMNS, [t, vout, vin, vdig, np.full_like(t, request), bias])
+    return t
 
 
 def test_startup_error_bias_and_early_mode(tmp_path, capsys):
@@ -304,15 +312,62 @@ def test_startup_error_bias_and_early_mode(tmp_path, capsys):
     assert values["early_error_pct"][0] == pytest.approx(-0.25, abs=1e-6)
 
 
+def test_startup_time_to_1v2_counts_from_the_ramp(tmp_path, capsys):
+    # 1.176 V, 2 % below 1.2 V, is reached 0.9826 of the way through the 5 us rise
+    startup_table(tmp_path / "startup.txt", 200e-6)
+    post.startup(tmp_path)
+    assert figures(capsys)["startup_us"][0] == pytest.approx(5 * 1.176 / 1.197, abs=0.02)
+
+
+def test_startup_time_takes_the_last_entry_into_the_band(tmp_path, capsys):
+    def vout(t):
+        rising = np.where((t > 10e-6) & (t < 12e-6), 1.5, np.clip((t - 1e-6) / 2e-6, 0, 1) * 1.2)
+        return np.where(t > 206e-6, 2.5, rising)
+    startup_table(tmp_path / "startup.txt", 200e-6, vout=vout)
+    post.startup(tmp_path)
+    assert figures(capsys)["startup_us"][0] == pytest.approx(11.0, abs=0.02)
+
+
+def test_startup_time_with_vdig_on_time_is_to_the_final_level(tmp_path, capsys):
+    startup_table(tmp_path / "startup.txt", 0.0, vout=lambda t: np.clip((t - 1e-6) / 20e-6, 0, 1) * 2.5)
+    post.startup(tmp_path)
+    values = figures(capsys)
+    assert "early_error_pct" not in values
+    assert values["startup_us"][0] == pytest.approx(20 * 0.98, abs=0.02)
+
+
 def test_startup_with_vdig_on_time_has_no_early_reading(tmp_path, capsys):
     startup_table(tmp_path / "startup.txt", 0.0)
     post.startup(tmp_path)
     assert "early_error_pct" not in figures(capsys)
 
 
+def test_startup_early_reading_asked_for_but_vdig_too_soon_fails(tmp_path):
+    startup_table(tmp_path / "startup.txt", 20e-6, request=1.0)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_output_off_1v2_before_vdig_fails(tmp_path):
+    startup_table(tmp_path / "startup.txt", 200e-6, vout=lambda t: np.where(t > 206e-6, 2.5, 0.6))
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_without_the_request_column_fails(tmp_path):
+    t = np.linspace(0, 1e-3, 101)
+    write_table(tmp_path / "startup.txt", ["time", "v(vout)", "v(vin)", "v(vdig)",
+                                           "@r.xboard.xdut.xbias.xr1.rbody[i]"],
+                [t, np.full_like(t, 2.5), np.full_like(t, 3.3), np.full_like(t, 1.8),
+                 np.full_like(t, 2e-6)])
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
 def test_startup_without_the_bias_column_fails(tmp_path):
     t = np.linspace(0, 1e-3, 101)
-    write_table(tmp_path / "startup.txt", ["time", "v(vout)", "v(vin)", "v(vdig)"],
-                [t, np.full_like(t, 2.5), np.full_like(t, 3.3), np.full_like(t, 1.8)])
+    write_table(tmp_path / "startup.txt", ["time", "v(vout)", "v(vin)", "v(vdig)", "v(request)"],
+                [t, np.full_like(t, 2.5), np.full_like(t, 3.3), np.full_like(t, 1.8),
+                 np.zeros_like(t)])
     with pytest.raises(MeasureError):
         post.startup(tmp_path)

@@ -151,19 +151,44 @@ def whole(folder):
 
 def startup(folder):
     bias = "@r.xboard.xdut.xbias.xr1.rbody[i]"
-    table = read_table(folder / "startup.txt", ["v(vout)", "v(vin)", "v(vdig)", bias])
-    t, vout, vdig = table["time"], table["v(vout)"], table["v(vdig)"]
+    table = read_table(folder / "startup.txt", ["v(vout)", "v(vin)", "v(vdig)", "v(request)", bias])
+    t, vout, vin, vdig = table["time"], table["v(vout)"], table["v(vin)"], table["v(vdig)"]
     level = mean_between(t, vout, t[-1] - 50e-6, t[-1])
     show("error_pct", percent_error(level, TARGETS[1]))
     # current in the beta multiplier's resistor, the bias current of one branch
     show("ibias_ua", 1e6 * abs(mean_between(t, table[bias], t[-1] - 50e-6, t[-1])))
-    # before VDIG arrives the output must sit at 1.2 V with the nominal code
+
     arrival = [time for time, rising in edges(t, vdig, 0.5) if rising]
     if len(arrival) != 1:
         raise MeasureError(f"VDIG should rise once, got {arrival}")
-    if arrival[0] > 150e-6:
-        show("early_error_pct", percent_error(
-            mean_between(t, vout, arrival[0] - 30e-6, arrival[0] - 5e-6), TARGETS[0]))
+    arrival = arrival[0]
+    supply = vin[-1]
+    moving = np.flatnonzero(vin > 1e-3 * supply)
+    ramped = [time for time, rising in edges(t, vin, 0.99 * supply) if rising]
+    if not supply > 0 or len(moving) == 0 or moving[0] == 0 or not ramped:
+        raise MeasureError("VIN does not ramp from 0 V to its level")
+    ramp_start, ramp_end = t[moving[0] - 1], ramped[0]
+
+    # before VDIG arrives the output must sit at 1.2 V with the nominal code; a run whose
+    # deck asks for this reading fails when VDIG comes too early to take it
+    requested = bool(np.any(table["v(request)"] > 0.5))
+    window = (arrival - 30e-6, arrival - 5e-6)
+    if requested and window[0] < ramp_end:
+        raise MeasureError(f"VDIG arrives {1e6 * (arrival - ramp_end):.3g} us after the ramp's end, "
+                           "too early for the reading before it")
+    if requested or arrival > 150e-6:
+        show("early_error_pct", percent_error(mean_between(t, vout, *window), TARGETS[0]))
+
+    # start-up time to within 2 % of 1.2 V where VDIG comes 150 us or more after the ramp, else
+    # to within 2 % of the final level
+    if arrival > ramp_end + 150e-6:
+        target, stop = TARGETS[0], arrival
+    else:
+        target, stop = level, t[-1]
+    before = t < stop
+    times = np.append(t[before], stop)
+    values = np.append(vout[before], np.interp(stop, t, vout))
+    show("startup_us", 1e6 * settle_time(times, values, ramp_start, target, 0.02 * target, 0.0))
 
 
 def sink(folder):

@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2830 0 0 0 {name=l77 lab=HOLD}
 C {devices/lab_pin.sym} 2870 0 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 2870 -30 0 1 {name=l79 lab=LATCH}
 C {devices/lab_pin.sym} 2870 30 0 1 {name=l80 lab=VSS}
-T {about 20x M6, holds LATCH low without VDIG} 2950 -6 0 0 0.2 0.2 {}
+T {several times M6, holds LATCH low without VDIG} 2950 -6 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 300 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2850 270 0 0 {name=l81 lab=HOLD}
 C {devices/lab_pin.sym} 2850 330 0 0 {name=l82 lab=VIN}

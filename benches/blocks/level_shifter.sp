@@ -1,4 +1,6 @@
 * yl_level_shifter: state without VDIG, delay and static current, loaded by yl_divider
+* ngspice takes PDK_ROOT from the environment in the path only; benches/blocks/level_shifter_corners.sh
+* writes copies with another section, temperature and supplies
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vin_v=3.3 vdig_v=1.8

@@ -187,6 +187,36 @@ def sink(folder):
     show("margin_mv", worst(margins, "min"))
 
 
+def short(folder):
+    table = read_table(folder / "short.txt", ["v(vout)", "v(vin)", "v(close)", "i(vin)"])
+    t, vout, vin = table["time"], table["v(vout)"], table["v(vin)"]
+    closes = edges(t, table["v(close)"], 0.5)
+    if len(closes) != 1 or not closes[0][1]:
+        raise MeasureError(f"expected one closing of the short, got {closes}")
+    start = closes[0][0]
+    if not t[0] < start - 5e-6:
+        raise MeasureError(f"short at {start:g} s leaves no time in regulation before it")
+    before = mean_between(t, vout, start - 5e-6, start - 1e-6)
+    if not 2.3 < before < 2.7:
+        raise MeasureError(f"output before the short is {before:g} V, not in regulation at 2.5 V")
+
+    # the current is held once the last two 20 us windows agree
+    end = t[-1]
+    if end - start < 60e-6:
+        raise MeasureError(f"the short lasts {1e6 * (end - start):g} us, under 60 us")
+    drawn = -table["i(vin)"]
+    held = mean_between(t, drawn, end - 20e-6, end)
+    earlier = mean_between(t, drawn, end - 40e-6, end - 20e-6)
+    if not held > 0 or abs(held - earlier) > 0.02 * held:
+        raise MeasureError(f"VIN current not held: {earlier:g} A, then {held:g} A")
+    shorted = mean_between(t, vout, end - 20e-6, end)
+    if not shorted < 0.25 * before:
+        raise MeasureError(f"output still at {shorted:g} V during the short")
+
+    show("short_ma", 1e3 * held)
+    show("pass_mw", 1e3 * mean_between(t, drawn * (vin - vout), end - 20e-6, end))
+
+
 BENCHES = {
     "sink": sink,
     "stability": stability,
@@ -196,6 +226,7 @@ BENCHES = {
     "loadstep": loadstep,
     "whole": whole,
     "startup": startup,
+    "short": short,
 }
 
 

@@ -59,6 +59,7 @@ set resistors {
 set capacitors {
     XC10 30  30  VB  VSS
     XC11 10  10  lout  VSS
+    XC12 30  30  nlim  VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
@@ -74,15 +75,17 @@ set rows {
         {dtail {XM26 XM27 centroid}}
         {VSS XM30 {XM28 XM29 interdigitated} XM33}
         {VIN XM31 XM32}
+        {VIN XM23 XM36 XM37 XM41 XM42}
+        {VSS XM38 XM39 XM40 XR5}
+        {- XC11}
         {- XC10}
     }
     {
         {VSS {XM11 XM12 interdigitated}}
         {VIN XM15 XM16 XM17 XM19 XM35 XM18}
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
-        {VSS XR2 {stack XM22 XM24 4} XM38 XM39 XM40 XR5 XM5 XM7 XM2 XM1}
-        {VIN XM23 XM36 XM37 XM41 XM42}
-        {- XC11}
+        {VSS XR2 {stack XM22 XM24 4} XM5 XM7 XM2 XM1}
+        {- XC12}
     }
 }
 

@@ -198,6 +198,10 @@ C {devices/lab_pin.sym} 1780 1400 0 0 {name=l41g lab=lref}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l41b lab=VIN}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l41s lab=VIN}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l41d lab=lref}
+T {1.8 pF holds nlim when the driver's edge kicks the limiter's drain, so the pass current stays under 300 mA at the start of the 1.2 V to 2.5 V change} 2160 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1550 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1520 0 0 {name=lc12t lab=nlim}
+C {devices/lab_pin.sym} 2100 1580 0 0 {name=lc12b lab=VSS}
 T {two copies into the unit diode} 2160 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1400 0 0 {name=M42 W=4 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1400 0 0 {name=l42g lab=lref}

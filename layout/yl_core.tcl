@@ -23,7 +23,7 @@ set devices {
     XM19 pfet  5    4    1  VB    pc    VIN
     XM20 nfet  120  1    12 vbd   vbd   VSS
     XM21 nfet  10   1    1  GATE  drv   sd
-    XM22 nfet  340  0.5  340 sl   nlim  VSS
+    XM22 nfet  380  0.5  380 sl   nlim  VSS
     XM23 pfet  5    4    1  ltail pc    VIN
     XM24 nfet  1    0.5  1  nlim  nlim  VSS
     XM25 pfet  10   2    1  dtail pc    VIN

@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
-T {limiter: 340 units of the diode M24 in the driver's source, so the pass stops near 150 mA at ss, 125 C (dropout) and 230 mA at ff, -40 C; short L keeps its gate charge small, so a fast driver edge barely lifts nlim} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=340 L=0.5 nf=340 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {limiter: 380 units of the diode M24 in the driver's source, so the pass stops near 150 mA at ss, 125 C (dropout) and 230 mA at ff, -40 C; short L keeps its gate charge small, so a fast driver edge barely lifts nlim} 60 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=380 L=0.5 nf=380 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l22g lab=nlim}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l22b lab=VSS}
 C {devices/lab_pin.sym} 20 1520 0 1 {name=l22d lab=sl}

@@ -23,7 +23,7 @@ set devices {
     XM19 pfet  5    4    1  VB    pc    VIN
     XM20 nfet  120  1    12 vbd   vbd   VSS
     XM21 nfet  10   1    1  GATE  drv   sd
-    XM22 nfet  380  0.5  380 sl   nlim  VSS
+    XM22 nfet  340  0.5  340 sl   nlim  VSS
     XM23 pfet  5    4    1  ltail pc    VIN
     XM24 nfet  1    0.5  1  nlim  nlim  VSS
     XM25 pfet  10   2    1  dtail pc    VIN
@@ -60,6 +60,7 @@ set capacitors {
     XC10 30  30  VB  VSS
     XC11 10  10  lout  VSS
     XC12 30  30  nlim  VSS
+    XC13 30  30  nlim  VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
@@ -85,7 +86,7 @@ set rows {
         {VIN XM15 XM16 XM17 XM19 XM35 XM18}
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
         {VSS XR2 {stack XM22 XM24 4} XM5 XM7 XM2 XM1}
-        {- XC12}
+        {- XC12 XC13}
     }
 }
 
@@ -306,7 +307,7 @@ proc describe_stack {entry} {
         error "$unit is not one unit of $main"
     }
     set pitch [expr {$l + 0.29}]
-    set nets [distinct [list [field $main gate] [field $main drain] [field $main source] [field $unit drain]]]
+    set nets [distinct [list [field $main gate] [field $main source] [field $main drain] [field $unit drain]]]
     set arrays {}
     for {set k 0} {$k <= $rows} {incr k} {
         set owner [expr {$k == $rows / 2 ? $unit : $main}]
@@ -315,8 +316,10 @@ proc describe_stack {entry} {
         for {set j 0} {$j <= $count} {incr j} {
             lappend diffs [field $owner [expr {$j % 2 ? "source" : "drain"}]]
         }
+        # the source strap runs next to the gate strap, so VSS screens nlim from the drain
         lappend arrays [dict create kind [field $main kind] name ${owner}_$k owners [lrepeat $count $owner] \
-            diffs $diffs w $w l $l pitch $pitch gates [list [field $owner gate]] sd [distinct $diffs] nets $nets]
+            diffs $diffs w $w l $l pitch $pitch gates [list [field $owner gate]] \
+            sd [distinct [concat [field $owner source] $diffs]] nets $nets]
     }
     set half_width [expr {$per * $pitch / 2.0 + 0.145}]
     set half_height [expr {($rows * $::stack_pitch + $w) / 2.0 + 0.6}]

@@ -137,8 +137,8 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
-T {limiter: 380 units of the diode M24 in the driver's source, so the pass stops near 150 mA at ss, 125 C (dropout) and 230 mA at ff, -40 C; short L keeps its gate charge small, so a fast driver edge barely lifts nlim} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=380 L=0.5 nf=380 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {limiter: 340 units of the diode M24 in the driver's source, so the pass stops near 150 mA at ss, 125 C (dropout) and 230 mA at ff, -40 C; short L keeps its gate charge small, so a fast driver edge barely lifts nlim} 60 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=340 L=0.5 nf=340 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l22g lab=nlim}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l22b lab=VSS}
 C {devices/lab_pin.sym} 20 1520 0 1 {name=l22d lab=sl}
@@ -198,10 +198,13 @@ C {devices/lab_pin.sym} 1780 1400 0 0 {name=l41g lab=lref}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l41b lab=VIN}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l41s lab=VIN}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l41d lab=lref}
-T {1.8 pF holds nlim when the driver's edge kicks the limiter's drain, so the pass current stays under 300 mA at the start of the 1.2 V to 2.5 V change} 2160 1510 0 0 0.2 0.2 {}
+T {3.6 pF in two plates hold nlim when the driver's edge kicks the limiter's drain, so the pass current stays under 300 mA at the start of the 1.2 V to 2.5 V change} 2160 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1550 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1520 0 0 {name=lc12t lab=nlim}
 C {devices/lab_pin.sym} 2100 1580 0 0 {name=lc12b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1550 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1520 0 0 {name=lc13t lab=nlim}
+C {devices/lab_pin.sym} 2400 1580 0 0 {name=lc13b lab=VSS}
 T {two copies into the unit diode} 2160 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1400 0 0 {name=M42 W=4 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1400 0 0 {name=l42g lab=lref}

@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
-T {limiter: 340 units of the diode M24 in the driver's source, so the pass stops near 150 mA at ss, 125 C (dropout) and 230 mA at ff, -40 C; short L keeps its gate charge small, so a fast driver edge barely lifts nlim} 60 1510 0 0 0.2 0.2 {}
+T {limiter: 340 units of the diode M24, so the pass stops at 144 to 254 mA over the corners and still reaches dropout at ss, 125 C; L = 0.5 um keeps the gate charge that the driver's edge kicks small} 60 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=340 L=0.5 nf=340 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l22g lab=nlim}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l22b lab=VSS}
@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 280 1400 0 0 {name=l23g lab=pc}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l23b lab=VIN}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l23s lab=VIN}
 C {devices/lab_pin.sym} 320 1430 0 1 {name=l23d lab=ltail}
-T {unit diode, 2.1 uA} 360 1510 0 0 0.2 0.2 {}
+T {unit diode, 2.1 uA, the same W and L as each limiter unit} 360 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1550 0 0 {name=l24g lab=nlim}
 C {devices/lab_pin.sym} 320 1550 0 1 {name=l24b lab=VSS}
 C {devices/lab_pin.sym} 320 1520 0 1 {name=l24d lab=nlim}
 C {devices/lab_pin.sym} 320 1580 0 1 {name=l24s lab=VSS}
-T {reference pair; bodies on VIN raise the threshold, so the pair keeps its headroom with VREF at 0.6 V} 960 1360 0 0 0.2 0.2 {}
+T {reference pair, 40 um2 each, so one sigma of offset is about 0.5 % of VREF; bodies on VIN raise the threshold, so the pair keeps its headroom with VREF at 0.6 V} 960 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=M36 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l36g lab=VREF}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l36b lab=VIN}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 1180 1400 0 0 {name=l37g lab=vr}
 C {devices/lab_pin.sym} 1220 1400 0 1 {name=l37b lab=VIN}
 C {devices/lab_pin.sym} 1220 1370 0 1 {name=l37s lab=ltail}
 C {devices/lab_pin.sym} 1220 1430 0 1 {name=l37d lab=lout}
-T {mirror load} 960 1510 0 0 0.2 0.2 {}
+T {mirror load, long so 0.6 uA keeps it in strong inversion} 960 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1550 0 0 {name=M38 W=5 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 1550 0 0 {name=l38g lab=lmir}
 C {devices/lab_pin.sym} 920 1550 0 1 {name=l38b lab=VSS}
@@ -192,7 +192,7 @@ T {holds the amplifier's output pole below the follower's} 1860 1510 0 0 0.2 0.2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1550 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1520 0 0 {name=lc11t lab=lout}
 C {devices/lab_pin.sym} 1800 1580 0 0 {name=lc11b lab=VSS}
-T {pmos diode of the reference current} 1860 1360 0 0 0.2 0.2 {}
+T {pmos diode of the reference current, long for matching at 1 uA} 1860 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=M41 W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l41g lab=lref}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l41b lab=VIN}

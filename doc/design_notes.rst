@@ -269,9 +269,10 @@ right, a small VIN well with XM31 and XM32, and the MIM capacitor C10. The lower
 with the folding sinks, followed by a VIN well with the OTA's PMOS mirror and cascodes (XM15 to
 XM18) and the two shift sources XM19 and XM35. The next group holds XM13 and XM14, the level
 shift XR3 and XM34, the driver XM21, the load resistor XR1, the balance shift XR4 and the
-balance diode XM20. The driver's degeneration and limiter (XR2, XM22, XM24) and the bias diodes
-XM5, XM7, XM2 and XM1 close the row. Every group except C10 has its own guard ring, which also
-ties its well or the substrate.
+balance diode XM20. The driver's degeneration XR2, the limiter's stack (XM22 with its unit diode
+XM24, below), the bias diodes XM5, XM7, XM2 and XM1, and the capacitors C12 and C13 on the
+limiter's gate close the row. The limiter's reference sits in the upper row before C10. Every
+group except the capacitors has its own guard ring, which also ties its well or the substrate.
 
 Inside a device, metal2 straps at separate heights join the sources, the drains and the gates,
 and the first gate net uses the contacts that face the channel. A metal3 drop takes each strap
@@ -558,3 +559,199 @@ power-up is not left to the step control. At tt (``signoff sim signoff/yanlin.to
 tt``, schematic, yl_core extracted) the code read 00000 while RST_N was held and 20 us after its
 release, and the output 330 us after the release stood within 0.0001 % of the same part's output
 at code 0 after a normal reset.
+
+Level shifters' state without VDIG
+----------------------------------
+
+With VDIG late, the state of the six level shifters followed ngspice's time step. CI's startup
+run at ss_cold_3v6 (1 us ramp, VDIG 200 us late, 0.2 us step) printed early_error_pct =
+3.18 %, with TRIM[3:0] up (code 01111) before VDIG. The same deck run by hand with a 5 ns step
+came up right.
+
+At ss, -40 C the latch has no gain below about 1.45 V of VIN, so its nodes sit where their
+capacitance to VIN puts them. LATCHB carries the gates of M9 and M6 (3.2 um2 of PMOS gate on
+VIN) and LATCH carries those of M11 and M3 (1.7 um2). With a 5 ns step LATCH stood at 0.37 V and
+LATCHB at 0.79 V when VIN reached 1.45 V, and the latch resolved low. With a 0.2 us step
+ngspice went from 1.36 to 1.45 us (VIN from 1.31 to 1.63 V) in one step and landed in the other
+state, which it then kept. Both states were stable, because IN and INB are both low without
+VDIG, and the skew of the latch only decided a race. The latch nodes carry a few fF, so the
+wrong step was probably within ngspice's default charge tolerance (1e-14 C) and was accepted.
+
+The cell now has a VDIG detector, which leaves the latch one state while VDIG is absent. A long
+PMOS (M15, gate on VDIG) pulls the node HOLD up through two diode-connected PMOS (M13, M14), and
+HOLD drives M17, which holds LATCH low (OUT low, OUTB high). Once VDIG passes the threshold of
+M16, HOLD falls to VSS and M17 lets go. The two diodes take part of VIN - VDIG, so with VDIG
+present the stack draws at most 0.35 nA a cell (VIN 3.6 V, VDIG 1.6 V, ff, 125 C). Without VDIG,
+HOLD stands at 2.07 V (125 C) to 2.29 V (-40 C) with VIN at 3.0 V at tt, ss and ff, and an
+operating point started from the wrong state ends in the right one at each of them. A 3 um by
+3 um MIM capacitor from VIN to HOLD makes HOLD follow a fast ramp before the stack conducts. With
+the detector, LATCH stayed at 0 V through the same ramp and LATCHB had followed VIN by 1.41 us
+(VIN 1.45 V) at every step tried.
+
+Figures at ss_cold_3v6 with the 1 us ramp and VDIG 200 us late:
+
+=========================  ===================================  ==================================
+Cell                       Ramp without extra points            Ramp with a point every 5 ns
+=========================  ===================================  ==================================
+latch skew only            3.18 % (code 01111) at a 0.2 us      right at 0.5, 0.2 and 0.1 us steps
+                           step, right at 5 ns
+with the VDIG detector     0.212 % at a 0.2 us step, right at   0.212 %
+                           0.5, 0.2 and 0.1 us and 5 ns
+=========================  ===================================  ==================================
+
+The percentages are early_error_pct from ``signoff sim signoff/yanlin.toml startup --corner
+ss_cold_3v6`` (yl_core extracted), the states from the startup deck by hand, read 48 us after
+the ramp (OUT of every shifter below 30 nV, VOUT 1.2030 to 1.2034 V, wherever the state is
+called right).
+
+The startup deck's VIN ramp has a point every 1/200 of its length (5 ns through a 1 us ramp),
+written by ``python3 -m yanlin.ramp`` into the ramp's PWL source, so the step is short only
+through the ramp. Its largest step is tramp/1000, at least 0.2 us, which keeps the 0.2 us of the
+startup row's runs and lets a 10 ms ramp run in 13 s. The whole run ramps VIN over 100 us with a
+0.2 us largest step, 1/500 of its ramp, and is unchanged. The other benches start from an
+operating point, and the fallback for a failed one ramps over 3 ms in 1 us steps.
+
+The level shifter's bench (``ngspice -b benches/blocks/level_shifter.sp`` after ``make
+netlists``) loads the six shifters with yl_divider as in yl_ldo, with VOUT at 1.2 V, and covers
+ramps of 0.1 us, 1 us, 10 us, 200 us and 10 ms with VDIG 200 us after each ramp.
+``benches/blocks/level_shifter_corners.sh`` runs it at the other corners. Worst over the five
+ramps, schematic:
+
+=================================  ==========  ==========  ==========  ==========  ==========
+Figure                             tt, 27 C    ss, -40 C   ss, 125 C   ff, -40 C   ff, 125 C
+=================================  ==========  ==========  ==========  ==========  ==========
+VIN / VDIG (V)                     3.3 / 1.8   3.0 / 1.6   3.0 / 1.6   3.6 / 1.6   3.6 / 1.6
+Highest OUT before VDIG (mV)       0.21        0.37        0.53        0.08        0.13
+Lowest OUTB below VIN (mV)         7.0         6.2         8.7         5.7         8.2
+Delay, worst output (ns)           6.8         8.3         10.3        6.0         7.3
+Static current a cell (nA)         0.05        0.03        1.0         0.03        6.7
+=================================  ==========  ==========  ==========  ==========  ==========
+
+The cell without the detector drew 5.5 nA at ff, 125 C in the same bench (1 us ramp), so the
+detector adds about 1.2 nA a cell there.
+
+Overshoot at power-up before VDIG
+---------------------------------
+
+An overshoot at power-up that stops between 1 % and the detector's trip (+1.5 %) leaves the
+output there, because the sink lets go at the trip and only the bleed and the divider drain the
+output, at about 30 uV/us. With 30 mismatch samples (CI's draw) on the 1 us ramp at ff_hot_3v0,
+with the limiter of the first cut, three samples rose to the trip 10 us after the ramp (1.2179
+to 1.2191 V), and 200 us later two of them still stood above 1 % (early_error_pct 1.086 % and
+1.057 %). The shifters held code 00000 in each, since the level fell steadily. With the limiter
+below, the nominal run at ff_hot_3v0 peaks at 1.229 V, 13 us after the ramp, and the sink's
+release delay takes the output back near regulation. Over CI's 30 samples there
+(``signoff sim signoff/yanlin.toml startup --corner ff_hot_3v0 --samples 30 --at tramp=1e-6
+--at tdig=2e-4 --at from_ramp_end=1``, yl_core extracted) the peaks ran from 1.218 to 1.233 V,
+and sample 7, whose peak stopped at the trip (1.2201 V), still read 1.191 % 200 us after the
+ramp. At ss_cold, where the startup_early_mc row runs, every sample read within 0.45 %. The
+nominal runs read at most 0.66 %, on the 200 us ramp, from the decay of the same kind of
+overshoot. A soft start that keeps the power-up from overshooting is not built, and the case
+stands in the list of open items.
+
+Current limit from VREF
+-----------------------
+
+The limiter XM22 (W 40 um, L 0.5 um) copied the weak diode XM24 (W 1 um, L 4 um), which was fed
+1.2 uA from the bias line, so the limit followed the bias line over the corners. In hand decks
+on the schematic the current into a 0.5 Ohm short ran from 142.6 mA (ss_cold, 125 C) to
+283.8 mA (ff_hot, -40 C), and dropout at ss_cold, 125 C was 339 mV with the core extracted.
+
+The limiter is now 340 units of the unit diode XM24 (W 1 um, L 0.5 um each, drawn as 340
+fingers and one finger). XM24 carries two copies (XM42) of the current that a follower loop
+sets with VREF across R5 (res_high_po, W 0.35 um, L 600 um, about 560 kOhm, 1.07 uA). The loop
+is the sink's: a PMOS pair (XM36, XM37) with its bodies on VIN, an NMOS mirror (XM38, XM39), the
+follower XM40, the PMOS diode XM41 and C11 on the amplifier's output. The old 1.2 uA branch XM23
+is the amplifier's tail, so the quiescent current rose by 3.0 uA only, to 117.4 uA at tt in
+2.5 V mode. The loop has 44 to 47 dB of gain and 73 to 78 degrees of phase margin at tt,
+ss_cold_3v6 and ff_hot (hand decks, loop broken at the follower's gate). With its output at
+0 V the amplifier drives it up, so the loop has no second stable state. R2 went from L = 1 um
+to L = 0.6 um, the shortest that passes Magic's rule P+poly.1a at W = 1.41 um.
+
+In ``signoff sim`` with yl_core extracted, a short through 0.5 Ohm draws 143.5 mA (ss_cold,
+125 C) to 254.1 mA (ff_hot, -40 C), and the 1.2 V to 2.5 V change peaks at 270.5 mA (ff_hot,
+-40 C). Dropout at ss_cold, 125 C is 326.3 mV. The least phase margin is 48.4 degrees
+(ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C), against 50.5 degrees before. Over 30
+mismatch samples of seed 2718 on the schematic (``signoff sim signoff/yanlin.toml dropout
+--corner ss_cold --schematic --samples 30 --seed 2718``) dropout at ss_cold, 125 C ran from
+312.6 to 337.7 mV, mean 323.1 mV and sigma 6.5 mV, so mean + 3 sigma is 342.6 mV. The sigma is
+twice the old one (3.5 mV over ten seeds), and the extracted core adds about 4.4 mV to the
+nominal figure, so the aim of 20 mV of margin at mean + 3 sigma is not reached. It stands in
+the list of open items.
+
+At ss_cold with VIN = 3.0 V the limiter does not saturate, either at dropout or in a short. At
+the 2 % point (ss, 125 C, VIN = 2.74 V, old core) the driver XM21 dropped 0.55 V in triode, R2
+0.19 V and the limiter 0.14 V, with the driver's gate at its top. Each of the three sets the
+drive left at dropout, and each also sets the driver's degeneration at 50 mA. The attempts
+below were hand decks on the schematic, with dropout at ss_cold, 125 C and the phase margin at
+ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C (old core: 339 mV and 56.0 degrees).
+
+=====================================================  ========  ========  ====================
+Change                                                 Dropout   Margin    Short, ff_hot, -40 C
+=====================================================  ========  ========  ====================
+380 units of W 1 um, L 1 um                            324.7 mV  53.8 deg  272.4 mA
+the same with R2 at L = 0.3 um                         310.9 mV  51.2 deg
+the same with XM21 at W = 20 um                        282.1 mV  42.4 deg  279.0 mA
+XM21 at W = 20 um, R2 at L = 2.5 um                    307.6 mV  49.1 deg  272.3 mA
+340 units of W 4 um, L 1 um                            320.9 mV  53.3 deg  266.7 mA
+340 units of W 1 um, L 0.5 um, R2 at L = 0.75 um       324.7 mV  53.8 deg  228.9 mA
+the same with R2 at L = 0.5 um                         320.1 mV  53.0 deg
+=====================================================  ========  ========  ====================
+
+Lowering the degeneration costs about 5 mV of dropout per degree of margin, however it is done.
+A wider limiter costs less margin for the same dropout, but it raises the limit at ff_hot, so
+the ceiling sets how far it can go.
+
+Kick of the limiter's gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 340 units of W 4 um, L 1 um the 1.2 V to 2.5 V change peaked at 336.9 mA at ff_hot, -40 C,
+although a short held 266.7 mA there. The driver's gate rises by 2.6 V in about 40 ns, the
+limiter's drain follows, and its gate charge (1360 um2) lifted nlim by 35 mV. The unit diode
+carries 2.1 uA in moderate inversion, so nlim took about 0.5 us to return, and the pass gate
+undershot its held level by 0.27 V. A 10 pF capacitor on nlim gave 322.4 mA, and units of
+W 1 um, L 1 um gave 315.4 mA. Units of W 1 um, L 0.5 um carry an eighth of that gate charge and
+gave 284.8 mA on the schematic.
+
+On the extracted core the peak was higher: with 380 units and 1.8 pF on nlim it was 297.3 mA
+against 276.7 mA on the schematic. The extraction gave 62 fF between nlim and the limiter's
+drain sl, because every row of the limiter's stack had its gate strap next to its drain strap.
+With the source strap between them and the VSS drop between the nlim and sl drops it is 36 fF,
+most of it inside the fingers, and the peak 294.6 mA. The limiter now has 340 units and C12 and
+C13 (30 um square each, 3.6 pF in all) on nlim, and the peak is 270.5 mA.
+
+Fingers against one device with nf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic's XM22 is one device with nf = 340, and the extraction gives 340 devices of one
+finger each, like XM24. At the same gate voltage the single fingers carry about 10 % more: a
+short at ff_hot, -40 C draws 230.4 mA on the schematic and 254.1 mA on the extracted core, with
+nlim at 0.893 V and 0.892 V. The limit's figures therefore come from the extracted core. Dropout
+is not helped by it: 326.3 mV extracted against 321.9 mV on the schematic (ss_cold, 125 C,
+``signoff sim``). The 340 devices also make every operating point of the extracted core slower:
+a dropout sweep at ss_cold, 125 C took 176 s against 65 s before, with gmin stepping at 145 of
+its 221 points. The sweep now runs from 3.0 to 2.5 V in 10 mV steps (49 s, 326.0 mV).
+
+Spread of the limit over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit diode has 0.5 um2 of gate and a threshold sigma of about 11.6 mV by the kit's mismatch
+model, and it runs in moderate inversion. Over 12 mismatch seeds of a hand deck (extracted core,
+ff_hot, -40 C) the short drew 229 to 292 mA, mean 253.5 mA and sigma 23.3 mA. The ceiling of
+300 mA is therefore met at the corners but not at three sigma, and that case stands in the list
+of open items. The same unit diode is the likely cause of the larger spread of dropout. Units of
+W 2 um, L 1 um cut the sigma to 18.9 mA on the schematic, but their gate charge raised the peak
+of the mode change to 317.8 mA with the same 3.6 pF.
+
+Layout of the limiter
+~~~~~~~~~~~~~~~~~~~~~
+
+The limiter is drawn as four arrays of 85 fingers, one above another at a 3 um pitch, with the
+unit diode alone in the middle row, so the diode sees the same gradient as the units around it.
+Every row uses the same drop columns (nlim, VSS, sl), so the drops of the far rows pass over the
+near ones in metal3. The stack sits in the lower row beside R2, and C12 and C13 close that row.
+The reference (XM23, XM36, XM37, XM41 and XM42 in one VIN well, XM38 to XM40 and R5 in a VSS
+ring, and C11) sits in the upper row before C10, so only nlim joins the two rows, by a spine. R5
+is one snake of 30 segments, 20 um each. The core measures 571.3 um by 107.0 um (60,539 um2).
+DRC is clean in Magic's full rules and the KLayout deck, LVS matches 58 devices and 33 nets, and
+the wiring of VO (14.8 fF) and drv (8.8 fF) is unchanged.

@@ -44,6 +44,7 @@ ELECTRICAL = [
     ("dropout", "Dropout at 50 mA", "2.5 V mode, output 2 % low", TRANSISTORS),
     ("dropout_mc", "Dropout at 50 mA, mean -/+ 3 sigma", "ss_cold, 125 C, 30 samples", TRANSISTORS),
     ("short_circuit", "Current limit, VIN current into a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
+    ("short_dissipation", "Power in the pass into a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
     ("iq", "Quiescent current", "tt, no load, both modes", TRANSISTORS),
     ("iq_corners", "Quiescent current over the corners", "no load, both modes", TRANSISTORS),
     ("iq_mc", "Quiescent current, mean -/+ 3 sigma", "tt, 30 samples, both modes", TRANSISTORS),

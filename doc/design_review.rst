@@ -207,3 +207,76 @@ benches at conditions no row asked for. Figures below are from the full ``signof
      - Printed at every corner: 79 uA (ss_cold, 1.2 V mode) to 180 uA (ff_hot,
        2.5 V mode), 111 and 114 uA at tt. The iq row stays at typical.
      - iq_corners (stretch row of the project's own, no limit)
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read as netlists, decks and run folders, and its benches were run
+where no row looks. D1 to D6 are its findings, and P2 comes from the review of the plan for the
+next stages, which showed that the current limit and dropout are one design problem.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With VDIG late the level shifters' power-up state followed ngspice's time step: MODE
+       high on the 1.2 V rail at ss_cold on a 1 us ramp with a 0.1 us step, and
+       early_error_pct = 3.18 % (code 01111) in CI's startup run at ss_cold_3v6.
+     - high
+     - A VDIG detector in every level shifter holds its latch low while VDIG is absent, at
+       under 1 nA a cell with VDIG present. The startup deck's VIN ramp has a point every
+       1/200 of its length. The level shifter's block bench is loaded by yl_divider and covers
+       ramps of 0.1 us to 10 ms at tt, ss and ff, -40 and 125 C.
+     - startup_early at every corner, startup_early_mc (30 samples at ss_cold); the overshoot
+       at power-up that remains at ff_hot_3v0 is pending (startup_overshoot)
+   * - D2
+     - Dropout at ss, 125 C was 339 mV nominal and 350.5 mV at mean + 3 sigma over ten seeds,
+       capped by the driver's limiter.
+     - medium
+     - The limiter is 340 units of its unit diode, with its reference from VREF across a poly
+       resistor. Dropout at ss_cold, 125 C is 326 mV with yl_core extracted. The aim of 20 mV
+       of margin at mean + 3 sigma is not reached (342.6 mV on the schematic, seed 2718).
+     - dropout_mc (30 samples, 3 sigma, at most 350 mV); pending (dropout_margin)
+   * - D3
+     - No defined current limit: a 0.5 Ohm short drew 156 to 247 mA and the 1.2 V to 2.5 V
+       change up to 283 mA, spread by the limiter's copy of the bias line.
+     - medium
+     - The limit follows VREF / R5 and the unit ratio, 143.5 to 254.1 mA into a short over
+       the corners with yl_core extracted. C12 and C13 on the limiter's gate hold the peak of
+       the 1.2 V to 2.5 V change to 270.5 mA at ff_hot, -40 C.
+     - short_circuit, peak_vin_up and peak_vin_down (at most 300 mA at every corner); the
+       spread over mismatch is pending (limit_mismatch)
+   * - D4
+     - yl_ldo_top's trim code at power-up was never simulated, since the top bench started
+       from an operating point with VDIG up.
+     - medium
+     - The datasheet states that RST_N must be held low while VDIG rises. The top bench ramps
+       VDIG over 100 us with RST_N held until 50 us after, then reads the code and the output.
+     - top_reset, top_reset_code at every corner
+   * - D5
+     - The datasheet had no line or load regulation, start-up time, absolute maximum ratings
+       or current limit.
+     - low
+     - A line regulation bench, load regulation from the error bench's points at 3.3 V, the
+       start-up time from the startup bench, ratings from the kit's model ranges, and the
+       current limit from the short bench, each in the datasheet's generated tables.
+     - line_regulation, load_regulation_2v5, load_regulation_1v2, startup_time,
+       short_circuit, short_dissipation (printed)
+   * - D6
+     - The level shifter's block bench named the kit by its absolute path.
+     - low
+     - The bench reads PDK_ROOT.
+     - ``ngspice -b benches/blocks/level_shifter.sp`` from a clone
+   * - P2
+     - A current limit of 100 to 200 mA breaks dropout, which needs about 155 mA at ss,
+       125 C, and with the old reference's spread the ceiling would land near 340 mA.
+     - high
+     - Floor from dropout and ceiling of 300 mA, with the reference from VREF across a poly
+       resistor, as in D2 and D3.
+     - dropout_mc, short_circuit

@@ -53,10 +53,11 @@ signoff: netlists layout
 CROSSINGS_CONFIG := crossings/yanlin_crossings.toml
 CROSSING_CORNERS := ss_low_rc_cold_3v0 ss_low_rc_cold_3v6 ss_low_rc_hot_3v0 ss_low_rc_hot_3v6 \
 	ff_high_rc_cold_3v0 ff_high_rc_cold_3v6 ff_high_rc_hot_3v0 ff_high_rc_hot_3v6
-CROSSING_BENCHES := sink stability loadstep modechange startup whole dropout iq
+CROSSING_BENCHES := sink stability loadstep modechange startup whole dropout short iq
 # the model's benches without their mismatch samples, which CI runs at tt
 CROSSING_NOMINAL_BENCHES := error model top
 CROSSINGS_OUT ?= build/crossings
+CROSSINGS_DOC ?= doc/crossings.txt
 JOBS ?= 2
 
 # signoff sim exits 1 when a row is missed, so the verdicts are kept and the status is
@@ -64,9 +65,9 @@ JOBS ?= 2
 crossings: netlists layout
 	signoff validate $(CROSSINGS_CONFIG)
 	@mkdir -p $(CROSSINGS_OUT)
-	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG), every bench on transistors but yield, which runs at tt only; error, model and top without mismatch samples; logic and flow have no SPICE corner" > doc/crossings.txt
-	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> doc/crossings.txt
-	@echo "# yl_core is simulated from its extracted layout and the other blocks from their schematics; signoff words each row 'on the schematic' in this kind of configuration" >> doc/crossings.txt
+	@echo "# written by make crossings at the corners of $(CROSSINGS_CONFIG): benches $(CROSSING_BENCHES) with their mismatch samples, and $(CROSSING_NOMINAL_BENCHES) without them" > $(CROSSINGS_DOC)
+	@echo "# rows with a temperature list of their own sweep it at each corner, and rows held to named corners are judged here too" >> $(CROSSINGS_DOC)
+	@echo "# yl_core is simulated from its extracted layout and the other blocks from their schematics; signoff words each row 'on the schematic' in this kind of configuration" >> $(CROSSINGS_DOC)
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES) $(CROSSING_NOMINAL_BENCHES); do \
@@ -74,8 +75,8 @@ crossings: netlists layout
 	    samples=; case " $(CROSSING_NOMINAL_BENCHES) " in *" $$bench "*) samples="--samples 0";; esac; \
 	    signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $$samples -j $(JOBS) \
 	      --out $(CROSSINGS_OUT)/$$corner.$$bench > $$log 2>&1 || status=1; \
-	    grep '^row' $$log >> doc/crossings.txt \
-	      || { echo "row $$bench: no verdict at $$corner, see $$log" >> doc/crossings.txt; status=1; }; \
+	    grep '^row' $$log >> $(CROSSINGS_DOC) \
+	      || { echo "row $$bench: no verdict at $$corner, see $$log" >> $(CROSSINGS_DOC); status=1; }; \
 	  done; \
 	done; \
 	exit $$status

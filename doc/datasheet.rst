@@ -12,7 +12,8 @@ folded-cascode OTA, and the output capacitor sets the dominant pole.
 An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF and turns on
 a current-limited NMOS sink while the output stands above that threshold. The change from 2.5 V
 to 1.2 V is therefore set by the sink and not by the load, and takes under 40 us at no load. A
-constant bleed of about 20 uA removes what the sink leaves.
+constant bleed of about 20 uA removes what the sink leaves. The pass current is limited by the
+driver's limiter, whose reference is VREF across a poly resistor.
 
 A 5-bit trim in the top leg of the divider scales both modes alike by about 0.2 % a step over
 -3.2 % to +3.0 %. yl_ldo_top holds the code in a serial register (yl_trim) that the tester writes
@@ -61,12 +62,38 @@ Operating conditions
 Condition                  Range               Note
 =========================  ==================  ==========================================
 VIN                        3.0 to 3.6 V        dropout at 50 mA leaves 2.5 V mode below it
-VDIG                       1.6 to 1.95 V       may rise up to 200 us after VIN
+VDIG                       1.6 to 1.95 V       may rise at any time after VIN
 Load                       0 to 50 mA
 Output capacitor           1 uF                ESR 10 to 100 mOhm
 VREF                       0.6 V               gates only, no DC current
 Junction temperature       -40 to 125 C
 =========================  ==================  ==========================================
+
+Absolute maximum ratings
+------------------------
+
+The kit states no reliability ratings for its devices. The limits below are the voltage ranges
+within which its SPICE models hold (SkyWater SKY130 PDK documentation, section "Device Details",
+subsections "5.0V/10.5V NMOS FET", "5.0V/10.5V PMOS FET" and "1.8V NMOS FET"), applied to the
+device terminals that each pin reaches. Yanlin has not been characterised beyond them.
+
+=================================  ==============  =================================================
+Pin or condition                   Range           Set by
+=================================  ==============  =================================================
+VIN to VSS                         0 to 5.5 V      gate to source of the g5v0d10v5 devices, 5.5 V
+VOUT                               0 V to VIN      the pass's drain and the divider
+VREF, MODE, TRIM[4:0]              0 to 5.5 V      gates of g5v0d10v5 devices only
+VDIG, SCLK, SDI, SLOAD, RST_N      0 to 1.95 V     the 1.8 V devices of yl_trim's standard cells
+Junction temperature               -40 to 125 C    the range of the characteristics
+=================================  ==============  =================================================
+
+Power-up
+--------
+
+VIN may rise in 0.1 us to 10 ms. Without VDIG every level shifter reads low, so the output comes
+up at 1.2 V with the nominal code, and VDIG may follow at any time. yl_trim's registers have no
+defined state until they are reset, so RST_N must be held low while VDIG rises and for 50 us
+after it has settled. The register then holds code 00000 until the first write.
 
 Characteristics
 ---------------
@@ -86,9 +113,11 @@ Errors are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA
 The trimmed error is read once at 27 C and then held over line, load and temperature, so the
 drift over temperature is not trimmed. Quiescent current is held to 120 uA at tt only. It follows
 the bias, which runs from 1.65 uA a branch at ss, -40 C to 4.2 uA at ff, 125 C, and the bleed
-with it. The peak VIN current in a mode change is set by the driver's limiter and the sink, and
-has no limit. It is highest at ff and -40 C, where the 1.2 V to 2.5 V change charges 1 uF through
-the fully driven pass.
+with it. The current limit follows VREF across a poly resistor and the ratio of the limiter's
+units, so it spreads with the resistor and the corner's devices. It is highest at ff and -40 C,
+where the 1.2 V to 2.5 V change also draws the most, because it charges 1 uF through the fully
+driven pass. Into a short the pass dissipates the limit times the supply, up to SHORT_POWER at
+3.6 V, which the package must take without the junction passing 125 C.
 
 Rows not met
 ------------

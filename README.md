@@ -288,3 +288,9 @@ output at 1 mA after each write, and compares the step with the model's step for
 codes from the divider of the same run. The pin sources are written by `python3 -m yanlin.serial`
 into `benches/top_pins.spice`; the design notes, section "Serial write on transistors", say why
 they carry extra points at each edge.
+
+yl_trim's registers have no defined state until they are reset, so RST_N must be held low while
+VDIG rises. A second deck of the top bench, `benches/top_reset.sp`, ramps VDIG over 100 us with
+VIN up and RST_N held low until 50 us after VDIG has settled, then reads the code 20 us after
+the release and the output 330 us later, against the same part's output at code 0 after a
+normal reset.

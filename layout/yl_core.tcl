@@ -23,9 +23,9 @@ set devices {
     XM19 pfet  5    4    1  VB    pc    VIN
     XM20 nfet  120  1    12 vbd   vbd   VSS
     XM21 nfet  10   1    1  GATE  drv   sd
-    XM22 nfet  340  0.5  340 sl   nlim  VSS
-    XM23 pfet  5    4    1  ltail pc    VIN
-    XM24 nfet  1    0.5  1  nlim  nlim  VSS
+    XM22 nfet  40   0.5  4  sl    nlim  VSS
+    XM23 pfet  5    4    1  nlim  pc    VIN
+    XM24 nfet  1    4    1  nlim  nlim  VSS
     XM25 pfet  10   2    1  dtail pc    VIN
     XM26 pfet  60   12   4  d1    DET   dtail
     XM27 pfet  60   12   4  o1    VREF  dtail
@@ -37,56 +37,40 @@ set devices {
     XM33 nfet  1    0.5  1  DISCH o2    VSS
     XM34 nfet  12   10   1  drv   IBC   VSS
     XM35 pfet  5    4    1  VO    pc    VIN
-    XM36 pfet  10   4    1  lmir  VREF  ltail
-    XM37 pfet  10   4    1  lout  vr    ltail
-    XM38 nfet  5    4    1  lmir  lmir  VSS
-    XM39 nfet  5    4    1  lout  lmir  VSS
-    XM40 nfet  10   1    1  lref  lout  vr
-    XM41 pfet  2    4    1  lref  lref  VIN
-    XM42 pfet  4    4    2  nlim  lref  VIN
 }
 
 # resistors: name, W, L, segments, first end, last end
 set resistors {
     XR1  0.35  580  29  VO  VB
-    XR2  1.41  0.6  1   sd  sl
+    XR2  1.41  1    1   sd  sl
     XR3  0.35  120  6   VO  drv
     XR4  0.35  120  6   VB  vbd
-    XR5  0.35  600  30  vr  VSS
 }
 
 # MIM capacitors: name, W, L, top plate, bottom plate
 set capacitors {
     XC10 30  30  VB  VSS
-    XC11 10  10  lout  VSS
-    XC12 30  30  nlim  VSS
-    XC13 30  30  nlim  VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
-# an array is one device, a matched pair with its pattern, or a stack of a device's units
-# with its unit diode in the middle row ({stack limiter diode rows}), and a group on "-" has no ring
+# an array is one device, or a matched pair with its pattern, and a group on "-" has no ring
 # VO and drv stay inside the lower row and o1 inside the upper one, so none of them needs a
 # spine. Every 10 fF on VO or drv costs about 2 degrees of phase margin at 50 mA, and o1 sets
 # how fast the detector releases the sink.
 set rows {
     {
-        {VIN XM3 XM4 XM25 XM8 XM6}
+        {VIN XM3 XM4 XM23 XM25 XM8 XM6}
         {tail {XM9 XM10 centroid}}
         {dtail {XM26 XM27 centroid}}
         {VSS XM30 {XM28 XM29 interdigitated} XM33}
         {VIN XM31 XM32}
-        {VIN XM23 XM36 XM37 XM41 XM42}
-        {VSS XM38 XM39 XM40 XR5}
-        {- XC11}
         {- XC10}
     }
     {
         {VSS {XM11 XM12 interdigitated}}
         {VIN XM15 XM16 XM17 XM19 XM35 XM18}
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
-        {VSS XR2 {stack XM22 XM24 4} XM5 XM7 XM2 XM1}
-        {- XC12 XC13}
+        {VSS XR2 XM22 XM24 XM5 XM7 XM2 XM1}
     }
 }
 
@@ -100,7 +84,6 @@ set group_gap 4.0
 set row_gap 4.0
 set channel_gap 1.5
 set capacitor_room 4.0
-set stack_pitch 3.0
 set quiet_pitch 2.0
 
 # nets kept apart from their neighbours: the three whose load costs phase margin or release
@@ -291,49 +274,9 @@ proc segment_length {name} {
     return [expr {round($length * 100.0) / 100.0}]
 }
 
-# the limiter's fingers as rows of equal arrays, one above the other, with the unit diode
-# alone in the middle row, so both see the same gradient; every row's drops use the same
-# columns, so the drops of the far rows pass over the near ones
-proc describe_stack {entry} {
-    lassign $entry - main unit rows
-    set n [field $main nf]
-    set per [expr {$n / $rows}]
-    if {$per * $rows != $n || $rows % 2} {
-        error "$main: $n fingers do not split into $rows rows, an even number"
-    }
-    set l [field $main l]
-    set w [expr {[field $main w] / double($n)}]
-    if {$w != [field $unit w] || $l != [field $unit l] || [field $unit nf] != 1} {
-        error "$unit is not one unit of $main"
-    }
-    set pitch [expr {$l + 0.29}]
-    set nets [distinct [list [field $main gate] [field $main source] [field $main drain] [field $unit drain]]]
-    set arrays {}
-    for {set k 0} {$k <= $rows} {incr k} {
-        set owner [expr {$k == $rows / 2 ? $unit : $main}]
-        set count [expr {$k == $rows / 2 ? 1 : $per}]
-        set diffs {}
-        for {set j 0} {$j <= $count} {incr j} {
-            lappend diffs [field $owner [expr {$j % 2 ? "source" : "drain"}]]
-        }
-        # the source strap runs next to the gate strap, so VSS screens nlim from the drain
-        lappend arrays [dict create kind [field $main kind] name ${owner}_$k owners [lrepeat $count $owner] \
-            diffs $diffs w $w l $l pitch $pitch gates [list [field $owner gate]] \
-            sd [distinct [concat [field $owner source] $diffs]] nets $nets]
-    }
-    set half_width [expr {$per * $pitch / 2.0 + 0.145}]
-    set half_height [expr {($rows * $::stack_pitch + $w) / 2.0 + 0.6}]
-    set span [lindex [drop_offsets $nets] 1]
-    return [dict create kind stack name $main arrays $arrays half_width $half_width half_height $half_height \
-        slot [expr {max(2 * $half_width + 1.0, $span + 1.5)}] nets $nets]
-}
-
 # array geometry and nets
 proc describe {entry} {
     set first [lindex $entry 0]
-    if {$first eq "stack"} {
-        return [describe_stack $entry]
-    }
     set kind [field $first kind]
     set l [field $first l]
     if {$kind eq "cap"} {
@@ -383,18 +326,6 @@ proc draw_array {array x y side} {
         dict set drops $net [expr {$x + $offset}]
     }
     set ends {}
-
-    if {[dict get $array kind] eq "stack"} {
-        set rows [llength [dict get $array arrays]]
-        set top [expr {$y + ($rows - 1) * $::stack_pitch / 2.0}]
-        set k 0
-        foreach part [dict get $array arrays] {
-            set yk [expr {round(($top - $k * $::stack_pitch) * 200.0) / 200.0}]
-            set ends [concat $ends [draw_array $part $x $yk $side]]
-            incr k
-        }
-        return $ends
-    }
 
     if {[dict get $array kind] eq "cap"} {
         set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]

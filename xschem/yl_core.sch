@@ -137,80 +137,24 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
-T {limiter: 340 units of the diode M24, so the pass stops at 144 to 254 mA over the corners and still reaches dropout at ss, 125 C; L = 0.5 um keeps the gate charge that the driver's edge kicks small} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=340 L=0.5 nf=340 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {current limit of the driver, sized for dropout at ss, 125 C} 60 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l22g lab=nlim}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l22b lab=VSS}
 C {devices/lab_pin.sym} 20 1520 0 1 {name=l22d lab=sl}
 C {devices/lab_pin.sym} 20 1580 0 1 {name=l22s lab=VSS}
-T {1.2 uA tail of the limiter's reference amplifier} 360 1360 0 0 0.2 0.2 {}
+T {1.2 uA} 360 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=M23 W=5 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=l23g lab=pc}
 C {devices/lab_pin.sym} 320 1400 0 1 {name=l23b lab=VIN}
 C {devices/lab_pin.sym} 320 1370 0 1 {name=l23s lab=VIN}
-C {devices/lab_pin.sym} 320 1430 0 1 {name=l23d lab=ltail}
-T {unit diode, 2.1 uA, the same W and L as each limiter unit} 360 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=M24 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l23d lab=nlim}
+T {weak diode lifts the limiter gate} 360 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=M24 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1550 0 0 {name=l24g lab=nlim}
 C {devices/lab_pin.sym} 320 1550 0 1 {name=l24b lab=VSS}
 C {devices/lab_pin.sym} 320 1520 0 1 {name=l24d lab=nlim}
 C {devices/lab_pin.sym} 320 1580 0 1 {name=l24s lab=VSS}
-T {reference pair, 40 um2 each, so one sigma of offset is about 0.5 % of VREF; bodies on VIN raise the threshold, so the pair keeps its headroom with VREF at 0.6 V} 960 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1400 0 0 {name=M36 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l36g lab=VREF}
-C {devices/lab_pin.sym} 920 1400 0 1 {name=l36b lab=VIN}
-C {devices/lab_pin.sym} 920 1370 0 1 {name=l36s lab=ltail}
-C {devices/lab_pin.sym} 920 1430 0 1 {name=l36d lab=lmir}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1400 0 0 {name=M37 W=10 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l37g lab=vr}
-C {devices/lab_pin.sym} 1220 1400 0 1 {name=l37b lab=VIN}
-C {devices/lab_pin.sym} 1220 1370 0 1 {name=l37s lab=ltail}
-C {devices/lab_pin.sym} 1220 1430 0 1 {name=l37d lab=lout}
-T {mirror load, long so 0.6 uA keeps it in strong inversion} 960 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1550 0 0 {name=M38 W=5 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1550 0 0 {name=l38g lab=lmir}
-C {devices/lab_pin.sym} 920 1550 0 1 {name=l38b lab=VSS}
-C {devices/lab_pin.sym} 920 1520 0 1 {name=l38d lab=lmir}
-C {devices/lab_pin.sym} 920 1580 0 1 {name=l38s lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1550 0 0 {name=M39 W=5 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1550 0 0 {name=l39g lab=lmir}
-C {devices/lab_pin.sym} 1220 1550 0 1 {name=l39b lab=VSS}
-C {devices/lab_pin.sym} 1220 1520 0 1 {name=l39d lab=lout}
-C {devices/lab_pin.sym} 1220 1580 0 1 {name=l39s lab=VSS}
-T {follower puts VREF across R5} 1560 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1400 0 0 {name=M40 W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1400 0 0 {name=l40g lab=lout}
-C {devices/lab_pin.sym} 1520 1400 0 1 {name=l40b lab=VSS}
-C {devices/lab_pin.sym} 1520 1370 0 1 {name=l40d lab=lref}
-C {devices/lab_pin.sym} 1520 1430 0 1 {name=l40s lab=vr}
-T {0.6 V across 560 kOhm gives 1.07 uA, so the limit spreads with the poly sheet and not with the bias line} 1560 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 1550 0 0 {name=R5 W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 1520 0 0 {name=lr13 lab=vr}
-C {devices/lab_pin.sym} 1500 1580 0 0 {name=lr14 lab=VSS}
-C {devices/lab_pin.sym} 1480 1550 0 0 {name=lr15 lab=VSS}
-T {holds the amplifier's output pole below the follower's} 1860 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1550 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1520 0 0 {name=lc11t lab=lout}
-C {devices/lab_pin.sym} 1800 1580 0 0 {name=lc11b lab=VSS}
-T {pmos diode of the reference current, long for matching at 1 uA} 1860 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=M41 W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 1400 0 0 {name=l41g lab=lref}
-C {devices/lab_pin.sym} 1820 1400 0 1 {name=l41b lab=VIN}
-C {devices/lab_pin.sym} 1820 1370 0 1 {name=l41s lab=VIN}
-C {devices/lab_pin.sym} 1820 1430 0 1 {name=l41d lab=lref}
-T {3.6 pF in two plates hold nlim when the driver's edge kicks the limiter's drain, so the pass current stays under 300 mA at the start of the 1.2 V to 2.5 V change} 2160 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1550 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1520 0 0 {name=lc12t lab=nlim}
-C {devices/lab_pin.sym} 2100 1580 0 0 {name=lc12b lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1550 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1520 0 0 {name=lc13t lab=nlim}
-C {devices/lab_pin.sym} 2400 1580 0 0 {name=lc13b lab=VSS}
-T {two copies into the unit diode} 2160 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1400 0 0 {name=M42 W=4 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1400 0 0 {name=l42g lab=lref}
-C {devices/lab_pin.sym} 2120 1400 0 1 {name=l42b lab=VIN}
-C {devices/lab_pin.sym} 2120 1370 0 1 {name=l42s lab=VIN}
-C {devices/lab_pin.sym} 2120 1430 0 1 {name=l42d lab=nlim}
 T {tail, 5 uA} 60 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1900 0 0 {name=M25 W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l25g lab=pc}
@@ -262,8 +206,8 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l33g lab=o2}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l33b lab=VSS}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l33d lab=DISCH}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l33s lab=VSS}
-T {degeneration: holds the driver's gain at 50 mA; shorter costs phase margin, longer costs dropout} 660 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=R2 W=1.41 L=0.6 model=res_high_po spiceprefix=X mult=1}
+T {degeneration: holds the driver's gain at 50 mA} 660 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=R2 W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1370 0 0 {name=lr4 lab=sd}
 C {devices/lab_pin.sym} 600 1430 0 0 {name=lr5 lab=sl}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=lr6 lab=VSS}

@@ -269,10 +269,9 @@ right, a small VIN well with XM31 and XM32, and the MIM capacitor C10. The lower
 with the folding sinks, followed by a VIN well with the OTA's PMOS mirror and cascodes (XM15 to
 XM18) and the two shift sources XM19 and XM35. The next group holds XM13 and XM14, the level
 shift XR3 and XM34, the driver XM21, the load resistor XR1, the balance shift XR4 and the
-balance diode XM20. The driver's degeneration XR2, the limiter's stack (XM22 with its unit diode
-XM24, below), the bias diodes XM5, XM7, XM2 and XM1, and the capacitors C12 and C13 on the
-limiter's gate close the row. The limiter's reference sits in the upper row before C10. Every
-group except the capacitors has its own guard ring, which also ties its well or the substrate.
+balance diode XM20. The driver's degeneration and limiter (XR2, XM22, XM24) and the bias diodes
+XM5, XM7, XM2 and XM1 close the row. Every group except C10 has its own guard ring, which also
+ties its well or the substrate.
 
 Inside a device, metal2 straps at separate heights join the sources, the drains and the gates,
 and the first gate net uses the contacts that face the channel. A metal3 drop takes each strap
@@ -635,56 +634,56 @@ Overshoot at power-up before VDIG
 
 An overshoot at power-up that stops between 1 % and the detector's trip (+1.5 %) leaves the
 output there, because the sink lets go at the trip and only the bleed and the divider drain the
-output, at about 30 uV/us. With 30 mismatch samples (CI's draw) on the 1 us ramp at ff_hot_3v0,
-with the limiter of the first cut, three samples rose to the trip 10 us after the ramp (1.2179
-to 1.2191 V), and 200 us later two of them still stood above 1 % (early_error_pct 1.086 % and
-1.057 %). The shifters held code 00000 in each, since the level fell steadily. With the limiter
-below, the nominal run at ff_hot_3v0 peaks at 1.229 V, 13 us after the ramp, and the sink's
-release delay takes the output back near regulation. Over CI's 30 samples there
-(``signoff sim signoff/yanlin.toml startup --corner ff_hot_3v0 --samples 30 --at tramp=1e-6
---at tdig=2e-4 --at from_ramp_end=1``, yl_core extracted) the peaks ran from 1.218 to 1.233 V,
-and sample 7, whose peak stopped at the trip (1.2201 V), still read 1.191 % 200 us after the
-ramp. At ss_cold, where the startup_early_mc row runs, every sample read within 0.45 %. The
-nominal runs read at most 0.66 %, on the 200 us ramp, from the decay of the same kind of
+output, at about 30 uV/us. With CI's 30 mismatch samples on the 1 us ramp at ff_hot_3v0
+(``signoff sim signoff/yanlin.toml startup --corner ff_hot_3v0`` at the startup_early_mc point,
+yl_core extracted), three samples rose to the trip 10 us after the ramp (1.2179 to 1.2191 V),
+and 200 us later two of them still stood above 1 % (early_error_pct 1.086 % and 1.057 %,
+samples 7 and 22). The shifters held code 00000 in each, since the level fell steadily. With
+seed 1234 there the worst sample read 0.930 %. At ss_cold, where the startup_early_mc row runs,
+CI's samples read -0.012 to 0.447 % and those of seed 1234 -0.092 to 0.440 %. The nominal runs
+read at most 0.66 %, on the 200 us ramp at ss_cold_3v6, from the decay of the same kind of
 overshoot. A soft start that keeps the power-up from overshooting is not built, and the case
 stands in the list of open items.
 
 Current limit from VREF
 -----------------------
 
-The limiter XM22 (W 40 um, L 0.5 um) copied the weak diode XM24 (W 1 um, L 4 um), which was fed
-1.2 uA from the bias line, so the limit followed the bias line over the corners. In hand decks
-on the schematic the current into a 0.5 Ohm short ran from 142.6 mA (ss_cold, 125 C) to
-283.8 mA (ff_hot, -40 C), and dropout at ss_cold, 125 C was 339 mV with the core extracted.
+The limiter XM22 (W 40 um, L 0.5 um) copies the weak diode XM24 (W 1 um, L 4 um), which is fed
+1.2 uA from the bias line, so the limit follows the bias line over the corners. In hand decks
+on the schematic the current into a 0.5 Ohm short runs from 142.6 mA (ss_cold, 125 C) to
+283.8 mA (ff_hot, -40 C). Dropout at ss_cold, 125 C is 338.8 mV with yl_core extracted, and
+350.36 mV at mean + 3 sigma over CI's 30 mismatch samples (``signoff sim signoff/yanlin.toml
+dropout --corner ss_cold --samples 30 --at temp=125``), against 350 mV. The row dropout_mc is
+therefore missed and pending.
 
-The limiter is now 340 units of the unit diode XM24 (W 1 um, L 0.5 um each, drawn as 340
-fingers and one finger). XM24 carries two copies (XM42) of the current that a follower loop
-sets with VREF across R5 (res_high_po, W 0.35 um, L 600 um, about 560 kOhm, 1.07 uA). The loop
-is the sink's: a PMOS pair (XM36, XM37) with its bodies on VIN, an NMOS mirror (XM38, XM39), the
-follower XM40, the PMOS diode XM41 and C11 on the amplifier's output. The old 1.2 uA branch XM23
-is the amplifier's tail, so the quiescent current rose by 3.0 uA only, to 117.4 uA at tt in
-2.5 V mode. The loop has 44 to 47 dB of gain and 73 to 78 degrees of phase margin at tt,
-ss_cold_3v6 and ff_hot (hand decks, loop broken at the follower's gate). With its output at
-0 V the amplifier drives it up, so the loop has no second stable state. R2 went from L = 1 um
-to L = 0.6 um, the shortest that passes Magic's rule P+poly.1a at W = 1.41 um.
+A limiter of 340 units of a unit diode (W 1 um, L 0.5 um each), with its reference from VREF
+across a poly resistor, was built and drawn, and is not in the macro. XM24 carried two copies of
+the current that a follower loop set with VREF across R5 (res_high_po, W 0.35 um, L 600 um,
+about 560 kOhm, 1.07 uA). The loop was the sink's: a PMOS pair with its bodies on VIN, an NMOS
+mirror, a follower, a PMOS diode and a MIM capacitor on the amplifier's output, with the old
+1.2 uA branch XM23 as the amplifier's tail, so the quiescent current rose by 3.0 uA only, to
+117.4 uA at tt in 2.5 V mode. R2 went from L = 1 um to L = 0.6 um. With yl_core extracted
+(``signoff sim``), a short through 0.5 Ohm drew 143.5 mA (ss_cold, 125 C) to 254.1 mA (ff_hot,
+-40 C), the 1.2 V to 2.5 V change peaked at 270.5 mA, dropout at ss_cold, 125 C was 326.3 mV,
+and the least phase margin was 48.4 degrees (ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C).
+Over 30 samples of seed 2718 on the schematic dropout ran from 312.6 to 337.7 mV, mean
+323.1 mV and sigma 6.5 mV, so mean + 3 sigma was 342.6 mV. That meets dropout_mc but not the
+aim of 20 mV of margin.
 
-In ``signoff sim`` with yl_core extracted, a short through 0.5 Ohm draws 143.5 mA (ss_cold,
-125 C) to 254.1 mA (ff_hot, -40 C), and the 1.2 V to 2.5 V change peaks at 270.5 mA (ff_hot,
--40 C). Dropout at ss_cold, 125 C is 326.3 mV. The least phase margin is 48.4 degrees
-(ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C), against 50.5 degrees before. Over 30
-mismatch samples of seed 2718 on the schematic (``signoff sim signoff/yanlin.toml dropout
---corner ss_cold --schematic --samples 30 --seed 2718``) dropout at ss_cold, 125 C ran from
-312.6 to 337.7 mV, mean 323.1 mV and sigma 6.5 mV, so mean + 3 sigma is 342.6 mV. The sigma is
-twice the old one (3.5 mV over ten seeds), and the extracted core adds about 4.4 mV to the
-nominal figure, so the aim of 20 mV of margin at mean + 3 sigma is not reached. It stands in
-the list of open items.
+It was not taken because of its cost in simulation. The extraction gives one device a finger,
+so the core went from about 120 devices to 463, and every bench with yl_core extracted ran 2.7
+to 4 times slower: a dropout sweep took 176 s against 65 s, and one run of the error bench about
+10 minutes against 2.5. A whole CI run had not finished its first configuration after 43
+minutes. A limiter of fewer, wider fingers (for example 80 of W = 4.25 um against the 1 um unit
+diode) would keep the ratio and cut the devices to about 200, at the cost of the units' exact
+likeness.
 
 At ss_cold with VIN = 3.0 V the limiter does not saturate, either at dropout or in a short. At
-the 2 % point (ss, 125 C, VIN = 2.74 V, old core) the driver XM21 dropped 0.55 V in triode, R2
-0.19 V and the limiter 0.14 V, with the driver's gate at its top. Each of the three sets the
-drive left at dropout, and each also sets the driver's degeneration at 50 mA. The attempts
-below were hand decks on the schematic, with dropout at ss_cold, 125 C and the phase margin at
-ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C (old core: 339 mV and 56.0 degrees).
+the 2 % point (ss, 125 C, VIN = 2.74 V) the driver XM21 drops 0.55 V in triode, R2 0.19 V and
+the limiter 0.14 V, with the driver's gate at its top. Each of the three sets the drive left at
+dropout, and each also sets the driver's degeneration at 50 mA. The sizings tried were hand
+decks on the schematic, with dropout at ss_cold, 125 C and the phase margin at ss_cold_3v6,
+1.2 V mode, 50 mA, 10 mOhm, -40 C (the macro as built: 339 mV and 56.0 degrees).
 
 =====================================================  ========  ========  ====================
 Change                                                 Dropout   Margin    Short, ff_hot, -40 C
@@ -702,56 +701,29 @@ Lowering the degeneration costs about 5 mV of dropout per degree of margin, howe
 A wider limiter costs less margin for the same dropout, but it raises the limit at ff_hot, so
 the ceiling sets how far it can go.
 
-Kick of the limiter's gate
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Three further findings of that design hold for the next one:
 
-With 340 units of W 4 um, L 1 um the 1.2 V to 2.5 V change peaked at 336.9 mA at ff_hot, -40 C,
-although a short held 266.7 mA there. The driver's gate rises by 2.6 V in about 40 ns, the
-limiter's drain follows, and its gate charge (1360 um2) lifted nlim by 35 mV. The unit diode
-carries 2.1 uA in moderate inversion, so nlim took about 0.5 us to return, and the pass gate
-undershot its held level by 0.27 V. A 10 pF capacitor on nlim gave 322.4 mA, and units of
-W 1 um, L 1 um gave 315.4 mA. Units of W 1 um, L 0.5 um carry an eighth of that gate charge and
-gave 284.8 mA on the schematic.
+- Gate charge of the limiter. With 340 units of W 4 um, L 1 um the 1.2 V to 2.5 V change peaked
+  at 336.9 mA at ff_hot, -40 C, although a short held 266.7 mA there. The driver's gate rises by
+  2.6 V in about 40 ns, the limiter's drain follows, and its gate charge lifted nlim by 35 mV,
+  which the unit diode at 2.1 uA took about 0.5 us to restore. Units of W 1 um, L 0.5 um, a
+  3.6 pF MIM capacitor on nlim, and the VSS strap drawn between the nlim and drain straps
+  (62 fF of coupling down to 36 fF) brought the peak to 270.5 mA.
+- Fingers against one device with nf. The schematic's XM22 with nf = 340 carried about 10 %
+  less than the extraction's 340 one-finger devices at the same gate voltage (230.4 mA against
+  254.1 mA into a short at ff_hot, -40 C), so a limit's figures must come from the extracted
+  core.
+- Spread over mismatch. The unit diode had 0.5 um2 of gate and runs in moderate inversion. Over
+  12 mismatch seeds of a hand deck (extracted core, ff_hot, -40 C) the short drew 229 to 292 mA,
+  mean 253.5 mA and sigma 23.3 mA, so 300 mA is not held at three sigma. Units of W 2 um, L 1 um
+  cut the sigma to 18.9 mA on the schematic but raised the peak of the mode change to 317.8 mA.
 
-On the extracted core the peak was higher: with 380 units and 1.8 pF on nlim it was 297.3 mA
-against 276.7 mA on the schematic. The extraction gave 62 fF between nlim and the limiter's
-drain sl, because every row of the limiter's stack had its gate strap next to its drain strap.
-With the source strap between them and the VSS drop between the nlim and sl drops it is 36 fF,
-most of it inside the fingers, and the peak 294.6 mA. The limiter now has 340 units and C12 and
-C13 (30 um square each, 3.6 pF in all) on nlim, and the peak is 270.5 mA.
+Dropout sweep
+-------------
 
-Fingers against one device with nf
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The schematic's XM22 is one device with nf = 340, and the extraction gives 340 devices of one
-finger each, like XM24. At the same gate voltage the single fingers carry about 10 % more: a
-short at ff_hot, -40 C draws 230.4 mA on the schematic and 254.1 mA on the extracted core, with
-nlim at 0.893 V and 0.892 V. The limit's figures therefore come from the extracted core. Dropout
-is not helped by it: 326.3 mV extracted against 321.9 mV on the schematic (ss_cold, 125 C,
-``signoff sim``). The 340 devices also make every operating point of the extracted core slower:
-a dropout sweep at ss_cold, 125 C took 176 s against 65 s before, with gmin stepping at 145 of
-its 221 points. The sweep now runs from 3.0 to 2.5 V in 10 mV steps (49 s, 326.0 mV).
-
-Spread of the limit over mismatch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The unit diode has 0.5 um2 of gate and a threshold sigma of about 11.6 mV by the kit's mismatch
-model, and it runs in moderate inversion. Over 12 mismatch seeds of a hand deck (extracted core,
-ff_hot, -40 C) the short drew 229 to 292 mA, mean 253.5 mA and sigma 23.3 mA. The ceiling of
-300 mA is therefore met at the corners but not at three sigma, and that case stands in the list
-of open items. The same unit diode is the likely cause of the larger spread of dropout. Units of
-W 2 um, L 1 um cut the sigma to 18.9 mA on the schematic, but their gate charge raised the peak
-of the mode change to 317.8 mA with the same 3.6 pF.
-
-Layout of the limiter
-~~~~~~~~~~~~~~~~~~~~~
-
-The limiter is drawn as four arrays of 85 fingers, one above another at a 3 um pitch, with the
-unit diode alone in the middle row, so the diode sees the same gradient as the units around it.
-Every row uses the same drop columns (nlim, VSS, sl), so the drops of the far rows pass over the
-near ones in metal3. The stack sits in the lower row beside R2, and C12 and C13 close that row.
-The reference (XM23, XM36, XM37, XM41 and XM42 in one VIN well, XM38 to XM40 and R5 in a VSS
-ring, and C11) sits in the upper row before C10, so only nlim joins the two rows, by a spine. R5
-is one snake of 30 segments, 20 um each. The core measures 571.3 um by 107.0 um (60,539 um2).
-DRC is clean in Magic's full rules and the KLayout deck, LVS matches 58 devices and 33 nets, and
-the wiring of VO (14.8 fF) and drv (8.8 fF) is unchanged.
+Every point of the dropout bench's DC sweep needs gmin stepping (132 of 221 points at ss_cold,
+125 C), and the sweep from 3.3 to 2.2 V in 5 mV steps took 65 s with yl_core extracted. It now
+runs from 3.0 to 2.5 V in 10 mV steps, which starts in regulation at every corner and passes
+the 2 % point by more than 0.1 V, and the 30 samples of dropout_mc fit in CI. Dropout at
+ss_cold, 125 C came to 338.8 mV against 339.2 mV with the old sweep (``signoff sim`` with
+yl_core extracted).

@@ -239,19 +239,20 @@ next stages, which showed that the current limit and dropout are one design prob
      - Dropout at ss, 125 C was 339 mV nominal and 350.5 mV at mean + 3 sigma over ten seeds,
        capped by the driver's limiter.
      - medium
-     - The limiter is 340 units of its unit diode, with its reference from VREF across a poly
-       resistor. Dropout at ss_cold, 125 C is 326 mV with yl_core extracted. The aim of 20 mV
-       of margin at mean + 3 sigma is not reached (342.6 mV on the schematic, seed 2718).
-     - dropout_mc (30 samples, 3 sigma, at most 350 mV); pending (dropout_margin)
+     - Not closed. A limiter of 340 unit copies of its diode, with its reference from VREF
+       across a poly resistor, met the row (342.6 mV at mean + 3 sigma, seed 2718) but was
+       not taken, because its 340 extracted devices made CI run over two hours. The design
+       notes, section "Current limit from VREF", record it and seven sizings.
+     - dropout_mc (30 samples, 3 sigma, at most 350 mV), missed by 0.36 mV and pending
    * - D3
      - No defined current limit: a 0.5 Ohm short drew 156 to 247 mA and the 1.2 V to 2.5 V
        change up to 283 mA, spread by the limiter's copy of the bias line.
      - medium
-     - The limit follows VREF / R5 and the unit ratio, 143.5 to 254.1 mA into a short over
-       the corners with yl_core extracted. C12 and C13 on the limiter's gate hold the peak of
-       the 1.2 V to 2.5 V change to 270.5 mA at ff_hot, -40 C.
-     - short_circuit, peak_vin_up and peak_vin_down (at most 300 mA at every corner); the
-       spread over mismatch is pending (limit_mismatch)
+     - Not closed: the limit still follows the bias line. The short bench now holds the
+       current into a short, and the peak currents of both mode changes are binding at
+       300 mA.
+     - short_circuit, peak_vin_up and peak_vin_down (at most 300 mA at every corner),
+       short_dissipation (printed)
    * - D4
      - yl_ldo_top's trim code at power-up was never simulated, since the top bench started
        from an operating point with VDIG up.
@@ -277,6 +278,6 @@ next stages, which showed that the current limit and dropout are one design prob
      - A current limit of 100 to 200 mA breaks dropout, which needs about 155 mA at ss,
        125 C, and with the old reference's spread the ceiling would land near 340 mA.
      - high
-     - Floor from dropout and ceiling of 300 mA, with the reference from VREF across a poly
-       resistor, as in D2 and D3.
-     - dropout_mc, short_circuit
+     - The ceiling is held at 300 mA by the rows below. The floor from dropout waits for the
+       limiter of D2.
+     - short_circuit, dropout_mc (pending)

@@ -13,7 +13,7 @@ An overshoot detector compares a divider tap 1.5 % below the feedback tap with V
 a current-limited NMOS sink while the output stands above that threshold. The change from 2.5 V
 to 1.2 V is therefore set by the sink and not by the load, and takes under 40 us at no load. A
 constant bleed of about 20 uA removes what the sink leaves. The pass current is limited by the
-driver's limiter, whose reference is VREF across a poly resistor.
+driver's limiter.
 
 A 5-bit trim in the top leg of the divider scales both modes alike by about 0.2 % a step over
 -3.2 % to +3.0 %. yl_ldo_top holds the code in a serial register (yl_trim) that the tester writes
@@ -113,11 +113,11 @@ Errors are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA
 The trimmed error is read once at 27 C and then held over line, load and temperature, so the
 drift over temperature is not trimmed. Quiescent current is held to 120 uA at tt only. It follows
 the bias, which runs from 1.65 uA a branch at ss, -40 C to 4.2 uA at ff, 125 C, and the bleed
-with it. The current limit follows VREF across a poly resistor and the ratio of the limiter's
-units, so it spreads with the resistor and the corner's devices. It is highest at ff and -40 C,
-where the 1.2 V to 2.5 V change also draws the most, because it charges 1 uF through the fully
-driven pass. Into a short the pass dissipates the limit times the supply, up to SHORT_POWER at
-3.6 V, which the package must take without the junction passing 125 C.
+with it. The current limit is a copy of the bias line, so it spreads with the bias over the
+corners, from SHORT_LEAST at ss_cold, 125 C to SHORT_MOST at ff_hot, -40 C. The 1.2 V to 2.5 V
+change draws the most at ff and -40 C too, because it charges 1 uF through the fully driven
+pass. Into a short the pass dissipates up to SHORT_POWER at 3.6 V, which the package must take
+without the junction passing 125 C.
 
 Rows not met
 ------------

@@ -114,13 +114,44 @@ The trimmed error is read once at 27 C and then held over line, load and tempera
 drift over temperature is not trimmed. Quiescent current is held to 120 uA at tt only. It follows
 the bias, which runs from 1.65 uA a branch at ss, -40 C to 4.2 uA at ff, 125 C, and the bleed
 with it. The current limit is a copy of the bias line, so it spreads with the bias over the
-corners, from SHORT_LEAST at ss_cold, 125 C to SHORT_MOST at ff_hot, -40 C. The 1.2 V to 2.5 V
+corners, from 143 mA at ss_cold, 125 C to 287 mA at ff_hot, -40 C. The 1.2 V to 2.5 V
 change draws the most at ff and -40 C too, because it charges 1 uF through the fully driven
-pass. Into a short the pass dissipates up to SHORT_POWER at 3.6 V, which the package must take
+pass. Into a short the pass dissipates up to 0.99 W at 3.6 V, which the package must take
 without the junction passing 125 C.
+
+Rows added since the run above
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows below have no whole sign-off run yet, so ``doc/datasheet.py`` will take them into the
+tables above at the next one. Their figures come from ``signoff sim signoff/yanlin.toml BENCH``
+on the netlists of commit d6f5b36, with yl_core extracted, at every corner of the bench's rows.
+
+======================================  ==============================  =============  ============  =========
+Parameter                               Conditions                      Min            Max           Unit
+======================================  ==============================  =============  ============  =========
+Current into a short                    0.5 Ohm from 2.5 V, -40..125 C  143            287           mA
+Power in the pass into a short          as above                        419            991           mW
+Line regulation, 3.0 to 3.6 V           1 and 50 mA, both modes         0.32           10.4          mV/V
+Load regulation, 2.5 V mode             0 to 50 mA, 3.3 V, trimmed      -23.5          -17.9         mV
+Load regulation, 1.2 V mode             0 to 50 mA, 3.3 V, trimmed      -10.4          -7.9          mV
+Start-up time, VIN ramp to 2 %          1 us and 200 us ramps           8.5            217           us
+Output before VDIG, 1.2 V mode          0.1 us to 10 ms ramps           0.13           0.66          %
+======================================  ==============================  =============  ============  =========
+
+Line regulation is largest in 2.5 V mode at 50 mA, where the pass runs closest to triode. Load
+regulation comes from the error bench's trimmed points at 3.3 V and is read over -40 to 125 C.
+The start-up time runs from the start of the VIN ramp until the output is within 2 % of its
+level, 1.2 V before a late VDIG, and is longest on the 200 us ramp, which it follows.
 
 Rows not met
 ------------
+
+Dropout over 30 mismatch samples at ss_cold, 125 C is 350.4 mV at mean + 3 sigma against
+350 mV (row dropout_mc of the project's own), because the driver's limiter copies the bias line.
+The design notes, section "Current limit from VREF", record the limiter that met it and why it
+is not yet in the macro. An overshoot at power-up can leave the output between 1 % and 1.5 %
+high for some hundreds of microseconds before VDIG arrives (design notes, section "Overshoot at
+power-up before VDIG").
 
 Supply rejection at 10 kHz and 50 mA is a stretch row of the specification (40 dB) and is not
 met. Three attempts are recorded in the design notes, section "Supply rejection". Every other

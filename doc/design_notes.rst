@@ -543,7 +543,9 @@ with a correlation of 0.91, so it sets most of the spread. Its pair (XM3 at 10 u
 XR1, and a few millivolts of threshold mismatch there move every bias current of the macro by
 several percent. The copies of that current (the OTA's tail and folding sinks, and the 20 uA
 bleed) add the rest, about 3.5 uA of sigma. The stretch row iq_mc prints the mean minus and plus
-three sigma over 30 samples at tt in both modes. A larger pair and mirror in yl_bias would narrow
+three sigma over 30 samples at tt in both modes. With CI's samples (``signoff sim
+signoff/yanlin.toml iq --corner tt``) the iq bench gave 96.2 to 133.8 uA in 2.5 V mode, sigma
+9.7 uA, so mean + 3 sigma is 143 uA and the row is unmet. A larger pair and mirror in yl_bias would narrow
 it, and yl_bias is left as it is until it is drawn.
 
 Power-up of yl_ldo_top

@@ -266,7 +266,8 @@ next stages, which showed that the current limit and dropout are one design prob
      - low
      - A line regulation bench, load regulation from the error bench's points at 3.3 V, the
        start-up time from the startup bench, ratings from the kit's model ranges, and the
-       current limit from the short bench, each in the datasheet's generated tables.
+       current limit from the short bench. doc/datasheet.py lists each row, and the datasheet
+       gives their figures from named runs until a whole run generates its tables again.
      - line_regulation, load_regulation_2v5, load_regulation_1v2, startup_time,
        short_circuit, short_dissipation (printed)
    * - D6

@@ -26,15 +26,25 @@ of the divider scales both modes by 0.2 % a step.
 
 ## Results
 
-From `signoff run signoff/yanlin.toml` of 2026-12-25 (`.ci/run` on a clean clone of commit
-9fe0ae1, 21 minutes 49 s on 8 cores, both configurations SIGNOFF PASS), with yl_core simulated from its
-extracted layout (capacitance only) and the other blocks from their schematics, over the five
-corners of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V,
--40 C), both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with
-low R and C. Each row runs at the temperatures of its own `at` list. signoff words every row
-"on the schematic" in this kind of configuration; its note lists the blocks simulated from
-netlists, and yl_core is not among them. Error figures are the worst signed deviation over
-3.0, 3.3 and 3.6 V and 0, 1 and 50 mA, after a trim read once at 27 C.
+The table below holds the figures of `signoff run signoff/yanlin.toml` of 2026-12-25 (`.ci/run`
+on a clean clone of commit 9fe0ae1, 21 minutes 49 s on 8 cores, both configurations SIGNOFF
+PASS), with yl_core simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics, over the five corners of the specification: tt (3.3 V, 27 C); ss_cold
+(3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and C; ff_hot (3.6 V, 125 C) and
+ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Each row runs at the temperatures of its own
+`at` list. signoff words every row "on the schematic" in this kind of configuration; its note
+lists the blocks simulated from netlists, and yl_core is not among them. Error figures are the
+worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA, after a trim read once at
+27 C.
+
+The level shifters gained a VDIG detector since that run. A `.ci/run` of commit d6f5b36 on a
+clean clone was stopped after 37 minutes, because this machine runs the benches about four
+times slower than the one of that run and the whole run would not have ended in time. Its
+completed benches (whole, start-up at the startup row's points, error and mode change, with
+their mismatch samples, and 104 of the sink bench's runs) gave the figures of the table to the
+digits shown, and a sink current of 0.214 uA at most. The dropout sweep now starts at 3.0 V
+(design notes, section "Dropout sweep"), which gave 338.8 mV at ss_cold, 125 C. The rows added
+since, in the second table, come from the `signoff sim` runs named there, on the same netlists.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -77,6 +87,25 @@ netlists, and yl_core is not among them. Error figures are the worst signed devi
 | Peak VIN current, 2.5 V to 1.2 V (own stretch row, printed) | none | 11 to 99 mA | ff_hot, -40 C at most |
 | Peak VIN current, 1.2 V to 2.5 V (own stretch row, printed) | none | 129 to 283 mA | ff_hot, -40 C at most |
 
+| Row added since | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.66 % | ss_cold_3v6, 200 us ramp | startup, every corner |
+| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.45 % | ss_cold | startup, ss_cold |
+| Start-up time to 2 % (startup_time, printed) | none | 8.5 to 217 us | 200 us ramp, ss_cold | startup, every corner |
+| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 350.4 mV, missed | ss_cold, 125 C | dropout, ss_cold |
+| Current into a 0.5 Ohm short (short_circuit) | 300 mA | 143 to 287 mA | ff_hot, -40 C at most | short, every corner |
+| Power in the pass into the short (short_dissipation, printed) | none | 419 to 991 mW | ff_hot, -40 C at most | short, every corner |
+| Peak VIN current, both mode changes (peak_vin_down, peak_vin_up) | 300 mA | 98 mA, 283 mA | ff_hot, -40 C | modechange of d6f5b36 |
+| Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | TOP_RESET | | top, every corner |
+| Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 10.4 mV/V | ss_cold, 2.5 V, 50 mA at most | line, tt, ss_cold, ff_hot |
+| Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -23.5 mV, -10.4 mV | tt, 125 C | error of d6f5b36 |
+| Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 82 to 143 uA, unmet | tt, 2.5 V mode | iq, tt |
+
+The start-up figures are those of `signoff sim signoff/yanlin.toml startup` at every corner,
+the dropout figure that of `signoff sim signoff/yanlin.toml dropout --corner ss_cold`, and the
+short, top, line and iq figures those of the same command for their benches, all on the
+netlists of d6f5b36 with yl_core extracted.
+
 The sink bench prints the detector's trip above regulation at no load, referred to the
 comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at -40, 27 and 125 C,
 and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
@@ -93,8 +122,11 @@ layout fault caught, and the sink current with the core extracted 0.21 uA at mos
 SIGNOFF PASS.
 
 Every part of the specification is built. `signoff/pending` holds the stretch row for supply
-rejection, the release missed at one crossing of passives against transistors, and Newton's
-failure from the start point (below). The datasheet, `doc/datasheet.rst`, gives minimum,
+rejection, the release missed at one crossing of passives against transistors, Newton's failure
+from the start point (below), the row dropout_mc, which the limiter of the first cut misses by
+0.36 mV, and the overshoot at power-up that can leave the output between 1 % and the detector's
+trip for some hundreds of microseconds (design notes, sections "Current limit from VREF" and
+"Overshoot at power-up before VDIG"). The datasheet, `doc/datasheet.rst`, gives minimum,
 typical and maximum of every row from the same run.
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.

@@ -218,19 +218,12 @@ def line_regulation(vin, vout, low, high):
     # output change per volt of input between low and high, read from a sweep in either order
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
-    if vin.ndim != 1 or vin.shape != vout.shape:
+    if vin.shape != vout.shape:
         raise MeasureError(f"vin and vout shapes differ: {vin.shape} and {vout.shape}")
-    if len(vin) < 2:
-        raise MeasureError("fewer than two sweep points")
-    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
-        raise MeasureError("non-finite sweep point")
     if not low < high:
         raise MeasureError(f"low {low:g} V is not below high {high:g} V")
     order = np.argsort(vin)
-    vin = vin[order]
-    vout = vout[order]
-    if not np.all(np.diff(vin) > 0):
-        raise MeasureError("repeated vin in the sweep")
+    vin, vout = _trace(vin[order], vout[order], scale="vin")
     if vin[0] > low + 1e-9 or vin[-1] < high - 1e-9:
         raise MeasureError(f"sweep covers {vin[0]:g} to {vin[-1]:g} V, not {low:g} to {high:g} V")
     return float((np.interp(high, vin, vout) - np.interp(low, vin, vout)) / (high - low))

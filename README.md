@@ -96,7 +96,7 @@ since, in the second table, come from the `signoff sim` runs named there, on the
 | Current into a 0.5 Ohm short (short_circuit) | 300 mA | 143 to 287 mA | ff_hot, -40 C at most | short, every corner |
 | Power in the pass into the short (short_dissipation, printed) | none | 419 to 991 mW | ff_hot, -40 C at most | short, every corner |
 | Peak VIN current, both mode changes (peak_vin_down, peak_vin_up) | 300 mA | 98 mA, 283 mA | ff_hot, -40 C | modechange of d6f5b36 |
-| Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | TOP_RESET | | top, every corner |
+| Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00001 %, code 0 | every corner | top, every corner |
 | Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 10.4 mV/V | ss_cold, 2.5 V, 50 mA at most | line, tt, ss_cold, ff_hot |
 | Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -23.5 mV, -10.4 mV | tt, 125 C | error of d6f5b36 |
 | Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 82 to 143 uA, unmet | tt, 2.5 V mode | iq, tt |

@@ -192,6 +192,12 @@ of the sign-off run above.
   transistors, the serial write's step within 0.17 % of the model's and the trim's step error
   within 0.46 LSB (ss with low R and C, 125 C). iq and function_tt, held to tt by the
   specification, are printed there without a verdict that counts.
+- The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES=startup
+  CROSSINGS_DOC=doc/crossings_startup.txt` ran the start-up bench alone at those corners after
+  the level shifters gained their VDIG detector (2026-12-25, d6f5b36's netlists, yl_core
+  extracted). The locked startup row was met everywhere. startup_early was missed at ss with
+  low R and C, 125 C, 3.0 V, 1.05 % on the 1 us ramp, from the overshoot at power-up that
+  `signoff/pending` lists.
 - `make sink-mc100` runs the sink bench at tt over 100 mismatch samples with seed 4242 and
   writes `doc/sink_mc100.txt`: every sample simulated, and of 412 operating points none came
   from Newton at its start point, 400 from gmin or source stepping and 12 from the 3 ms

@@ -240,7 +240,7 @@ line is in the `.spiceinit` that ngspice reads there.
 | `yanlin/` | waveform measurements, post-processing of the benches, the static-error model, the bench fixture of the model, the trim procedure, the gate-level netlist writer and the pin-source writer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and the trim procedure's pin sequence (`tests/cases/`) |
-| `doc/` | datasheet and its table script, design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` written by `make crossings` and `sink_mc100.txt` written by `make sink-mc100` (both outside CI) |
+| `doc/` | datasheet and its table script, design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` and `crossings_startup.txt` written by `make crossings`, and `sink_mc100.txt` written by `make sink-mc100` (all outside CI) |
 
 ## Pins of yl_ldo
 

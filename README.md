@@ -84,8 +84,6 @@ since, in the second table, come from the `signoff sim` runs named there, on the
 | Trim deviation from the fitted line (own row) | 0.5 LSB | -0.40 LSB | ff_hot |
 | Step written through the serial pins against the model (own row) | within 2 % | -0.16 % | ff_hot |
 | Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
-| Peak VIN current, 2.5 V to 1.2 V (own stretch row, printed) | none | 11 to 99 mA | ff_hot, -40 C at most |
-| Peak VIN current, 1.2 V to 2.5 V (own stretch row, printed) | none | 129 to 283 mA | ff_hot, -40 C at most |
 
 | Row added since | Limit | Worst | Where | Run |
 |---|---|---|---|---|

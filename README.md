@@ -85,7 +85,7 @@ since, in the second table, come from the `signoff sim` runs named there, on the
 | Step written through the serial pins against the model (own row) | within 2 % | -0.16 % | ff_hot |
 | Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 
-| Row added since | Limit | Worst | Where | Run |
+| Row added or made binding since | Limit | Worst | Where | Run |
 |---|---|---|---|---|
 | Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.66 % | ss_cold_3v6, 200 us ramp | startup, every corner |
 | The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.45 % | ss_cold | startup, ss_cold |

@@ -30,13 +30,22 @@ build/netlists/yl_trim_gates.spice: build/netlists/yl_trim_gates.v yanlin/gates.
 # magic writes the top cell and its generated device cells into the folder it runs in
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/yl_core.mag
+DRAWN := yl_core
+
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.merged.spice)
 
 build/layout/yl_core.mag: layout/yl_core.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/yl_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $@
+
+# each drawn block's flat extraction with its parallel fingers merged, which every bench simulates
+build/layout/%.merged.spice: build/layout/%.mag build/netlists/%.spice layout/extract.tcl yanlin/merge.py
+	@mkdir -p build/layout/extract
+	cd build/layout/extract && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl < /dev/null > $*.log 2>&1
+	@test -s build/layout/extract/$*_flat.spice
+	python3 -m yanlin.merge $* build/layout/extract/$*_flat.spice build/netlists/$*.spice $@
 
 # yl_trim through OpenROAD-flow-scripts into build/flow, with its slack at the slow and fast corners
 flow:

@@ -23,9 +23,8 @@ set devices {
     XM19 pfet  5    4    1  VB    pc    VIN
     XM20 nfet  120  1    12 vbd   vbd   VSS
     XM21 nfet  10   1    1  GATE  drv   sd
-    XM22 nfet  40   0.5  4  sl    nlim  VSS
-    XM23 pfet  5    4    1  nlim  pc    VIN
-    XM24 nfet  1    4    1  nlim  nlim  VSS
+    XM22 nfet  540  0.5  270 sd   nlim  sl
+    XM24 nfet  2    0.5  1  nlim  nlim  sr0
     XM25 pfet  10   2    1  dtail pc    VIN
     XM26 pfet  60   12   4  d1    DET   dtail
     XM27 pfet  60   12   4  o1    VREF  dtail
@@ -37,19 +36,37 @@ set devices {
     XM33 nfet  1    0.5  1  DISCH o2    VSS
     XM34 nfet  12   10   1  drv   IBC   VSS
     XM35 pfet  5    4    1  VO    pc    VIN
+    XM36 pfet  4    8    1  ILIM  ILIM  VIN
+    XM37 pfet  4    8    1  nlim  ILIM  VIN
 }
 
 # resistors: name, W, L, segments, first end, last end
 set resistors {
     XR1  0.35  580  29  VO  VB
-    XR2  1.41  1    1   sd  sl
     XR3  0.35  120  6   VO  drv
     XR4  0.35  120  6   VB  vbd
+}
+
+# units of one resistor in a row of separate segments, each with its own heads: name, W, L,
+# then each unit's owner from left to right. A unit of a parallel resistor joins its first
+# end on top and its last below, the units of a series resistor chain in turn, and a dummy
+# has both ends on VSS.
+set ladders {
+    XRL  0.69  20.4  {dummy XR2 XR2 XR2 XR2 XR2 XR2 XR2 XR2 XR2
+                      XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5 XR5
+                      XR2 XR2 XR2 XR2 XR2 XR2 XR2 XR2 XR2 dummy}
+}
+# how the units of each resistor join, and its two ends
+set unit_resistors {
+    XR2  parallel  sl   VSS
+    XR5  series    sr0  VSS
 }
 
 # MIM capacitors: name, W, L, top plate, bottom plate
 set capacitors {
     XC10 30  30  VB  VSS
+    XC11 30  30  nlim VSS
+    XC12 30  30  nlim VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
@@ -59,22 +76,23 @@ set capacitors {
 # how fast the detector releases the sink.
 set rows {
     {
-        {VIN XM3 XM4 XM23 XM25 XM8 XM6}
+        {VIN XM3 XM4 XM36 XM37 XM25 XM8 XM6}
         {tail {XM9 XM10 centroid}}
         {dtail {XM26 XM27 centroid}}
         {VSS XM30 {XM28 XM29 interdigitated} XM33}
         {VIN XM31 XM32}
-        {- XC10}
+        {- XC10 XC11 XC12}
     }
     {
         {VSS {XM11 XM12 interdigitated}}
         {VIN XM15 XM16 XM17 XM19 XM35 XM18}
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
-        {VSS XR2 XM22 XM24 XM5 XM7 XM2 XM1}
+        {VSS {XM22 rows 6} XM24 XRL}
+        {VSS XM5 XM7 XM2 XM1}
     }
 }
 
-set ports {VIN VSS VREF FB DET IBC GATE DISCH}
+set ports {VIN VSS VREF FB DET IBC GATE DISCH ILIM}
 
 # spacings in um
 set drop_pitch 1.0
@@ -85,6 +103,7 @@ set row_gap 4.0
 set channel_gap 1.5
 set capacitor_room 4.0
 set quiet_pitch 2.0
+set stack_gap 1.0
 
 # nets kept apart from their neighbours: the three whose load costs phase margin or release
 # time, and VB, whose coupling into pc, the gate of the shift sources, costs phase margin too
@@ -160,6 +179,12 @@ foreach {name w l segments first last} $resistors {
 }
 foreach {name w l top bottom} $capacitors {
     dict set device $name [dict create kind cap w $w l $l nf 1 drain $top source $bottom]
+}
+foreach {name w l owners} $ladders {
+    dict set device $name [dict create kind ladder w $w l $l nf [llength $owners] owners $owners]
+}
+foreach {name joins first last} $unit_resistors {
+    dict set device $name [dict create kind unit joins $joins drain $first source $last]
 }
 
 proc field {name key} {
@@ -299,8 +324,35 @@ proc describe {entry} {
             slot [expr {2 * $half_width + 3.0}] nets $nets pitch $pitch length $length]
     }
 
+    if {$kind eq "ladder"} {
+        set w [field $first w]
+        set owners [field $first owners]
+        set pitch [expr {$w + 0.48}]
+        set nets {}
+        foreach owner $owners {
+            if {$owner ne "dummy"} {lappend nets [field $owner drain] [field $owner source]}
+        }
+        set half_width [expr {([llength $owners] - 1) * $pitch / 2.0 + $w / 2.0}]
+        set nets [distinct [concat $nets VSS]]
+        set span [lindex [drop_offsets $nets] 1]
+        return [dict create kind ladder name $first owners $owners w $w length $l pitch $pitch \
+            half_width $half_width half_height [expr {$l / 2.0 + 2.2}] nets $nets \
+            slot [expr {max(2 * $half_width + 3.0, $span + 1.5)}]]
+    }
+
+    # a long single device may be split into rows of equal arrays stacked in its slot
+    set stack 1
+    if {[lindex $entry 1] eq "rows"} {
+        set stack [lindex $entry 2]
+        set entry [list $first]
+    }
     lassign [pattern $entry] owners diffs finger_w
-    set count [llength $owners]
+    set count [expr {[llength $owners] / $stack}]
+    if {$count * $stack != [llength $owners]} {
+        error "$first: [llength $owners] fingers do not split into $stack rows"
+    }
+    set owners [lrange $owners 0 [expr {$count - 1}]]
+    set diffs [lrange $diffs 0 $count]
     set pitch [expr {$l + 0.29}]
     set gates {}
     foreach owner $owners {
@@ -310,12 +362,93 @@ proc describe {entry} {
     set sd [distinct $diffs]
     set nets [distinct [concat $gates $sd]]
     set half_width [expr {$count * $pitch / 2.0 + 0.145}]
-    set half_height [expr {$finger_w / 2.0 + 0.6}]
+    set row_pitch [expr {$finger_w + 1.2 + $::stack_gap}]
+    set half_height [expr {($stack * $row_pitch - $::stack_gap) / 2.0}]
     set span [lindex [drop_offsets $nets] 1]
     set slot [expr {max(2 * $half_width + 1.0, $span + 1.5)}]
     return [dict create kind $kind name $first owners $owners diffs $diffs w $finger_w l $l \
         pitch $pitch gates $gates sd $sd nets $nets half_width $half_width \
-        half_height $half_height slot $slot]
+        half_height $half_height slot $slot stack $stack row_pitch $row_pitch \
+        instance [string tolower $first]]
+}
+
+# separate resistor segments joined in metal1 and metal2 as the ladder table says
+proc draw_ladder {array x y drops} {
+    set name [dict get $array name]
+    set w [dict get $array w]
+    set pitch [dict get $array pitch]
+    set length [dict get $array length]
+    set owners [dict get $array owners]
+    set count [llength $owners]
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set parameters [${generator}_defaults]
+    dict set parameters l $length
+    dict set parameters nx $count
+    dict set parameters snake 0
+    dict set parameters guard 0
+    place_device $generator [string tolower $name] $parameters $x $y
+    set x0 [expr {$x - ($count - 1) * $pitch / 2.0}]
+    set bottom [expr {$y - ($length - 0.16) / 2.0 - 1.08}]
+    set top [expr {2 * $y - $bottom}]
+
+    # each unit's ends, as {net x side}
+    set points {}
+    set chain {}
+    for {set i 0} {$i < $count} {incr i} {
+        set owner [lindex $owners $i]
+        set xi [expr {$x0 + $i * $pitch}]
+        if {$owner eq "dummy"} {
+            paint_box metal1 [expr {$xi - 0.2}] $bottom [expr {$xi + 0.2}] $top
+            lappend points [list VSS $xi bottom]
+            continue
+        }
+        if {[field $owner joins] eq "parallel"} {
+            lappend points [list [field $owner drain] $xi top] [list [field $owner source] $xi bottom]
+            continue
+        }
+        if {![dict exists $chain $owner]} {
+            lappend points [list [field $owner drain] $xi top]
+            dict set chain $owner [list $xi bottom]
+            continue
+        }
+        lassign [dict get $chain $owner] xp side
+        set yj [expr {$side eq "top" ? $top : $bottom}]
+        paint_box metal1 $xp [expr {$yj - 0.25}] $xi [expr {$yj + 0.25}]
+        dict set chain $owner [list $xi [expr {$side eq "top" ? "bottom" : "top"}]]
+    }
+    dict for {owner end} $chain {
+        lappend points [list [field $owner source] {*}$end]
+    }
+
+    # at most two straps at each end, 0.5 um above and below the heads' centre
+    set levels {}
+    foreach point $points {
+        lassign $point net xi side
+        if {[dict exists $levels $net]} {
+            if {[lindex [dict get $levels $net] 0] ne $side} {error "$name: $net at both ends"}
+            continue
+        }
+        set taken [llength [lsearch -all -index 0 [dict values $levels] $side]]
+        if {$taken > 1} {error "$name: more than two straps at the $side"}
+        set yc [expr {$side eq "top" ? $top : $bottom}]
+        dict set levels $net [list $side [expr {$yc + ($taken ? -0.5 : 0.5)}]]
+    }
+    set ends {}
+    dict for {net level} $levels {
+        set ys [lindex $level 1]
+        set xs [list [dict get $drops $net]]
+        foreach point $points {
+            lassign $point point_net xi
+            if {$point_net eq $net} {
+                via1 $xi $ys
+                lappend xs $xi
+            }
+        }
+        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ys 0.38
+        via2 [dict get $drops $net] $ys
+        lappend ends [list $net [dict get $drops $net] $ys]
+    }
+    return $ends
 }
 
 # one array and its straps, returning {net x y} where each strap meets its drop
@@ -387,6 +520,20 @@ proc draw_array {array x y side} {
         return [list [list [field $name drain] $left $y0] [list [field $name source] $right $yl]]
     }
 
+    if {[dict get $array kind] eq "ladder"} {
+        return [draw_ladder $array $x $y $drops]
+    }
+
+    set stack [dict get $array stack]
+    if {$stack > 1} {
+        for {set k 0} {$k < $stack} {incr k} {
+            set yk [expr {$y + ($k - ($stack - 1) / 2.0) * [dict get $array row_pitch]}]
+            set part [dict replace $array stack 1 instance [dict get $array instance]_$k]
+            set ends [concat $ends [draw_array $part $x $yk $side]]
+        }
+        return $ends
+    }
+
     set kind [dict get $array kind]
     set owners [dict get $array owners]
     set diffs [dict get $array diffs]
@@ -399,7 +546,7 @@ proc draw_array {array x y side} {
     dict set parameters l $l
     dict set parameters nf $count
     dict set parameters guard 0
-    place_device sky130::sky130_fd_pr__${kind}_g5v0d10v5 [string tolower $name] $parameters $x $y
+    place_device sky130::sky130_fd_pr__${kind}_g5v0d10v5 [dict get $array instance] $parameters $x $y
 
     set pad [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
     set gates [dict get $array gates]

@@ -3,10 +3,10 @@
 * FBD/FBC and VSNK are the loop and sink nodes, joined in yl_ldo below
 .subckt yl_ldo_open VIN VSS VOUT VREF MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDIG FBD FBC VSNK
 xbias VIN VSS VOUT ibc ibs yl_bias
-xcore VIN VSS VREF FBC det ibc gate disch yl_core
+xcore VIN VSS VREF FBC det ibc gate disch ilim yl_core
 xpass VIN gate VOUT yl_pass
 xdiv VIN VSS VOUT sel25 sel12 tr0 tr0_b tr1 tr1_b tr2 tr2_b tr3 tr3_b tr4 tr4_b FBD det yl_divider
-xsink VIN VSS VSNK VREF ibs disch yl_sink
+xsink VIN VSS VSNK VREF ibs disch ilim yl_sink
 
 * level shifters, low while VDIG is absent
 xls_mode VIN VSS VDIG MODE sel25 sel12 yl_level_shifter

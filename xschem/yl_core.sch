@@ -16,6 +16,7 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=DET}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=IBC}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=GATE}
 C {devices/opin.sym} -400 -90 0 0 {name=p8 lab=DISCH}
+C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=ILIM}
 T {unit diode, 5 uA from yl bias} 60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=M1 W=50 L=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l1g lab=IBC}
@@ -137,24 +138,94 @@ C {devices/lab_pin.sym} -20 1400 0 0 {name=l21g lab=drv}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l21b lab=VSS}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l21d lab=GATE}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l21s lab=sd}
-T {current limit of the driver, sized for dropout at ss, 125 C} 60 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {limiter: 270 units of the reference device, so the driver stops at 270 times its 2 uA; W/L of 1080 keeps it in triode down to dropout at ss, 125 C} 60 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1550 0 0 {name=M22 W=2 L=0.5 nf=1 mult=270 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l22g lab=nlim}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l22b lab=VSS}
-C {devices/lab_pin.sym} 20 1520 0 1 {name=l22d lab=sl}
-C {devices/lab_pin.sym} 20 1580 0 1 {name=l22s lab=VSS}
-T {1.2 uA} 360 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=M23 W=5 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1400 0 0 {name=l23g lab=pc}
-C {devices/lab_pin.sym} 320 1400 0 1 {name=l23b lab=VIN}
-C {devices/lab_pin.sym} 320 1370 0 1 {name=l23s lab=VIN}
-C {devices/lab_pin.sym} 320 1430 0 1 {name=l23d lab=nlim}
-T {weak diode lifts the limiter gate} 360 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=M24 W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1520 0 1 {name=l22d lab=sd}
+C {devices/lab_pin.sym} 20 1580 0 1 {name=l22s lab=sl}
+T {2 uA from the sink's copy of VREF across poly, turned by a long pair} 360 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=M36 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=l36g lab=ILIM}
+C {devices/lab_pin.sym} 320 1400 0 1 {name=l36b lab=VIN}
+C {devices/lab_pin.sym} 320 1370 0 1 {name=l36s lab=VIN}
+C {devices/lab_pin.sym} 320 1430 0 1 {name=l36d lab=ILIM}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 1400 0 0 {name=M37 W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 430 1400 0 0 {name=l37g lab=ILIM}
+C {devices/lab_pin.sym} 470 1400 0 1 {name=l37b lab=VIN}
+C {devices/lab_pin.sym} 470 1370 0 1 {name=l37s lab=VIN}
+C {devices/lab_pin.sym} 470 1430 0 1 {name=l37d lab=nlim}
+T {reference unit: one limiter unit over 15 resistor units, 0.3 V across them at 2 uA} 360 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=M24 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1550 0 0 {name=l24g lab=nlim}
 C {devices/lab_pin.sym} 320 1550 0 1 {name=l24b lab=VSS}
 C {devices/lab_pin.sym} 320 1520 0 1 {name=l24d lab=nlim}
-C {devices/lab_pin.sym} 320 1580 0 1 {name=l24s lab=VSS}
+C {devices/lab_pin.sym} 320 1580 0 1 {name=l24s lab=sr0}
+T {the gate charge of the limiter lifts nlim as the driver's drain swings; 3.6 pF holds the lift near 20 mV} 660 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1550 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1520 0 0 {name=lc11t lab=nlim}
+C {devices/lab_pin.sym} 600 1580 0 0 {name=lc11b lab=VSS}
+T {15 units of 10 kOhm in series, each with its own heads as in R2} 0 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1720 0 0 {name=R500 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1690 0 0 {name=lr500t lab=sr0}
+C {devices/lab_pin.sym} 0 1750 0 0 {name=lr500b lab=sr1}
+C {devices/lab_pin.sym} -20 1720 0 0 {name=lr500s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1720 0 0 {name=R501 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 1690 0 0 {name=lr501t lab=sr1}
+C {devices/lab_pin.sym} 120 1750 0 0 {name=lr501b lab=sr2}
+C {devices/lab_pin.sym} 100 1720 0 0 {name=lr501s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 1720 0 0 {name=R502 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 240 1690 0 0 {name=lr502t lab=sr2}
+C {devices/lab_pin.sym} 240 1750 0 0 {name=lr502b lab=sr3}
+C {devices/lab_pin.sym} 220 1720 0 0 {name=lr502s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 1720 0 0 {name=R503 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 1690 0 0 {name=lr503t lab=sr3}
+C {devices/lab_pin.sym} 360 1750 0 0 {name=lr503b lab=sr4}
+C {devices/lab_pin.sym} 340 1720 0 0 {name=lr503s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 1720 0 0 {name=R504 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1690 0 0 {name=lr504t lab=sr4}
+C {devices/lab_pin.sym} 480 1750 0 0 {name=lr504b lab=sr5}
+C {devices/lab_pin.sym} 460 1720 0 0 {name=lr504s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1720 0 0 {name=R505 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1690 0 0 {name=lr505t lab=sr5}
+C {devices/lab_pin.sym} 600 1750 0 0 {name=lr505b lab=sr6}
+C {devices/lab_pin.sym} 580 1720 0 0 {name=lr505s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 720 1720 0 0 {name=R506 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 1690 0 0 {name=lr506t lab=sr6}
+C {devices/lab_pin.sym} 720 1750 0 0 {name=lr506b lab=sr7}
+C {devices/lab_pin.sym} 700 1720 0 0 {name=lr506s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 1720 0 0 {name=R507 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1690 0 0 {name=lr507t lab=sr7}
+C {devices/lab_pin.sym} 840 1750 0 0 {name=lr507b lab=sr8}
+C {devices/lab_pin.sym} 820 1720 0 0 {name=lr507s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1720 0 0 {name=R508 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1690 0 0 {name=lr508t lab=sr8}
+C {devices/lab_pin.sym} 960 1750 0 0 {name=lr508b lab=sr9}
+C {devices/lab_pin.sym} 940 1720 0 0 {name=lr508s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1080 1720 0 0 {name=R509 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1690 0 0 {name=lr509t lab=sr9}
+C {devices/lab_pin.sym} 1080 1750 0 0 {name=lr509b lab=sr10}
+C {devices/lab_pin.sym} 1060 1720 0 0 {name=lr509s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 1720 0 0 {name=R510 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1690 0 0 {name=lr510t lab=sr10}
+C {devices/lab_pin.sym} 1200 1750 0 0 {name=lr510b lab=sr11}
+C {devices/lab_pin.sym} 1180 1720 0 0 {name=lr510s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1320 1720 0 0 {name=R511 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 1690 0 0 {name=lr511t lab=sr11}
+C {devices/lab_pin.sym} 1320 1750 0 0 {name=lr511b lab=sr12}
+C {devices/lab_pin.sym} 1300 1720 0 0 {name=lr511s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1440 1720 0 0 {name=R512 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 1690 0 0 {name=lr512t lab=sr12}
+C {devices/lab_pin.sym} 1440 1750 0 0 {name=lr512b lab=sr13}
+C {devices/lab_pin.sym} 1420 1720 0 0 {name=lr512s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1560 1720 0 0 {name=R513 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 1690 0 0 {name=lr513t lab=sr13}
+C {devices/lab_pin.sym} 1560 1750 0 0 {name=lr513b lab=sr14}
+C {devices/lab_pin.sym} 1540 1720 0 0 {name=lr513s lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 1720 0 0 {name=R514 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 1690 0 0 {name=lr514t lab=sr14}
+C {devices/lab_pin.sym} 1680 1750 0 0 {name=lr514b lab=VSS}
+C {devices/lab_pin.sym} 1660 1720 0 0 {name=lr514s lab=VSS}
 T {tail, 5 uA} 60 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1900 0 0 {name=M25 W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1900 0 0 {name=l25g lab=pc}
@@ -206,10 +277,10 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l33g lab=o2}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l33b lab=VSS}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l33d lab=DISCH}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l33s lab=VSS}
-T {degeneration: holds the driver's gain at 50 mA} 660 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=R2 W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=lr4 lab=sd}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=lr5 lab=sl}
+T {degeneration under the limiter: 18 units of 10 kOhm in parallel against the reference's 15 in series, 0.3 V at the limit; sets the driver's gain at 50 mA against dropout} 660 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=R2 W=0.69 L=20.4 model=res_high_po spiceprefix=X mult=18}
+C {devices/lab_pin.sym} 600 1370 0 0 {name=lr4 lab=sl}
+C {devices/lab_pin.sym} 600 1430 0 0 {name=lr5 lab=VSS}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=lr6 lab=VSS}
 T {load resistor: 580 kOhm plus the 120 kOhm of R4, sets the OTA gain against the phase margin at 50 mA} 1860 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=R1 W=0.35 L=580 model=res_high_po spiceprefix=X mult=1}

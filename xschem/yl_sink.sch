@@ -13,6 +13,7 @@ C {devices/iopin.sym} -300 -540 0 0 {name=p3 lab=VOUT}
 C {devices/ipin.sym} -300 -510 0 0 {name=p4 lab=VREF}
 C {devices/iopin.sym} -300 -480 0 0 {name=p5 lab=IBS}
 C {devices/ipin.sym} -300 -450 0 0 {name=p6 lab=DISCH}
+C {devices/opin.sym} -300 -420 0 0 {name=p7 lab=ILIM}
 T {bias diode for the amplifier tail} 60 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -440 0 0 {name=M1 W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l1 lab=IBS}
@@ -62,6 +63,16 @@ C {sky130_fd_pr/res_high_po.sym} 1000 -440 0 0 {name=R1 W=1.41 L=649.1 model=res
 C {devices/lab_pin.sym} 1000 -470 0 0 {name=l31 lab=vres}
 C {devices/lab_pin.sym} 1000 -410 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 980 -440 0 0 {name=l33 lab=VSS}
+T {copy of the follower at half its density: VREF across 300 kOhm, 2 uA drawn from the driver's limiter reference} 1260 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -440 0 0 {name=M16 W=5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -440 0 0 {name=l161 lab=aout}
+C {devices/lab_pin.sym} 1220 -470 0 1 {name=l162 lab=ILIM}
+C {devices/lab_pin.sym} 1220 -440 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 1220 -410 0 1 {name=l164 lab=vlim}
+C {sky130_fd_pr/res_high_po.sym} 1400 -440 0 0 {name=R2 W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -470 0 0 {name=l165 lab=vlim}
+C {devices/lab_pin.sym} 1400 -410 0 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 1380 -440 0 0 {name=l167 lab=VSS}
 T {reference diode} 60 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -40 0 0 {name=M8 W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l34 lab=iref}
@@ -124,3 +135,9 @@ C {devices/lab_pin.sym} 1400 10 0 0 {name=l73 lab=VSS}
 C {devices/capa.sym} 1500 -20 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1500 -50 0 0 {name=l74 lab=iref}
 C {devices/lab_pin.sym} 1500 10 0 0 {name=l75 lab=VSS}
+C {devices/capa.sym} 1600 -20 0 0 {name=C7 m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1600 -50 0 0 {name=l76 lab=vlim}
+C {devices/lab_pin.sym} 1600 10 0 0 {name=l77 lab=VSS}
+C {devices/capa.sym} 1700 -20 0 0 {name=C8 m=1 value=60f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 -50 0 0 {name=l78 lab=ILIM}
+C {devices/lab_pin.sym} 1700 10 0 0 {name=l79 lab=VSS}

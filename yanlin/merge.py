@@ -52,19 +52,26 @@ def parse(text):
     return devices
 
 
-def mos_groups(devices):
-    """Fingers with the same model, sizes, gate and bulk and the same pair of diffusion nets."""
-    groups = {}
+def groups(devices):
+    """Parallel copies: the same model and sizes, the same pair of end nets in either order,
+    and the same gate and bulk (transistors) or body (resistors and capacitors)."""
+    found = {}
     for device in devices:
-        if device["kind"] != "X" or not MOS.match(device["model"]):
+        if device["kind"] != "X":
             continue
-        if len(device["nets"]) != 4:
-            raise ExtractionError(f"transistor without four terminals: {device}")
-        drain, gate, source, bulk = device["nets"]
+        nets = device["nets"]
+        if MOS.match(device["model"]):
+            if len(nets) != 4:
+                raise ExtractionError(f"transistor without four terminals: {device}")
+            ends, others = (nets[0], nets[2]), (nets[1], nets[3])
+        else:
+            if len(nets) < 2:
+                raise ExtractionError(f"device with fewer than two terminals: {device}")
+            ends, others = (nets[0], nets[1]), tuple(nets[2:])
         sizes = tuple(sorted((k, v) for k, v in device["params"].items() if k not in JUNCTION))
-        key = (device["model"], sizes, gate, bulk, frozenset((drain, source)))
-        groups.setdefault(key, []).append(device)
-    return list(groups.values())
+        key = (device["model"], sizes, others, frozenset(ends))
+        found.setdefault(key, []).append(device)
+    return list(found.values())
 
 
 def junctions(fingers):
@@ -88,19 +95,13 @@ def merge(devices, cell, ports):
 
     out = [f"* {cell}, Magic's flat extraction with parallel fingers merged by yanlin.merge",
            f".subckt {cell} {' '.join(ports)}"]
-    count = 0
-    for fingers in mos_groups(devices):
-        first = fingers[0]
+    for count, copies in enumerate(groups(devices)):
+        first = copies[0]
         sizes = " ".join(f"{k}={v}" for k, v in first["params"].items() if k not in JUNCTION)
-        area = " ".join(f"{k}={v:.6g}" for k, v in junctions(fingers).items())
-        n = len(fingers)
-        out.append(f"Xm{count} {' '.join(first['nets'])} {first['model']} {sizes} {area} mult={n} m={n}")
-        count += 1
-    for device in devices:
-        if device["kind"] == "X" and not MOS.match(device["model"]):
-            params = " ".join(f"{k}={v}" for k, v in device["params"].items())
-            out.append(f"Xp{count} {' '.join(device['nets'])} {device['model']} {params}")
-            count += 1
+        if MOS.match(first["model"]):
+            sizes += " " + " ".join(f"{k}={v:.6g}" for k, v in junctions(copies).items())
+        n = len(copies)
+        out.append(f"X{count} {' '.join(first['nets'])} {first['model']} {sizes} mult={n} m={n}")
     # Magic writes couplings it found empty as 0
     coupling = sorted((d["nets"], d["value"]) for d in devices if d["kind"] == "C" and d["value"] != "0")
     for index, (nets, value) in enumerate(coupling):

@@ -17,6 +17,11 @@ set wr_vecnames
 foreach mode 1 0
   alterparam sel=$mode
   reset
+  * reset clears the saves and the stop, so both are set again for each mode
+  save v(vout) i(vsink_meter) v(xboard.xdut.xbias.ns)
+  * the run ends once the tripped sink draws over 1 mA, more than the forced current ever
+  * reaches; ngspice reports this stop as "too many iterations without convergence"
+  stop when vsink_meter#branch < -1m
   op
   if v(xboard.xdut.xbias.ns) < 0.02
     echo "error: bias did not leave its zero state"

@@ -18,7 +18,8 @@ if v(xboard.xdut.xbias.ns) < 0.02
   echo "error: bias did not leave its zero state"
   quit 1
 end
-tran 0.05u 560u
+save v(vout) i(vload)
+tran 0.05u 531u
 set wr_singlescale
 set wr_vecnames
 wrdata load.txt v(vout) i(vload)

@@ -20,7 +20,7 @@ if v(xboard.xdut.xbias.ns) < 0.02
 end
 
 save v(vout) v(vin) v(close) i(vin)
-tran 0.1u 120u
+tran 0.1u 81u
 set wr_singlescale
 set wr_vecnames
 wrdata short.txt v(vout) v(vin) v(close) i(vin)

@@ -12,7 +12,9 @@ iload load_node 0 pwl(0 0 2.2m 0 2.2001m 50m 2.3m 50m 2.3001m 0 4.5m 0 4.5001m 5
 xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
 
 .control
-tran 0.2u 5.6m
+save v(vout) v(mode) i(vload) v(vdig)
+* only settled levels are read, so the step is left to the error control up to 10 us
+tran 0.2u 5.6m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(vout) v(mode) i(vload) v(vdig)

@@ -2,7 +2,7 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout flow test signoff crossings sink-mc100 clean
+.PHONY: all netlists layout flow test signoff crossings sink-mc100 merge-check clean
 
 all: netlists
 
@@ -114,6 +114,31 @@ sink-mc100: netlists layout
 	echo "  not found (transient fallback failed): $$(count 'Transient op failed')" >> doc/sink_mc100.txt; \
 	test $$(count 'Transient op failed') -eq 0 || status=1; \
 	cat doc/sink_mc100.txt; exit $$status
+
+# the merged extraction against one device a finger from the same Magic extraction, outside CI:
+# a nominal bench at tt and the sink's mismatch rows at ff_hot, with the CPU time of each
+MERGE_OUT ?= build/merge_check
+MERGE_DOC ?= doc/merge_check.txt
+
+merge-check: netlists layout
+	@mkdir -p $(MERGE_OUT)
+	python3 -m yanlin.merge --fingers yl_core build/layout/extract/yl_core_flat.spice build/netlists/yl_core.spice build/layout/yl_core.fingers.spice
+	sed 's|build/layout/yl_core.merged.spice|build/layout/yl_core.fingers.spice|' signoff/yanlin.toml > $(MERGE_OUT)/yanlin_fingers.toml
+	@grep -q yl_core.fingers.spice $(MERGE_OUT)/yanlin_fingers.toml
+	@echo "# written by make merge-check: signoff sim of loadstep at tt and sink at ff_hot, yl_core extracted with parallel fingers merged and with one device a finger" > $(MERGE_DOC)
+	@status=0; \
+	for netlist in merged fingers; do \
+	  config=signoff/yanlin.toml; [ $$netlist = fingers ] && config=$(MERGE_OUT)/yanlin_fingers.toml; \
+	  echo "netlist: $$(grep -c '^X' build/layout/yl_core.$$netlist.spice) devices in build/layout/yl_core.$$netlist.spice" >> $(MERGE_DOC); \
+	  for run in "loadstep --corner tt --samples 0" "sink --corner ff_hot"; do \
+	    log=$(MERGE_OUT)/$$netlist.$${run%% *}.log; \
+	    /usr/bin/time -f "cpu_s %U" -o $$log.time signoff sim $$config $$run -j $(JOBS) \
+	      --out $(MERGE_OUT)/$$netlist.$${run%% *} > $$log 2>&1 || status=1; \
+	    grep '^row' $$log | sed "s/^/$$netlist: /" >> $(MERGE_DOC) || status=1; \
+	    echo "$$netlist: $${run%% *} $$(cat $$log.time)" >> $(MERGE_DOC); \
+	  done; \
+	done; \
+	cat $(MERGE_DOC); exit $$status
 
 clean:
 	rm -rf build

@@ -22,9 +22,9 @@ def tester(folder):
     return measured, step, target
 
 
-def outputs(code, temp, folder):
+def outputs(code, temp, folder, load_lines):
     # the tester's check of both modes, then line and load at the row's temperature, trimmed
-    # and at code 0, then the trimmed load lines at 3.3 V for the datasheet
+    # and at code 0, then the trimmed load lines at 3.3 V for the datasheet's curve
     control = []
     for mode, tag in MODES:
         control += fixture.closed_output(f"verify_{tag}", temp=trim.READ_TEMP, vin=trim.READ_VIN,
@@ -35,7 +35,7 @@ def outputs(code, temp, folder):
         control += fixture.closed_output(f"point_{index}", temp=temp, vin=vin, load=load,
                                          mode=mode, code=code if trimmed else 0)
     control += ["set wr_singlescale", "set wr_vecnames"]
-    for mode, tag in MODES:
+    for mode, tag in MODES if load_lines else ():
         control += fixture.settings(temp=temp, vin=trim.READ_VIN, load=0, mode=mode, code=code,
                                     loop=1)
         control += ["dc iload 0 0.05 2.5e-3", f"wrdata loadline_{tag}.txt v(vout)"]
@@ -62,7 +62,9 @@ def main():
     print(f"read_target_v = {target:.6g}")
     print(f"code = {code}")
 
-    verified, errors, points = outputs(code, temp, folder)
+    # the load lines feed only the datasheet's curve at tt, and they are a quarter of the run
+    load_lines = os.environ["SIGNOFF_CORNER"] == "tt" and not fixture.mismatch()
+    verified, errors, points = outputs(code, temp, folder, load_lines)
     passed, deviations = trim.verify(verified)
     print(f"verify_2v5_pct = {deviations[1] * 100:.4g}")
     print(f"verify_1v2_pct = {deviations[0] * 100:.4g}")

@@ -94,3 +94,18 @@ def test_a_failed_measure_fails_the_command(capsys):
     with pytest.raises(SystemExit) as stop:
         fixture.command(lambda: 0)
     assert stop.value.code == 0
+
+
+def test_mismatch_is_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n")
+    assert fixture.mismatch(header) is True
+    header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1\n")
+    assert fixture.mismatch(header) is False
+
+
+def test_mismatch_without_its_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_PR_SWITCH=0\n")
+    with pytest.raises(MeasureError, match="mismatch switch"):
+        fixture.mismatch(header)

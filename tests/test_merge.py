@@ -73,3 +73,10 @@ def test_garbled_lines_fail():
         parse("C0 a 1f\n")
     with pytest.raises(ExtractionError):
         parse("+ w=1\n")
+
+
+def test_fingers_mode_writes_every_device_once():
+    lines = merge(parse(FLAT), "cell", ["in", "out", "VSS"], fingers=True)
+    written = devices(lines)
+    assert len(written) == 7
+    assert all(d[-2:] == ["mult=1", "m=1"] for d in written)

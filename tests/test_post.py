@@ -400,12 +400,12 @@ def test_startup_without_the_bias_column_fails(tmp_path):
 SHORT_COLUMNS = ["time", "v(vout)", "v(vin)", "v(close)", "i(vin)"]
 
 
-def short_table(path, held=0.2, vin=3.6, close=True, settled=True, end=120e-6):
+def short_table(path, held=0.2, vin=3.6, close=True, settled=True, end=120e-6, before=0.0):
     t = np.linspace(0, end, 12001)
     closed = (t >= 20e-6) if close else np.zeros_like(t, dtype=bool)
     vout = np.where(closed, first_order(t, 20e-6, 2.5, 0.5 * held, 1e-6), 2.5)
     level = held if settled else held * (1 + (t - 20e-6) / 50e-6)
-    drawn = np.where(closed, 113e-6 + pulse(t, 21e-6, 0.3) + level, 113e-6)
+    drawn = np.where(closed, 113e-6 + pulse(t, 21e-6, 0.3) + level, 113e-6 + pulse(t, 10e-6, before))
     write_table(path, SHORT_COLUMNS,
                 [t, vout, np.full_like(t, vin), np.where(closed, 1.0, 0.0), -drawn])
 
@@ -415,8 +415,15 @@ def test_short_held_current_and_pass_dissipation(tmp_path, capsys):
     post.short(tmp_path)
     values = figures(capsys)
     assert values["short_ma"][0] == pytest.approx(200.1, rel=1e-3)
+    assert values["onset_peak_ma"][0] == pytest.approx(500.1, rel=1e-3)
     # 0.2 A with 3.6 V - 0.1 V across the pass
     assert values["pass_mw"][0] == pytest.approx(0.2001 * 3.5 * 1e3, rel=2e-3)
+
+
+def test_short_onset_peak_ignores_a_larger_pulse_before_the_short(tmp_path, capsys):
+    short_table(tmp_path / "short.txt", held=0.25, before=0.9)
+    post.short(tmp_path)
+    assert figures(capsys)["onset_peak_ma"][0] == pytest.approx(550.1, rel=1e-3)
 
 
 def test_short_still_rising_fails(tmp_path):

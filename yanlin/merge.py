@@ -87,15 +87,19 @@ def junctions(fingers):
     return {k: total[k] / len(fingers) for k in JUNCTION}
 
 
-def merge(devices, cell, ports):
+def merge(devices, cell, ports, fingers=False):
     present = {net for device in devices for net in device["nets"]}
     missing = [port for port in ports if port not in present]
     if missing:
         raise ExtractionError(f"ports with no labelled net in the extraction: {' '.join(missing)}")
 
-    out = [f"* {cell}, Magic's flat extraction with parallel fingers merged by yanlin.merge",
+    how = "one device a finger, as extracted" if fingers else "parallel fingers merged"
+    out = [f"* {cell}, Magic's flat extraction with {how}, written by yanlin.merge",
            f".subckt {cell} {' '.join(ports)}"]
-    for count, copies in enumerate(groups(devices)):
+    found = groups(devices)
+    if fingers:
+        found = [[device] for copies in found for device in copies]
+    for count, copies in enumerate(found):
         first = copies[0]
         sizes = " ".join(f"{k}={v}" for k, v in first["params"].items() if k not in JUNCTION)
         if MOS.match(first["model"]):
@@ -111,20 +115,22 @@ def merge(devices, cell, ports):
 
 
 def main(argv):
+    fingers = "--fingers" in argv
+    argv = [word for word in argv if word != "--fingers"]
     if len(argv) != 5:
-        sys.exit("usage: python3 -m yanlin.merge CELL EXTRACTION SCHEMATIC OUTPUT")
+        sys.exit("usage: python3 -m yanlin.merge [--fingers] CELL EXTRACTION SCHEMATIC OUTPUT")
     cell, extraction, schematic, output = argv[1:]
     try:
         devices = parse(Path(extraction).read_text())
         if not any(d["kind"] == "X" for d in devices):
             raise ExtractionError(f"no device in {extraction}")
-        lines = merge(devices, cell, schematic_ports(schematic, cell))
+        lines = merge(devices, cell, schematic_ports(schematic, cell), fingers)
     except (ExtractionError, OSError, ValueError) as error:
         sys.exit(f"error: {error}")
     Path(output).write_text("\n".join(lines) + "\n")
-    fingers = sum(1 for d in devices if d["kind"] == "X")
-    merged = sum(1 for line in lines if line.startswith("X"))
-    print(f"{cell}: {fingers} devices extracted, {merged} after merging")
+    count = sum(1 for d in devices if d["kind"] == "X")
+    written = sum(1 for line in lines if line.startswith("X"))
+    print(f"{cell}: {count} devices extracted, {written} written")
 
 
 if __name__ == "__main__":

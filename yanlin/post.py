@@ -245,6 +245,7 @@ def short(folder):
         raise MeasureError(f"output still at {shorted:g} V during the short")
 
     show("short_ma", 1e3 * held)
+    show("onset_peak_ma", 1e3 * np.max(drawn[t >= start]))
     show("pass_mw", 1e3 * mean_between(t, drawn * (vin - vout), end - 20e-6, end))
 
 

@@ -256,22 +256,36 @@ Layout of yl_core
 
 yl_core is drawn by ``layout/yl_core.tcl``, a Magic script that places the kit's generated
 devices and draws the straps between their terminals. ``make layout`` writes ``yl_core.mag`` and
-the generated device cells into ``build/layout``. The tables at the top of the script give every
-transistor's W, L and finger count, every resistor's W, total length and number of segments,
-and the MIM capacitor's W and L. The floorplan below them lists the guard-ring groups of each
-row. A change of size is an edit of those tables, and the placement and straps follow from it.
-The matched pairs need the same even finger count on both devices.
+the generated device cells into ``build/layout``, and then the merged extraction
+``build/layout/yl_core.merged.spice`` that every bench simulates (section "Merged extraction").
+Each block drawn later follows the same way: its own script, and a rule of the Makefile that
+extracts it flat with ``layout/extract.tcl`` and merges it with ``yanlin.merge``. The tables at
+the top of the script give every transistor's W, L and finger count, every resistor's W, total
+length and number of segments, the units of the resistor ladder, and the MIM capacitors' W and
+L. The floorplan below them lists the guard-ring groups of each row. A change of size is an
+edit of those tables, and the placement and straps follow from it. The matched pairs need the
+same even finger count on both devices, and a device split into stacked rows needs a finger
+count that divides by the number of rows.
 
-The upper row holds the PMOS bias mirrors and the two tail sources in one VIN well, then the
-OTA input pair and the detector input pair, each in its own well tied to its tail. Next come
-the detector's NMOS mirror loads with its second stage XM30 on their left and XM33 on their
-right, a small VIN well with XM31 and XM32, and the MIM capacitor C10. The lower row starts
-with the folding sinks, followed by a VIN well with the OTA's PMOS mirror and cascodes (XM15 to
-XM18) and the two shift sources XM19 and XM35. The next group holds XM13 and XM14, the level
-shift XR3 and XM34, the driver XM21, the load resistor XR1, the balance shift XR4 and the
-balance diode XM20. The driver's degeneration and limiter (XR2, XM22, XM24) and the bias diodes
-XM5, XM7, XM2 and XM1 close the row. Every group except C10 has its own guard ring, which also
-ties its well or the substrate.
+The upper row holds the PMOS bias mirrors, the limiter's reference pair XM36 and XM37 and the
+two tail sources in one VIN well, then the OTA input pair and the detector input pair, each in
+its own well tied to its tail. Next come the detector's NMOS mirror loads with its second stage
+XM30 on their left and XM33 on their right, a small VIN well with XM31 and XM32, and the MIM
+capacitors C10 and C11 (two units). The lower row starts with the folding sinks, followed by a
+VIN well with the OTA's PMOS mirror and cascodes (XM15 to XM18) and the two shift sources XM19
+and XM35. The next group holds XM13 and XM14, the level shift XR3 and XM34, the driver XM21,
+the load resistor XR1, the balance shift XR4 and the balance diode XM20. The limiter group
+follows: XM22 as six stacked arrays of 45 fingers, the reference unit XM24 beside them, and the
+resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 close the row. Every group
+except the capacitors has its own guard ring, which also ties its well or the substrate.
+
+The ladder is one generated row of 35 separate res_high_po segments (W 0.69 um, L 20.4 um)
+with its own heads each: a dummy at each end with both ends on VSS, nine units of R2, the 15
+units of R5 and nine more of R2, so both resistors share a centroid. The units of R2 join on
+metal2 straps across their top and bottom heads, and those of R5 chain in metal1 from head to
+head. The stacked arrays and the ladder reach their channel tracks by the same metal3 drops as
+the other arrays, so the limiter's source net sl runs about 50 um from the arrays to the
+ladder.
 
 Inside a device, metal2 straps at separate heights join the sources, the drains and the gates,
 and the first gate net uses the contacts that face the channel. A metal3 drop takes each strap
@@ -305,12 +319,13 @@ C10 is taller than the upper row. Its lower edge is in line with the row's devic
 reaches into the channel above, where no other track runs that far to the right. Both plates
 leave on the left, and their metal3 drops stand at least 1.34 um from the MIM (rule capm.11).
 
-The core measures 443.0 um by 101.4 um (44,920 um2). In ``signoff run
+The core measures 532.7 um by 104.0 um (54,833 um2 in signoff's area figure). In ``signoff run
 signoff/yanlin_core.toml --only drc,lvs,pex`` DRC finds no error in Magic's full rules or in
-the KLayout deck, LVS matches 40 devices and 8 ports, and the extraction holds 2.44 pF of wiring
-capacitance. The nets that set the loop's phase margin and the detector's speed carry the
-following wiring capacitance in ``build/extracted/yl_core.spice``, coupling to other nets
-included.
+the KLayout deck, LVS matches the schematic with its 9 ports, and the merged extraction holds
+the wiring capacitance that the pex check reports. The nets that set the loop's phase margin,
+the detector's speed and the limiter carry the following wiring capacitance in signoff's own
+flat extraction of the same layout (``signoff extract`` with the cell's ``extracted`` key
+left out, so that the nets carry the schematic's names), coupling to other nets included.
 
 =======  ========  =======================================================
 Net      Wiring    Largest parts
@@ -318,15 +333,62 @@ Net      Wiring    Largest parts
 VO       14.8 fF   VSS 5.5 fF, VIN 2.4 fF
 drv      8.8 fF    VSS 3.9 fF, IBC 1.9 fF
 o1       30.7 fF   VSS 8.6 fF, VREF 7.0 fF
-o2       28.5 fF   VSS 13.2 fF, DISCH 4.5 fF
-d1       81.6 fF   VSS 57.6 fF, DET 7.7 fF
-VB       165.3 fF  VSS 148.4 fF
-DISCH    9.9 fF    o2 4.5 fF, VSS 3.6 fF
+o2       29.1 fF   VSS 13.3 fF, DISCH 4.7 fF
+d1       82.0 fF   VSS 57.7 fF, DET 7.7 fF
+VB       166.6 fF  VSS 149.4 fF
+DISCH    10.3 fF   o2 4.7 fF, VSS 3.7 fF
+sd       148.8 fF  sl 76.5 fF, nlim 56.7 fF
+sl       140.7 fF  sd 76.5 fF, nlim 37.0 fF
+nlim     413.1 fF  VSS 274.3 fF, sd 56.7 fF
 =======  ========  =======================================================
 
 VB's wiring only adds to the 1.8 pF of C10. The wire-load estimates C1 to C9 have left the
 schematic. The other blocks reach that configuration's sink bench as schematic subcircuits in
 ``build/netlists/schematic_blocks.spice``, which the Makefile writes from their netlists.
+
+Merged extraction
+-----------------
+
+signoff's own extraction gives every finger a device of its own, so yl_core's arrays (270
+limiter units, the folding sinks, the input pairs) fill the netlist with parallel copies. ``make
+layout`` therefore extracts the drawn core flat with Magic (``layout/extract.tcl``, capacitance
+only) and merges it with ``python3 -m yanlin.merge``. Devices with the same model and sizes, the
+same gate and bulk (or body) and the same pair of end nets become one device with ``mult=N
+m=N`` and the junction areas and perimeters of one finger, averaged over the group with the
+drain and source of reversed fingers swapped. ``m`` multiplies the current and the
+capacitances in ngspice, and the kit scales every mismatch parameter by 1/sqrt(l w mult), so a
+group of N fingers draws one mismatch sample with the spread of N fingers together. Every
+coupling capacitor of the extraction stays. The [[cell]] entry of yl_core names the result with
+``extracted`` in both configurations, and signoff checks it against the schematic (LVS) and
+against Magic's capacitance before every bench simulates it.
+
+Magic extracts 418 devices from yl_core (each finger, each resistor unit and each MIM unit),
+and the merged netlist holds 60. ``make merge-check`` writes the same extraction once more with
+one device a finger (``yanlin.merge --fingers``) and runs one nominal bench and one mismatch row
+from both netlists, with the CPU time of each command, into ``doc/merge_check.txt``.
+
+===============================================  ==================  ==================
+Run                                              Merged (60)         One a finger (418)
+===============================================  ==================  ==================
+loadstep at tt, largest undershoot of 4 runs     19.648 mV           19.652 mV
+loadstep at tt, CPU time of the 4 runs           92 s                290 s
+sink at ff_hot, sink current, 125 C              0.213941 uA         0.213941 uA
+sink at ff_hot, sink current, 30 samples, worst  0.2145 uA           0.2150 uA
+sink at ff_hot, trip margin, CI's samples        8.69 mV, sigma      9.08 mV, sigma
+                                                 1.26 mV             0.91 mV
+sink at ff_hot, trip margin, seed 4242           8.40 mV, sigma      8.69 mV, sigma
+                                                 1.29 mV             1.15 mV
+sink at ff_hot, CPU time of the 33 runs          326 s               1430 s
+===============================================  ==================  ==================
+
+The nominal figures agree to within 0.02 %. The schematic gives a trip margin of 9.06 mV with a
+sigma of 0.98 mV over CI's samples (``signoff sim signoff/yanlin.toml sink --corner ff_hot
+--schematic``). A sigma over 30 samples is known to about 13 %, and the merged netlist's
+sigmas lie 10 % and 40 % above those of the finger-by-finger netlist, so the sink rows are
+judged on the wider of the two. A group of 12 fingers of one NMOS (W 20 um, L 3 um) drew the
+same current spread from both forms over 40 seeds (0.15 % and 0.17 % of the current, hand deck
+with signoff's mismatch header), which shows the ``mult`` scaling. The merged netlist costs a
+third to a quarter of the CPU time of the other.
 
 OTA output load after layout
 ----------------------------
@@ -647,78 +709,128 @@ read at most 0.66 %, on the 200 us ramp at ss_cold_3v6, from the decay of the sa
 overshoot. A soft start that keeps the power-up from overshooting is not built, and the case
 stands in the list of open items.
 
+Overshoot at power-up with the limiter from VREF
+------------------------------------------------
+
+With the limiter from VREF, CI's startup run at ss_cold_3v6 on the 200 us ramp read
+early_error_pct = 1.161 % (yl_core extracted), against 0.66 % with the first cut's limiter, and
+the row startup_early was missed. The startup deck at the same point on the schematic, with the
+limiter's, the OTA's and the driver's nodes saved, shows the cause. Below VIN = 2.07 V the OTA
+cannot regulate at -40 C, because its PMOS pair at VREF needs about 2 V, so VO follows VIN and
+the driver is fully on. The first cut's limiter took its gate from the bias line, which is
+still weak at such a VIN, and held the drive back. The limiter from VREF gets its 2 uA from the
+sink's follower, whose amplifier is out of regulation too, so it stands at its full limit, and
+the driver pulls the pass gate to 0.18 V at VIN = 1.64 V. The output then follows VIN and
+reaches 1.234 V (2.8 % high) at VIN = 2.07 V, before the OTA takes over. The sink stops it at the
+trip, 1.218 V, and the bleed drains the rest at 17 uV/us at -40 C, so 200 us after the ramp it
+still stands 0.81 % high on the schematic and 1.16 % high extracted.
+
+The soft start planned for the hard macro gives the OTA a third input on a ramp that sits at
+VSS while the bias starts, so its PMOS inputs conduct at a lower VIN and the loop holds the
+output back. It is the planned fix for this case and for the other power-up overshoots of the
+pending row startup_overshoot, and the row startup_early is pending until it is built and this
+point is run again.
+
 Current limit from VREF
 -----------------------
 
-The limiter XM22 (W 40 um, L 0.5 um) copies the weak diode XM24 (W 1 um, L 4 um), which is fed
-1.2 uA from the bias line, so the limit follows the bias line over the corners. In hand decks
-on the schematic the current into a 0.5 Ohm short runs from 142.6 mA (ss_cold, 125 C) to
-283.8 mA (ff_hot, -40 C). Dropout at ss_cold, 125 C is 338.8 mV with yl_core extracted, and
-350.36 mV at mean + 3 sigma over CI's 30 mismatch samples (``signoff sim signoff/yanlin.toml
-dropout --corner ss_cold --samples 30 --at temp=125``), against 350 mV. The row dropout_mc is
-therefore missed and pending.
+The first cut's limiter XM22 (W 40 um, L 0.5 um) copied a weak diode fed 1.2 uA from the bias
+line, so the limit followed the bias over the corners. A short through 0.5 Ohm drew 142.6 mA
+(ss_cold, 125 C) to 283.8 mA (ff_hot, -40 C), and dropout at ss_cold, 125 C was 338.8 mV with
+yl_core extracted and 350.36 mV at mean + 3 sigma over CI's 30 samples, so dropout_mc was missed.
+A limiter of 340 one-finger units with its reference from VREF met dropout_mc (342.6 mV, seed
+2718, schematic) but spread 9.2 % into a short, and its 340 extracted devices made every bench
+2.7 to 4 times slower. That second cost is gone with the merged extraction (section "Merged
+extraction").
 
-A limiter of 340 units of a unit diode (W 1 um, L 0.5 um each), with its reference from VREF
-across a poly resistor, was built and drawn, and is not in the macro. XM24 carried two copies of
-the current that a follower loop set with VREF across R5 (res_high_po, W 0.35 um, L 600 um,
-about 560 kOhm, 1.07 uA). The loop was the sink's: a PMOS pair with its bodies on VIN, an NMOS
-mirror, a follower, a PMOS diode and a MIM capacitor on the amplifier's output, with the old
-1.2 uA branch XM23 as the amplifier's tail, so the quiescent current rose by 3.0 uA only, to
-117.4 uA at tt in 2.5 V mode. R2 went from L = 1 um to L = 0.6 um. With yl_core extracted
-(``signoff sim``), a short through 0.5 Ohm drew 143.5 mA (ss_cold, 125 C) to 254.1 mA (ff_hot,
--40 C), the 1.2 V to 2.5 V change peaked at 270.5 mA, dropout at ss_cold, 125 C was 326.3 mV,
-and the least phase margin was 48.4 degrees (ss_cold_3v6, 1.2 V mode, 50 mA, 10 mOhm, -40 C).
-Over 30 samples of seed 2718 on the schematic dropout ran from 312.6 to 337.7 mV, mean
-323.1 mV and sigma 6.5 mV, so mean + 3 sigma was 342.6 mV. That meets dropout_mc but not the
-aim of 20 mV of margin.
+The limiter as built rests its ratio on poly. The driver XM21 sinks its current through the
+limiter XM22 and then R2 to VSS. XM22 is 270 units of one device (W 2 um, L 0.5 um), and R2 is
+18 units of one res_high_po resistor (W 0.69 um, L 20.4 um, about 10 kOhm each) in parallel.
+The reference is one unit of the same device, XM24, over 15 of the same resistor units in
+series (R5), and it carries 2 uA. Both sides sit at the same current density, so their
+gate-source voltages cancel and the driver stops at 270 times the reference current whatever
+the corner. Each resistor unit has its own heads, so the ratio of R5 to R2 is 270 in the heads
+as in the bodies. At the limit the resistors carry 0.3 V, which divides a unit's threshold
+offset by about 0.35 V against some 40 mV without them.
 
-It was not taken because of its cost in simulation. The extraction gives one device a finger,
-so the core went from about 120 devices to 463, and every bench with yl_core extracted ran 2.7
-to 4 times slower: a dropout sweep took 176 s against 65 s, and one run of the error bench about
-10 minutes against 2.5. A whole CI run had not finished its first configuration after 43
-minutes. A limiter of fewer, wider fingers (for example 80 of W = 4.25 um against the 1 um unit
-diode) would keep the ratio and cut the devices to about 200, at the cost of the units' exact
-likeness.
+The 2 uA comes from VREF across poly, as the sink's current does. yl_sink's reference follower
+drives a second NMOS, XM16 (W 5 um, L 1 um, half the follower's width), whose source runs into
+300 kOhm of res_high_po, so its source sits at VREF and it draws VREF / 300 kOhm. The current
+enters yl_core at the port ILIM and is turned by a long PMOS pair (XM36, XM37, W 4 um, L 8 um)
+into the reference unit. The old 1.2 uA branch XM23 is gone, so the quiescent current rose by
+2.8 uA, to 117.1 uA at tt in 2.5 V mode (``signoff sim signoff/yanlin.toml iq --corner tt
+--schematic``). Two MIM capacitors of 30 um by 30 um (3.6 pF) hold nlim. At the start of the
+1.2 V to 2.5 V change the driver's drain falls by about 1 V in 40 ns, and the limiter's gate
+charge lifted nlim by 119 mV with 1.8 pF on it.
 
-At ss_cold with VIN = 3.0 V the limiter does not saturate, either at dropout or in a short. At
-the 2 % point (ss, 125 C, VIN = 2.74 V) the driver XM21 drops 0.55 V in triode, R2 0.19 V and
-the limiter 0.14 V, with the driver's gate at its top. Each of the three sets the drive left at
-dropout, and each also sets the driver's degeneration at 50 mA. The sizings tried were hand
-decks on the schematic, with dropout at ss_cold, 125 C and the phase margin at ss_cold_3v6,
-1.2 V mode, 50 mA, 10 mOhm, -40 C (the macro as built: 339 mV and 56.0 degrees).
+Each sizing below is a ``signoff sim --schematic`` run at the corner named with the limiter's
+sizes edited in the netlist: dropout at ss_cold, 125 C, the short and the peak of the 1.2 V to
+2.5 V change at ff_hot, -40 C, and the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA,
+10 mOhm and -40 C. A spread is over CI's 30 samples.
 
-=====================================================  ========  ========  ====================
-Change                                                 Dropout   Margin    Short, ff_hot, -40 C
-=====================================================  ========  ========  ====================
-380 units of W 1 um, L 1 um                            324.7 mV  53.8 deg  272.4 mA
-the same with R2 at L = 0.3 um                         310.9 mV  51.2 deg
-the same with XM21 at W = 20 um                        282.1 mV  42.4 deg  279.0 mA
-XM21 at W = 20 um, R2 at L = 2.5 um                    307.6 mV  49.1 deg  272.3 mA
-340 units of W 4 um, L 1 um                            320.9 mV  53.3 deg  266.7 mA
-340 units of W 1 um, L 0.5 um, R2 at L = 0.75 um       324.7 mV  53.8 deg  228.9 mA
-the same with R2 at L = 0.5 um                         320.1 mV  53.0 deg
-=====================================================  ========  ========  ====================
+===========================================================  ========  ========  ========  ========
+Limiter                                                      Dropout   Short     Peak      Margin
+===========================================================  ========  ========  ========  ========
+reference from a W 5 um, L 1 um PMOS copy of the sink's      318.3 mV  315.4 mA  330.2 mA
+diode; 300 units of W 1 um, L 1 um, 20 units in parallel,
+15 in series, 1.8 pF
+the same, 30 samples                                                   269 to
+                                                                       375 mA
+reference from the NMOS copy of the follower; 240 units of   325.4 mV  205.6 mA  244.2 mA
+W 1 um, L 1 um, 24 in parallel, 10 in series, 1.8 pF
+the same, 30 samples                                                   194 to    233 to
+                                                                       216 mA    255 mA
+240 units of W 2 um, L 0.5 um, 1.8 pF                        321.9 mV  206.6 mA  255.3 mA
+the same with 4 pF                                           321.9 mV  206.6 mA  226.8 mA
+280 units, 28 in parallel, 10 in series (R2 357 Ohm), 4 pF   308.0 mV  234.9 mA  260.5 mA  49.5 deg
+320 units, 32 in parallel, 10 in series, 4 pF                300.3 mV  262.0 mA  292.2 mA
+280 units, 20 in parallel, 14 in series (R2 505 Ohm), 4 pF   316.8 mV  233.5 mA  255.5 mA  52.1 deg
+270 units, 18 in parallel, 15 in series (R2 556 Ohm), 4 pF   321.8 mV  226.1 mA  246.1 mA  53.0 deg
+256 units, 16 in parallel, 16 in series (R2 625 Ohm), 4 pF   328.5 mV  215.9 mA  233.4 mA  54.1 deg
+===========================================================  ========  ========  ========  ========
 
-Lowering the degeneration costs about 5 mV of dropout per degree of margin, however it is done.
-A wider limiter costs less margin for the same dropout, but it raises the limit at ff_hot, so
-the ceiling sets how far it can go.
+The PMOS copy of the sink's diode spread 5.5 % (sigma over the mean) into the short, because
+the sink's 10 um2 diode and the 5 um2 copy carry 12 mV um of threshold spread each in weak
+inversion. The NMOS copy of the follower puts its offset against the 0.6 V across its resistor
+instead, and the spread fell to 2.2 %. As before, lowering the degeneration buys dropout at
+about 3 to 6 mV a degree of phase margin. The limiter now saturates at ss_cold, 125 C only
+above the drive that dropout needs, so it costs dropout through its triode drop alone (45 mV
+at 0.35 mA for 240 units of W 1 um, L 1 um). The sizing taken is the one with 270 units, with
+the capacitor drawn as two MIM units of 3.6 pF in all.
 
-Three further findings of that design hold for the next one:
+With yl_core drawn and extracted (merged), ``signoff sim signoff/yanlin.toml`` gave these
+figures at the rows' corners, with CI's seeds and with seed 4242.
 
-- Gate charge of the limiter. With 340 units of W 4 um, L 1 um the 1.2 V to 2.5 V change peaked
-  at 336.9 mA at ff_hot, -40 C, although a short held 266.7 mA there. The driver's gate rises by
-  2.6 V in about 40 ns, the limiter's drain follows, and its gate charge lifted nlim by 35 mV,
-  which the unit diode at 2.1 uA took about 0.5 us to restore. Units of W 1 um, L 0.5 um, a
-  3.6 pF MIM capacitor on nlim, and the VSS strap drawn between the nlim and drain straps
-  (62 fF of coupling down to 36 fF) brought the peak to 270.5 mA.
-- Fingers against one device with nf. The schematic's XM22 with nf = 340 carried about 10 %
-  less than the extraction's 340 one-finger devices at the same gate voltage (230.4 mA against
-  254.1 mA into a short at ff_hot, -40 C), so a limit's figures must come from the extracted
-  core.
-- Spread over mismatch. The unit diode had 0.5 um2 of gate and runs in moderate inversion. Over
-  12 mismatch seeds of a hand deck (extracted core, ff_hot, -40 C) the short drew 229 to 292 mA,
-  mean 253.5 mA and sigma 23.3 mA, so 300 mA is not held at three sigma. Units of W 2 um, L 1 um
-  cut the sigma to 18.9 mA on the schematic but raised the peak of the mode change to 317.8 mA.
+=====================================================  ==================  ==================
+Row                                                    CI's samples        Seed 4242
+=====================================================  ==================  ==================
+dropout at ss_cold, 125 C, nominal                     321.0 mV
+dropout_mc, mean + 3 sigma                             327.7 mV            328.3 mV
+short_circuit at ff_hot, -40 C, nominal                226.3 mA
+short_circuit_mc, mean + 3 sigma                       241.4 mA            240.4 mA
+peak_vin_up at ff_hot, -40 C, nominal                  252.0 mA
+peak_vin_up_mc, mean + 3 sigma                         266.1 mA            265.4 mA
+least phase margin, ss_cold_3v6 (36 points)            47.4 deg
+=====================================================  ==================  ==================
+
+The short's spread over CI's samples is 4.98 mA on a mean of 226.5 mA, a sigma of 2.2 % against
+the 6 % that the window from dropout to the 300 mA ceiling allows. dropout_mc keeps 22 mV of
+margin. The least phase margin fell from 50.5 to 47.4 degrees, because the limiter in triode
+and the smaller R2 degenerate the driver less than the first cut's narrow limiter did.
+
+Two other levers widen the window and were not taken.
+
+- A larger pass with its diode scaled, so the ratio stays. It lowers the drive that dropout
+  needs at the same limit, at the cost of area and of the pole at the pass gate. With the
+  limiter as built the window already holds three sigma on both sides, so the pass stays at
+  3.2 mm.
+- A foldback keyed to VIN - VOUT (0.3 V at the floor, 2.4 V at the start of the upward change,
+  3.45 V into a short). It would cut the pass's dissipation into a short, now 789 mW at ff_hot,
+  -40 C, but it adds a second loop that must still start into a resistive load of 50 mA at each
+  level and keep 60 mA or more at 2.4 V at ss. Without it the upward change at ss_cold draws
+  136 to 165 mA at its peak and takes 11.2 us at most over the three temperatures (``signoff
+  sim signoff/yanlin.toml modechange --corner ss_cold --schematic``, 4 pF on nlim), so the
+  foldback would buy only the dissipation, which the datasheet states instead.
 
 Dropout sweep
 -------------

@@ -15,6 +15,7 @@ of the divider scales both modes by 0.2 % a step.
    beta multiplier   OTA: folded cascode, gain       3.2 mm pass ────┼── VOUT ── 1 uF + ESR
    start-up           set by a load resistor         1:320 diode     │
    20 uA bleed ──┐   driver: NMOS follower ──drain──► (pass gate)    │
+                 │   limiter: 270 units over poly ◄──2 uA── yl_sink  │
                  │   detector: two-stage ──DISCH──► yl_sink ─────────┤
                  │        ▲ FB     ▲ DET            VREF/R reference │
                  │        │        │                800:1 NMOS sink  │
@@ -26,106 +27,102 @@ of the divider scales both modes by 0.2 % a step.
 
 ## Results
 
-The table below holds the figures of `signoff run signoff/yanlin.toml` of 2026-12-25 (`.ci/run`
-on a clean clone of commit 9fe0ae1, 21 minutes 49 s on 8 cores, both configurations SIGNOFF
-PASS), with yl_core simulated from its extracted layout (capacitance only) and the other blocks
-from their schematics, over the five corners of the specification: tt (3.3 V, 27 C); ss_cold
-(3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and C; ff_hot (3.6 V, 125 C) and
-ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Each row runs at the temperatures of its own
-`at` list. signoff words every row "on the schematic" in this kind of configuration; its note
-lists the blocks simulated from netlists, and yl_core is not among them. Error figures are the
-worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA, after a trim read once at
-27 C.
-
-The level shifters gained a VDIG detector since that run. A `.ci/run` of commit d6f5b36 on a
-clean clone was stopped after 37 minutes, because this machine runs the benches about four
-times slower than the one of that run and the whole run would not have ended in time. Its
-completed benches (whole, start-up at the startup row's points, error and mode change, with
-their mismatch samples, and 104 of the sink bench's runs) gave the figures of the table to the
-digits shown, and a sink current of 0.214 uA at most. The dropout sweep now starts at 3.0 V
-(design notes, section "Dropout sweep"), which gave 338.8 mV at ss_cold, 125 C. The rows added
-since, in the second table, come from the `signoff sim` runs named there, on the same netlists.
+The table below holds the figures of `signoff run signoff/yanlin.toml` by `.ci/run` on a clean
+clone of commit RUN_COMMIT (RUN_TIME on 8 cores). yl_core is simulated from its merged
+extraction (capacitance only) and the other blocks from their schematics, over the five corners
+of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C),
+both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R
+and C. Each row runs at the temperatures of its own `at` list. signoff words every row "on the
+schematic" in this kind of configuration; its note lists the blocks simulated from netlists, and
+yl_core is not among them. Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V
+and 0, 1 and 50 mA, after a trim read once at 27 C. yanlin ends SIGNOFF OPEN, with the row
+startup_early missed at one point and listed in `signoff/pending`, and yanlin_core ends SIGNOFF
+PASS.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.68 % | tt |
-| Whole run, every corner, untrimmed | within 3 % | -0.91 % | ff_hot_3v0 |
+| Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.64 % | tt |
+| Whole run, every corner, untrimmed | within 3 % | -0.86 % | ff_hot_3v0 |
 | Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.21 % | ss_cold_3v6 |
-| Error after trim, 2.5 V mode | within 1 % | -0.81 % | tt, 125 C |
-| Error after trim, 1.2 V mode | within 1 % | -0.60 % | tt, 125 C |
-| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.84 % | tt, 125 C |
-| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.70 % | tt, -40 C |
-| Untrimmed error, 2.5 V mode (printed) | none | -0.98 % | tt, 125 C |
-| Untrimmed error, 1.2 V mode (printed) | none | -0.78 % | tt, 125 C |
+| Error after trim, 2.5 V mode | within 1 % | -0.76 % | tt, 125 C |
+| Error after trim, 1.2 V mode | within 1 % | -0.57 % | tt, 125 C |
+| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.76 % | tt, 125 C |
+| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | -0.62 % | tt, 125 C |
+| Untrimmed error, 2.5 V mode (printed) | none | -0.93 % | tt, 125 C |
+| Untrimmed error, 1.2 V mode (printed) | none | -0.74 % | tt, 125 C |
 | 2.5 V to 1.2 V at no load, to 2 % | 100 us | 36.0 us | ss_cold, 125 C |
-| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.5 us | ss_cold, 125 C |
+| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.2 us | ss_cold, 125 C |
 | Sink current in regulation | 0.5 uA | 0.21 uA | ff_hot, 125 C |
 | Sink current in regulation, 30 mismatch samples | 0.5 uA | 0.21 uA | ff_hot |
-| Undershoot, 0 to 50 mA in 100 ns | 80 mV | 24.8 mV | ff_hot_3v0, 2.5 V, 10 mOhm |
+| Undershoot, 0 to 50 mA in 100 ns | 80 mV | 23.7 mV | ff_hot_3v0, 2.5 V, 10 mOhm |
 | Settling to 1 % after the step | 10 us | 0 us (never leaves the band) | every corner |
-| Phase margin at 0, 1 and 50 mA | 45 deg | 50.5 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
-| Dropout at 50 mA, 2.5 V mode | 350 mV | 339 mV | ss_cold, 125 C |
-| Quiescent current at no load | 120 uA | 114.4 uA | tt, 2.5 V mode |
-| Model minus transistors, untrimmed, no load, 2.5 V mode | within 3 mV | 0.009 mV | ss_cold |
-| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | ss_cold |
-| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.014 mV | tt |
+| Phase margin at 0, 1 and 50 mA | 45 deg | 47.4 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
+| Dropout at 50 mA, 2.5 V mode | 350 mV | 321 mV | ss_cold, 125 C |
+| Quiescent current at no load | 120 uA | 117.2 uA | tt, 2.5 V mode |
+| Model minus transistors, untrimmed, no load, 2.5 V mode | within 3 mV | 0.007 mV | ss_cold_3v6 |
+| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | tt |
+| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.015 mV | tt |
 | Model minus transistors, 10 mismatch samples, 1.2 V mode | within 3 mV | -0.002 mV | tt |
 | Trim logic bench, failed checks | 0 | 0 | RTL, Icarus |
 | Reset test, unknown outputs | 0 | 0 | RTL, Icarus |
 | yl_trim routed, setup slack at the slow and fast corners | 0 ns | 29.10 ns, 29.58 ns | 10 MHz, 5 % derate |
 | yl_trim routed, hold slack at the slow and fast corners | 0 ns | 0.635 ns, 0.159 ns | 5 % derate |
 | yl_trim routed, router violations | 0 | 0 | |
-| Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 34.2 dB, unmet | ff_hot_3v0, 2.5 V |
-| Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 %, worst sample -0.86 % | tt |
-| Sink released after the 2.5 V to 1.2 V change (own row) | 1 us | 0.79 us | ss_cold, -40 C |
-| Trip margin, sigma over mean, 30 samples (own row) | 1/6 | 0.121 | ff_hot |
-| Trim step, 2.5 V and 1.2 V modes (own rows) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
-| Trim step error against the fitted step (own row) | 0.5 LSB | 0.40 LSB | ff_hot |
-| Trim deviation from the fitted line (own row) | 0.5 LSB | -0.40 LSB | ff_hot |
-| Step written through the serial pins against the model (own row) | within 2 % | -0.16 % | ff_hot |
-| Quiescent current over the corners (own stretch row, printed) | none | 79 to 180 uA | ss_cold 1.2 V to ff_hot 2.5 V |
+| Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 35.0 dB, unmet | ff_hot_3v0, 2.5 V |
+| Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 % | tt |
 
-| Row added or made binding since | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.66 % | ss_cold_3v6, 200 us ramp | startup, every corner |
-| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.45 % | ss_cold | startup, ss_cold |
-| Start-up time to 2 % (startup_time, printed) | none | 8.5 to 217 us | 200 us ramp, ss_cold | startup, every corner |
-| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 350.4 mV, missed | ss_cold, 125 C | dropout, ss_cold |
-| Current into a 0.5 Ohm short (short_circuit) | 300 mA | 143 to 287 mA | ff_hot, -40 C at most | short, every corner |
-| Power in the pass into the short (short_dissipation, printed) | none | 419 to 991 mW | ff_hot, -40 C at most | short, every corner |
-| Peak VIN current, both mode changes (peak_vin_down, peak_vin_up) | 300 mA | 98 mA, 283 mA | ff_hot, -40 C | modechange of d6f5b36 |
-| Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00001 %, code 0 | every corner | top, every corner |
-| Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 10.4 mV/V | ss_cold, 2.5 V, 50 mA at most | line, tt, ss_cold, ff_hot |
-| Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -23.5 mV, -10.4 mV | tt, 125 C | error of d6f5b36 |
-| Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 82 to 143 uA, unmet | tt, 2.5 V mode | iq, tt |
+The project's own rows, from the reviews, are held in the same run.
 
-The start-up figures are those of `signoff sim signoff/yanlin.toml startup` at every corner,
-the dropout figure that of `signoff sim signoff/yanlin.toml dropout --corner ss_cold`, and the
-short, top, line and iq figures those of the same command for their benches, all on the
-netlists of d6f5b36 with yl_core extracted.
+| Row of the project's own | Limit | Worst | Where |
+|---|---|---|---|
+| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.76 us | ss_cold, 27 C |
+| Trip margin, sigma over mean, 30 samples (sink_margin_mc) | 1/6 | 0.145 | ff_hot |
+| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 327.7 mV | ss_cold, 125 C |
+| Current into a 0.5 Ohm short (short_circuit) | 300 mA | 146 to 226 mA | ff_hot, -40 C at most |
+| The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 241.4 mA | ff_hot, -40 C |
+| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 103 mA | ff_hot, -40 C |
+| Peak VIN current, 1.2 V to 2.5 V change (peak_vin_up) | 300 mA | 252 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 266.1 mA | ff_hot, -40 C |
+| Power in the pass into the short (short_dissipation, printed) | none | 428 to 789 mW | ff_hot, -40 C at most |
+| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 1.16 %, missed | ss_cold_3v6, 200 us ramp |
+| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.56 % | ss_cold |
+| Start-up time to 2 % (startup_time, printed) | none | 10 to 216 us | 200 us ramp at most |
+| Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00002 %, code 0 | every corner |
+| Trim step, 2.5 V and 1.2 V modes (trim_step, trim_step_1v2) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
+| Trim step error against the fitted step (trim_dnl) | 0.5 LSB | 0.40 LSB | ff_hot |
+| Trim deviation from the fitted line (trim_inl) | 0.5 LSB | -0.40 LSB | ff_hot |
+| Step written through the serial pins against the model (top_step) | within 2 % | -0.16 % | ff_hot |
+| Phase margin at its least point, alone (phase_margin_worst) | 45 deg | 47.4 deg | ss_cold_3v6 |
+| Trim step error at typical, alone (trim_dnl_tt) | 0.5 LSB | 0.31 LSB | tt |
+| Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 9.0 mV/V | ss_cold, 2.5 V, 50 mA at most |
+| Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -22.5 mV, -10.0 mV | tt, 125 C |
+| Quiescent current over the corners (iq_corners, printed) | none | 82 to 183 uA | ss_cold 1.2 V to ff_hot 2.5 V |
+| Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 85 to 145 uA, unmet | tt, 2.5 V mode |
 
 The sink bench prints the detector's trip above regulation at no load, referred to the
-comparator input: 8.3 to 9.2 mV without mismatch at the five corners and at -40, 27 and 125 C,
-and a mean 8.3 sigma from zero over CI's 30 samples at ff_hot.
+comparator input, and a mean 6.9 sigma from zero over CI's 30 samples at ff_hot. The short
+bench also prints the peak VIN current from the onset of the short (short_onset_peak).
 
 The planted faults (`tests/faults/`) are each caught in the same run: the feed-forward capacitor
-returned to VSS fails the phase margin; the 8 LSB trim segment drawn at the 4 LSB length moves
-the model's trim step from 0.198 % to 0.182 % and gives a step error of 4.7 to 4.9 LSB against
-the 0.5 LSB of trim_dnl; the trim register shifting TRIM[0] first gives 21,904 failed checks in
-the logic bench; and the core's input pair with its drains crossed fails LVS.
+returned to VSS gives -8.3 degrees in phase_margin_worst; the 8 LSB trim segment drawn at the
+4 LSB length gives a step error of 4.8 LSB in trim_dnl_tt; the trim register shifting TRIM[0]
+first gives 21,904 failed checks in the logic bench; and the core's input pair with its drains
+crossed fails LVS. Each circuit fault reruns a row of one point, so the faults check takes
+about 40 s.
 
-`signoff run signoff/yanlin_core.toml` of the same day judged the drawn core alone: DRC clean
-in Magic's full rules and the kit's KLayout deck, LVS matched, capacitance extracted, the planted
-layout fault caught, and the sink current with the core extracted 0.21 uA at most (ff_hot),
-SIGNOFF PASS.
+`signoff run signoff/yanlin_core.toml` of the same run judged the drawn core alone: DRC clean in
+Magic's full rules and the kit's KLayout deck, LVS matched, the merged extraction checked
+against the schematic and against Magic's capacitance, the planted layout fault caught, and the
+sink current with the core extracted 0.21 uA at most (ff_hot), SIGNOFF PASS.
 
-Every part of the specification is built. `signoff/pending` holds the stretch row for supply
-rejection, the release missed at one crossing of passives against transistors, Newton's failure
-from the start point (below), the row dropout_mc, which the limiter of the first cut misses by
-0.36 mV, and the overshoot at power-up that can leave the output between 1 % and the detector's
-trip for some hundreds of microseconds (design notes, sections "Current limit from VREF" and
-"Overshoot at power-up before VDIG"). The datasheet, `doc/datasheet.rst`, gives minimum,
-typical and maximum of every row from the same run.
+Every part of the specification is built. `signoff/pending` holds the stretch rows for supply
+rejection and the quiescent current's spread, the release missed at one crossing of passives
+against transistors, Newton's failure from the start point (below), the overshoot at power-up
+that can leave the output between 1 % and the detector's trip for some hundreds of
+microseconds, and the point of startup_early where that overshoot now reads 1.16 % (design
+notes, sections "Overshoot at power-up before VDIG" and "Overshoot at power-up with the limiter
+from VREF"). The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
+from the same run.
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
 
@@ -137,10 +134,13 @@ The curves below are drawn by `doc/plots.py` from the tables of the same run at 
 
 ### yl_core as drawn
 
-yl_core measures 443.0 um by 101.4 um (44,920 um2). `make layout` draws it with
-`layout/yl_core.tcl` from the kit's device generators; the picture is drawn by
-`doc/layout_image.py`. "Layout of yl_core" in `doc/design_notes.rst` gives the floorplan and
-the matching.
+yl_core measures 532.7 um by 104.0 um (54,833 um2 in signoff's area figure). `make layout` draws
+it with `layout/yl_core.tcl` from the kit's device generators and then writes its merged
+extraction, `build/layout/yl_core.merged.spice`: Magic's flat extraction with the parallel
+fingers of each device as one device that carries `mult` and `m` (418 devices become 60), which
+every bench simulates. The picture is drawn by `doc/layout_image.py`. "Layout of yl_core" and
+"Merged extraction" in `doc/design_notes.rst` give the floorplan, the matching and the check of
+the merged netlist against one device a finger.
 
 ![yl_core](doc/yl_core_layout.png)
 
@@ -196,6 +196,13 @@ of the sign-off run above.
   extracted). The locked startup row was met everywhere. startup_early was missed at ss with
   low R and C, 125 C, 3.0 V, 1.05 % on the 1 us ramp, from the overshoot at power-up that
   `signoff/pending` lists.
+- The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES="short dropout modechange
+  stability" CROSSINGS_DOC=doc/crossings_limiter.txt` ran the benches of the current limit and
+  the loop at those corners with the limiter from VREF (yl_core extracted and merged).
+  CROSSINGS_LIMITER_RESULT
+- `make merge-check` runs a nominal bench (loadstep at tt) and a mismatch row (sink at ff_hot)
+  from the merged extraction and from one device a finger, with their CPU times, and writes
+  `doc/merge_check.txt`; the design notes, section "Merged extraction", give its figures.
 - `make sink-mc100` runs the sink bench at tt over 100 mismatch samples with seed 4242 and
   writes `doc/sink_mc100.txt`: every sample simulated, and of 412 operating points none came
   from Newton at its start point, 400 from gmin or source stepping and 12 from the 3 ms

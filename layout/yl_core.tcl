@@ -372,6 +372,18 @@ proc describe {entry} {
         instance [string tolower $first]]
 }
 
+# a metal2 strap at height y over via1 contacts at xs, out to its net's drop, returning the
+# end that the drop meets
+proc strap {net xs y drop} {
+    foreach x $xs {
+        via1 $x $y
+    }
+    set all [concat $xs $drop]
+    horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$all] - 0.3}] [expr {[tcl::mathfunc::max {*}$all] + 0.3}] $y 0.38
+    via2 $drop $y
+    return [list $net $drop $y]
+}
+
 # separate resistor segments joined in metal1 and metal2 as the ladder table says
 proc draw_ladder {array x y drops} {
     set name [dict get $array name]
@@ -435,18 +447,11 @@ proc draw_ladder {array x y drops} {
     }
     set ends {}
     dict for {net level} $levels {
-        set ys [lindex $level 1]
-        set xs [list [dict get $drops $net]]
+        set xs {}
         foreach point $points {
-            lassign $point point_net xi
-            if {$point_net eq $net} {
-                via1 $xi $ys
-                lappend xs $xi
-            }
+            if {[lindex $point 0] eq $net} {lappend xs [lindex $point 1]}
         }
-        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ys 0.38
-        via2 [dict get $drops $net] $ys
-        lappend ends [list $net [dict get $drops $net] $ys]
+        lappend ends [strap $net $xs [lindex $level 1] [dict get $drops $net]]
     }
     return $ends
 }
@@ -559,18 +564,14 @@ proc draw_array {array x y side} {
     set far [expr {$side eq "top" ? $y - $pad : $y + $pad}]
     foreach gate $gates yg [list $near $far] {
         if {$gate eq ""} continue
-        set xs [list [dict get $drops $gate]]
+        set xs {}
         for {set f 0} {$f < $count} {incr f} {
             set owner [lindex $owners $f]
             if {$owner ne "dummy" && [field $owner gate] eq $gate} {
-                set xf [expr {$x0 + ($f + 0.5) * $pitch}]
-                via1 $xf $yg
-                lappend xs $xf
+                lappend xs [expr {$x0 + ($f + 0.5) * $pitch}]
             }
         }
-        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $yg 0.38
-        via2 [dict get $drops $gate] $yg
-        lappend ends [list $gate [dict get $drops $gate] $yg]
+        lappend ends [strap $gate $xs $yg [dict get $drops $gate]]
     }
 
     # dummy gates tied to the outer diffusion in metal1
@@ -592,17 +593,11 @@ proc draw_array {array x y side} {
         set net [lindex $sd $k]
         set ys [expr {$levels == 1 ? ($low + $high) / 2.0 : $low + $k * ($high - $low) / ($levels - 1)}]
         set ys [expr {round($ys * 200.0) / 200.0}]
-        set xs [list [dict get $drops $net]]
+        set xs {}
         for {set j 0} {$j <= $count} {incr j} {
-            if {[lindex $diffs $j] eq $net} {
-                set xj [expr {$x0 + $j * $pitch}]
-                via1 $xj $ys
-                lappend xs $xj
-            }
+            if {[lindex $diffs $j] eq $net} {lappend xs [expr {$x0 + $j * $pitch}]}
         }
-        horizontal_wire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ys 0.38
-        via2 [dict get $drops $net] $ys
-        lappend ends [list $net [dict get $drops $net] $ys]
+        lappend ends [strap $net $xs $ys [dict get $drops $net]]
     }
     return $ends
 }

@@ -16,8 +16,11 @@ TARGETS = {1: 2.5, 0: 1.2}
 # the loop can be closed, or opened with the OTA's feedback input driven by vx and the output
 # held by vforce; the fixture's resistors of 1 mOhm and 1 TOhm join or part the nodes without
 # changing the circuit text, so every deck of a run expands the same instances in the same
-# order and draws the same mismatch
+# order and draws the same mismatch. These decks keep the Sparse solver: under KLU, source
+# stepping failed at one operating point of a mismatch sample, and the transient fallback
+# then ran for over 20 minutes
 CIRCUIT = """\
+.options sparse
 .include {header}
 .include {netlist}
 .include {root}/spice/yl_ldo.spice

@@ -12,8 +12,9 @@ folded-cascode OTA, and the output capacitor sets the dominant pole.
 An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF and turns on
 a current-limited NMOS sink while the output stands above that threshold. The change from 2.5 V
 to 1.2 V is therefore set by the sink and not by the load, and takes under 40 us at no load. A
-constant bleed of about 20 uA removes what the sink leaves. The pass current is limited by the
-driver's limiter.
+constant bleed of about 20 uA removes what the sink leaves. The pass current is limited to 270
+times a reference current set by VREF across a poly resistor, through a limiter whose ratio
+rests on matched poly units.
 
 A 5-bit trim in the top leg of the divider scales both modes alike by about 0.2 % a step over
 -3.2 % to +3.0 %. yl_ldo_top holds the code in a serial register (yl_trim) that the tester writes
@@ -99,44 +100,29 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``signoff run signoff/yanlin.toml`` by ``.ci/run`` on
-a clean clone of commit 9fe0ae1 (2026-12-25), over five corners:
+a clean clone of commit b391343, over five corners:
 tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and
 C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Rows with their
 own temperature list run at -40, 27 and 125 C at each corner, and mismatch rows use CI's fixed
-seeds. On transistors, yl_core (OTA, driver and detector) is simulated from its extracted layout,
-capacitance only, and the other blocks from their schematics. Min and max are over every corner,
-condition and sample; typ is the tt figure, and where tt has several conditions the worst of them.
-Errors are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and 50 mA.
+seeds. On transistors, yl_core (OTA, driver, limiter and detector) is simulated from its merged
+extraction, capacitance only, and the other blocks from their schematics. Min and max are over
+every corner, condition and sample; typ is the tt figure, and where tt has several conditions
+the worst of them. Errors are the worst signed deviation over 3.0, 3.3 and 3.6 V and 0, 1 and
+50 mA.
 
 .. include:: characteristics.rst
 
 The trimmed error is read once at 27 C and then held over line, load and temperature, so the
 drift over temperature is not trimmed. Quiescent current is held to 120 uA at tt only. It follows
 the bias, which runs from 1.65 uA a branch at ss, -40 C to 4.2 uA at ff, 125 C, and the bleed
-with it. The current limit is a copy of the bias line, so it spreads with the bias over the
-corners, from 143 mA at ss_cold, 125 C to 287 mA at ff_hot, -40 C. The 1.2 V to 2.5 V
+with it. The driver stops at 270 times the current of VREF across 300 kOhm of poly, and the
+pass carries 320 times the driver's current, so the limit follows the poly's sheet resistance
+and temperature over the corners, from 146 mA at ss_cold, 125 C to 226 mA at
+ff_hot, -40 C into a short, and spreads by 2.2 % (sigma) over mismatch. The 1.2 V to 2.5 V
 change draws the most at ff and -40 C too, because it charges 1 uF through the fully driven
-pass. Into a short the pass dissipates up to 0.99 W at 3.6 V, which the package must take
-without the junction passing 125 C.
-
-Rows added since the run above
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The rows below have no whole sign-off run yet, so ``doc/datasheet.py`` will take them into the
-tables above at the next one. Their figures come from ``signoff sim signoff/yanlin.toml BENCH``
-on the netlists of commit d6f5b36, with yl_core extracted, at every corner of the bench's rows.
-
-======================================  ==============================  =============  ============  =========
-Parameter                               Conditions                      Min            Max           Unit
-======================================  ==============================  =============  ============  =========
-Current into a short                    0.5 Ohm from 2.5 V, -40..125 C  143            287           mA
-Power in the pass into a short          as above                        419            991           mW
-Line regulation, 3.0 to 3.6 V           1 and 50 mA, both modes         0.32           10.4          mV/V
-Load regulation, 2.5 V mode             0 to 50 mA, 3.3 V, trimmed      -23.5          -17.9         mV
-Load regulation, 1.2 V mode             0 to 50 mA, 3.3 V, trimmed      -10.4          -7.9          mV
-Start-up time, VIN ramp to 2 %          1 us and 200 us ramps           8.5            217           us
-Output before VDIG, 1.2 V mode          0.1 us to 10 ms ramps           0.13           0.66          %
-======================================  ==============================  =============  ============  =========
+pass, and the limiter's gate charge adds about 26 mA to the held limit at its start. Into a
+short the pass dissipates up to 0.79 W at 3.6 V, which the package must take without the
+junction passing 125 C.
 
 Line regulation is largest in 2.5 V mode at 50 mA, where the pass runs closest to triode. Load
 regulation comes from the error bench's trimmed points at 3.3 V and is read over -40 to 125 C.
@@ -146,19 +132,21 @@ level, 1.2 V before a late VDIG, and is longest on the 200 us ramp, which it fol
 Rows not met
 ------------
 
-Dropout over 30 mismatch samples at ss_cold, 125 C is 350.4 mV at mean + 3 sigma against
-350 mV (row dropout_mc of the project's own), because the driver's limiter copies the bias line.
-The design notes, section "Current limit from VREF", record the limiter that met it and why it
-is not yet in the macro. An overshoot at power-up can leave the output between 1 % and 1.5 %
-high for some hundreds of microseconds before VDIG arrives (design notes, section "Overshoot at
-power-up before VDIG").
+The output before VDIG arrives reads 1.07 % high at ss_cold_3v6 on the 200 us ramp, against
+1 % (row startup_early of the project's own). While VIN is too low for the OTA to regulate, the
+driver holds the pass fully on, the output overshoots, and the sink lets go at its trip, 1.5 %
+high, so only the bleed drains the rest. The same overshoot can leave the output between 1 %
+and 1.5 % high for some hundreds of microseconds at other corners and ramps. The soft start
+planned for the hard macro is the fix (design notes, sections "Overshoot at power-up before
+VDIG" and "Overshoot at power-up with the limiter from VREF").
 
 Supply rejection at 10 kHz and 50 mA is a stretch row of the specification (40 dB) and is not
-met. Three attempts are recorded in the design notes, section "Supply rejection". Every other
-row of the tables above is met. The project's list of open items, ``signoff/pending``, also holds
-the release delay at one crossing of passives against transistors (ff with high R and C, -40 C,
-3.6 V), which ``make crossings`` runs outside CI, and Newton's failure from the start point,
-which the simulator's fallbacks cover.
+met. Three attempts are recorded in the design notes, section "Supply rejection". The quiescent
+current's mean + 3 sigma over mismatch, a stretch row of the project's own, is 145 uA against
+120 uA. Every other row of the tables above is met. The project's list of open items,
+``signoff/pending``, also holds the release delay at one crossing of passives against
+transistors (ff with high R and C, -40 C, 3.6 V), which ``make crossings`` runs outside CI, and
+Newton's failure from the start point, which the simulator's fallbacks cover.
 
 Trim procedure
 --------------

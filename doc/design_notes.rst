@@ -723,7 +723,8 @@ sink's follower, whose amplifier is out of regulation too, so it stands at its f
 the driver pulls the pass gate to 0.18 V at VIN = 1.64 V. The output then follows VIN and
 reaches 1.234 V (2.8 % high) at VIN = 2.07 V, before the OTA takes over. The sink stops it at the
 trip, 1.218 V, and the bleed drains the rest at 17 uV/us at -40 C, so 200 us after the ramp it
-still stands 0.81 % high on the schematic and 1.16 % high extracted.
+still stands 0.81 % high on the schematic and 1.16 % high extracted (1.075 % with the KLU solver
+of the sign-off run, section "Simulation time").
 
 The soft start planned for the hard macro gives the OTA a third input on a ramp that sits at
 VSS while the bias starts, so its PMOS inputs conduct at a lower VIN and the loop holds the
@@ -841,3 +842,79 @@ runs from 3.0 to 2.5 V in 10 mV steps, which starts in regulation at every corne
 the 2 % point by more than 0.1 V, and the 30 samples of dropout_mc fit in CI. Dropout at
 ss_cold, 125 C came to 338.8 mV against 339.2 mV with the old sweep (``signoff sim`` with
 yl_core extracted).
+
+Simulation time
+---------------
+
+CI runs every bench at every corner of its rows, each run on one core, with signoff spreading
+the runs over the machine's cores. The table gives the core-seconds of each bench in the sign-off
+run of commit b391343 on 8 cores (26 minutes 37 s for the whole of ``.ci/run`` on a clean
+clone, 1,491 s of it in yanlin's spec check), taken from each run
+folder's first and last file, with the number of runs of each bench and of each row. Rows of the
+same bench and conditions share their runs. Eight runs share the machine at once, so a run takes
+about twice the CPU time it takes alone.
+
+===========  =====  =======  ========================================================================
+Bench        Runs   Core-s   Rows (runs of each)
+===========  =====  =======  ========================================================================
+dropout      45     638      dropout (15), dropout_mc (30)
+error        35     2629     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
+                             untrimmed_2v5 (15), untrimmed_1v2 (15), load_regulation_2v5 (15),
+                             load_regulation_1v2 (15)
+flow         1      130      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
+                             flow_hold_fast (1), flow_route (1)
+iq           70     363      iq (2), iq_corners (10), iq_mc (60)
+line         12     88       line_regulation (12)
+loadstep     20     569      undershoot (20), load_settle (20)
+logic        1      1        logic_bench (1), logic_reset (1)
+modechange   45     1239     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
+                             peak_vin_up (15), peak_vin_up_mc (30)
+model        15     662      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
+                             trim_step (5), trim_step_1v2 (5), trim_dnl (5), trim_inl (5),
+                             trim_dnl_tt (1)
+psrr         10     20       psrr (10)
+short        45     435      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
+                             short_dissipation (15)
+sink         165    2245     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
+stability    180    626      phase_margin (180), phase_margin_worst (1)
+startup      75     737      startup (20), startup_early (25), startup_early_mc (30), startup_time
+                             (20)
+top          5      1160     top_step (5), top_reset (5), top_reset_code (5)
+whole        5      26       function_tt (1), function (5)
+yield        1      244      yield (1)
+total        730    11812    yanlin_core's sink bench adds 5 runs and 50 core-seconds
+===========  =====  =======  ========================================================================
+
+The sign-off run of commit 18eeedf, the same design with Sparse everywhere and the load lines
+in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``. The
+planted faults took 38 s of wall time in yanlin and 13 s in yanlin_core, where the layout
+fault fails LVS and runs no simulation. Each circuit fault reruns one point: feedforward_to_vss
+the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C (phase_margin_worst),
+and trim_segment_short the trim's step error at tt (trim_dnl_tt). Aimed at the locked rows, the
+first reran all 180 points of phase_margin.
+
+The benches stop once their figures are read and save only the nodes their posts read. The sink
+bench's run of each mode ends once the tripped sink draws 1 mA, the mode change bench changes
+back after 300 us and ends 400 us later, the short bench ends 61 us after the short closes, the
+start-up bench reads its final level 800 us after VIN and VDIG are up, and the whole run leaves
+its step to the error control up to 10 us. The error bench sweeps its two load lines, a quarter
+of its run, only at nominal tt, where they feed the datasheet's curve. KLU in place of Sparse
+gave the same figures to the digits printed in 6 to 45 % less CPU time a run (loadstep 33 %,
+mode change 26 %, sink and start-up 20 %, the top bench 9 %), and nothing to the error bench,
+whose time goes into its 80 operating points. In a sign-off run with KLU everywhere, source
+stepping failed at one operating point of the error bench's fourth mismatch sample at tt,
+-40 C, where Sparse had completed it, and the 3 ms transient fallback had not finished after
+20 minutes, so signoff voided the run. The decks of the command benches' fixture (error, model,
+yield and the divider of the top bench) therefore keep Sparse through an ``.options sparse``
+line, and the same deck then completed in 36 s. The start-up bench's early reading at
+ss_cold_3v6 on the 200 us ramp, which follows an overshoot at the edge of the loop's waking,
+read 1.075 % with KLU against 1.161 % with Sparse.
+
+The third output level and the drift trim will add rows: the phase margin in 1.8 V mode (90
+runs of about 5 s), a 1.8 V mode in the sink and load step benches, one mode change deck with
+four changes (15 runs of about 50 s), 1.8 V points in the error and model benches (about 1,100
+core-seconds), the drift step on the model's blocks, and error_drift after the two-temperature
+procedure at two reference drifts at every corner (about 1,500 core-seconds). The allowance for
+them is about 4,800 core-seconds, which the error bench's operating points must make room for
+before they are added.
+

@@ -28,8 +28,9 @@ of the divider scales both modes by 0.2 % a step.
 ## Results
 
 The table below holds the figures of `signoff run signoff/yanlin.toml` by `.ci/run` on a clean
-clone of commit RUN_COMMIT (RUN_TIME on 8 cores). yl_core is simulated from its merged
-extraction (capacitance only) and the other blocks from their schematics, over the five corners
+clone of commit b391343 (26 minutes 37 s on 8 cores for the whole of `.ci/run`). yl_core is
+simulated from its merged extraction (capacitance only) and the other blocks from their
+schematics, over the five corners
 of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C),
 both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R
 and C. Each row runs at the temperatures of its own `at` list. signoff words every row "on the
@@ -83,8 +84,9 @@ The project's own rows, from the reviews, are held in the same run.
 | Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 103 mA | ff_hot, -40 C |
 | Peak VIN current, 1.2 V to 2.5 V change (peak_vin_up) | 300 mA | 252 mA | ff_hot, -40 C |
 | The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 266.1 mA | ff_hot, -40 C |
+| Peak VIN current from the onset of the short (short_onset_peak, printed) | none | 148 to 238 mA | ff_hot, -40 C at most |
 | Power in the pass into the short (short_dissipation, printed) | none | 428 to 789 mW | ff_hot, -40 C at most |
-| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 1.16 %, missed | ss_cold_3v6, 200 us ramp |
+| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 1.07 %, missed | ss_cold_3v6, 200 us ramp |
 | The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.56 % | ss_cold |
 | Start-up time to 2 % (startup_time, printed) | none | 10 to 216 us | 200 us ramp at most |
 | Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00002 %, code 0 | every corner |
@@ -100,8 +102,7 @@ The project's own rows, from the reviews, are held in the same run.
 | Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 85 to 145 uA, unmet | tt, 2.5 V mode |
 
 The sink bench prints the detector's trip above regulation at no load, referred to the
-comparator input, and a mean 6.9 sigma from zero over CI's 30 samples at ff_hot. The short
-bench also prints the peak VIN current from the onset of the short (short_onset_peak).
+comparator input, and a mean 6.9 sigma from zero over CI's 30 samples at ff_hot.
 
 The planted faults (`tests/faults/`) are each caught in the same run: the feed-forward capacitor
 returned to VSS gives -8.3 degrees in phase_margin_worst; the 8 LSB trim segment drawn at the
@@ -119,7 +120,7 @@ Every part of the specification is built. `signoff/pending` holds the stretch ro
 rejection and the quiescent current's spread, the release missed at one crossing of passives
 against transistors, Newton's failure from the start point (below), the overshoot at power-up
 that can leave the output between 1 % and the detector's trip for some hundreds of
-microseconds, and the point of startup_early where that overshoot now reads 1.16 % (design
+microseconds, and the point of startup_early where that overshoot now reads 1.07 % (design
 notes, sections "Overshoot at power-up before VDIG" and "Overshoot at power-up with the limiter
 from VREF"). The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
 from the same run.

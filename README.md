@@ -198,9 +198,12 @@ of the sign-off run above.
   low R and C, 125 C, 3.0 V, 1.05 % on the 1 us ramp, from the overshoot at power-up that
   `signoff/pending` lists.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES="short dropout modechange
-  stability" CROSSINGS_DOC=doc/crossings_limiter.txt` ran the benches of the current limit and
-  the loop at those corners with the limiter from VREF (yl_core extracted and merged).
-  CROSSINGS_LIMITER_RESULT
+  stability"`, one corner a make, ran the benches of the current limit and the loop at those
+  corners with the limiter from VREF (2026-12-25, commit a0c312a's netlists, yl_core merged and
+  extracted) and wrote `doc/crossings_limiter.txt`. Every row was met except the release, again
+  1.16 us at ff with high R and C, -40 C, 3.6 V. The short drew 162 to 229 mA, the upward mode
+  change peaked at 252 mA at most, dropout was 313 mV at most and the least phase margin was
+  46.4 degrees (ff with high R and C, 3.6 V, 1.2 V mode, 50 mA, 10 mOhm, -40 C).
 - `make merge-check` runs a nominal bench (loadstep at tt) and a mismatch row (sink at ff_hot)
   from the merged extraction and from one device a finger, with their CPU times, and writes
   `doc/merge_check.txt`; the design notes, section "Merged extraction", give its figures.

@@ -199,7 +199,7 @@ of the sign-off run above.
   `signoff/pending` lists.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES="short dropout modechange
   stability"`, one corner a make, ran the benches of the current limit and the loop at those
-  corners with the limiter from VREF (2026-12-25, commit a0c312a's netlists, yl_core merged and
+  corners with the limiter from VREF (2026-12-25, commit b391343's netlists, yl_core merged and
   extracted) and wrote `doc/crossings_limiter.txt`. Every row was met except the release, again
   1.16 us at ff with high R and C, -40 C, 3.6 V. The short drew 162 to 229 mA, the upward mode
   change peaked at 252 mA at most, dropout was 313 mV at most and the least phase margin was

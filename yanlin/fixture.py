@@ -92,10 +92,10 @@ def divider_ratio(name, mode, code, held, temp=None):
 
 def mismatch(header=None):
     # signoff's header switches mismatch on for a sample and off for a nominal run
-    text = Path(header or os.environ["SIGNOFF_HEADER"]).read_text()
-    switches = re.findall(r"^\.param MC_MM_SWITCH=(\d)", text, re.M)
+    path = Path(header or os.environ["SIGNOFF_HEADER"])
+    switches = re.findall(r"^\.param MC_MM_SWITCH=(\d)", path.read_text(), re.M)
     if len(switches) != 1:
-        raise MeasureError(f"no single mismatch switch in {header or os.environ['SIGNOFF_HEADER']}")
+        raise MeasureError(f"no single mismatch switch in {path}")
     return switches[0] == "1"
 
 

@@ -822,9 +822,13 @@ and the smaller R2 degenerate the driver less than the first cut's narrow limite
 Two other levers widen the window and were not taken.
 
 - A larger pass with its diode scaled, so the ratio stays. It lowers the drive that dropout
-  needs at the same limit, at the cost of area and of the pole at the pass gate. With the
-  limiter as built the window already holds three sigma on both sides, so the pass stays at
-  3.2 mm.
+  needs at the same limit, at the cost of area and of the pole at the pass gate. A pass of
+  4.0 mm with a 12.5 um diode gave 284.1 mV of dropout at ss_cold, 125 C against 321.8 mV,
+  232.3 mA into the short at ff_hot, -40 C against 226.1 mA, and 52.6 degrees of phase margin
+  at the least point against 53.0 (``signoff sim --schematic``, the pass's netlist edited, the
+  limiter as built). With the limiter as built the window already holds three sigma on both
+  sides, so the pass stays at 3.2 mm until it is drawn with its rails, whose drop the 38 mV
+  could then pay for.
 - A foldback keyed to VIN - VOUT (0.3 V at the floor, 2.4 V at the start of the upward change,
   3.45 V into a short). It would cut the pass's dissipation into a short, now 789 mW at ff_hot,
   -40 C, but it adds a second loop that must still start into a resistive load of 50 mA at each

@@ -796,7 +796,7 @@ inversion. The NMOS copy of the follower puts its offset against the 0.6 V acros
 instead, and the spread fell to 2.2 %. As before, lowering the degeneration buys dropout at
 about 3 to 6 mV a degree of phase margin. The limiter now saturates at ss_cold, 125 C only
 above the drive that dropout needs, so it costs dropout through its triode drop alone (45 mV
-at 0.35 mA for 240 units of W 1 um, L 1 um). The sizing taken is the one with 270 units, with
+at 0.35 mA for 300 units of W 1 um, L 1 um). The sizing taken is the one with 270 units, with
 the capacitor drawn as two MIM units of 3.6 pF in all.
 
 With yl_core drawn and extracted (merged), ``signoff sim signoff/yanlin.toml`` gave these

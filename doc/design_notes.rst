@@ -279,6 +279,12 @@ follows: XM22 as six stacked arrays of 45 fingers, the reference unit XM24 besid
 resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 close the row. Every group
 except the capacitors has its own guard ring, which also ties its well or the substrate.
 
+The limiter's capacitor was first drawn as one MIM of 45 um by 45 um. The kit's generator
+clamps a MIM at 30 um a side, while the script placed the plates' drops for 45 um, so both drops
+missed the plates and LVS found nlim split from C11. C11 is now two MIM units of 30 um by 30 um
+(3.6 pF), in the schematic as MF = 2, and a capacitor table entry above 30 um is a fault of the
+table.
+
 The ladder is one generated row of 35 separate res_high_po segments (W 0.69 um, L 20.4 um)
 with its own heads each: a dummy at each end with both ends on VSS, nine units of R2, the 15
 units of R5 and nine more of R2, so both resistors share a centroid. The units of R2 join on
@@ -852,8 +858,9 @@ Simulation time
 
 CI runs every bench at every corner of its rows, each run on one core, with signoff spreading
 the runs over the machine's cores. The table gives the core-seconds of each bench in the sign-off
-run of commit b391343 on 8 cores (26 minutes 37 s for the whole of ``.ci/run`` on a clean
-clone, 1,491 s of it in yanlin's spec check), taken from each run
+run of commit 1e8f9fb on 8 cores (25 minutes 42 s for the whole of ``.ci/run`` on a clean
+clone, 1,433 s of it in yanlin's spec check; the run of b391343, whose figures the README
+holds, took 26 minutes 37 s), taken from each run
 folder's first and last file, with the number of runs of each bench and of each row. Rows of the
 same bench and conditions share their runs. Eight runs share the machine at once, so a run takes
 about twice the CPU time it takes alone.
@@ -861,37 +868,37 @@ about twice the CPU time it takes alone.
 ===========  =====  =======  ========================================================================
 Bench        Runs   Core-s   Rows (runs of each)
 ===========  =====  =======  ========================================================================
-dropout      45     638      dropout (15), dropout_mc (30)
-error        35     2629     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
+dropout      45     618      dropout (15), dropout_mc (30)
+error        35     2742     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
                              untrimmed_2v5 (15), untrimmed_1v2 (15), load_regulation_2v5 (15),
                              load_regulation_1v2 (15)
-flow         1      130      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
+flow         1      101      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
                              flow_hold_fast (1), flow_route (1)
-iq           70     363      iq (2), iq_corners (10), iq_mc (60)
-line         12     88       line_regulation (12)
-loadstep     20     569      undershoot (20), load_settle (20)
+iq           70     322      iq (2), iq_corners (10), iq_mc (60)
+line         12     104      line_regulation (12)
+loadstep     20     450      undershoot (20), load_settle (20)
 logic        1      1        logic_bench (1), logic_reset (1)
-modechange   45     1239     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
+modechange   45     1128     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
                              peak_vin_up (15), peak_vin_up_mc (30)
-model        15     662      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
+model        15     632      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
                              trim_step (5), trim_step_1v2 (5), trim_dnl (5), trim_inl (5),
                              trim_dnl_tt (1)
-psrr         10     20       psrr (10)
-short        45     435      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
+psrr         10     14       psrr (10)
+short        45     330      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
                              short_dissipation (15)
-sink         165    2245     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
-stability    180    626      phase_margin (180), phase_margin_worst (1)
-startup      75     737      startup (20), startup_early (25), startup_early_mc (30), startup_time
+sink         165    1934     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
+stability    180    634      phase_margin (180), phase_margin_worst (1)
+startup      75     845      startup (20), startup_early (25), startup_early_mc (30), startup_time
                              (20)
-top          5      1160     top_step (5), top_reset (5), top_reset_code (5)
-whole        5      26       function_tt (1), function (5)
-yield        1      244      yield (1)
-total        730    11812    yanlin_core's sink bench adds 5 runs and 50 core-seconds
+top          5      1256     top_step (5), top_reset (5), top_reset_code (5)
+whole        5      27       function_tt (1), function (5)
+yield        1      211      yield (1)
+total        730    11349    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
 ===========  =====  =======  ========================================================================
 
 The sign-off run of commit 18eeedf, the same design with Sparse everywhere and the load lines
 in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``. The
-planted faults took 38 s of wall time in yanlin and 13 s in yanlin_core, where the layout
+planted faults took 42 s of wall time in yanlin and 13 s in yanlin_core, where the layout
 fault fails LVS and runs no simulation. Each circuit fault reruns one point: feedforward_to_vss
 the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C (phase_margin_worst),
 and trim_segment_short the trim's step error at tt (trim_dnl_tt). Aimed at the locked rows, the
@@ -901,7 +908,9 @@ The benches stop once their figures are read and save only the nodes their posts
 bench's run of each mode ends once the tripped sink draws 1 mA, the mode change bench changes
 back after 300 us and ends 400 us later, the short bench ends 61 us after the short closes, the
 start-up bench reads its final level 800 us after VIN and VDIG are up, and the whole run leaves
-its step to the error control up to 10 us. The error bench sweeps its two load lines, a quarter
+its step to the error control up to 10 us. The whole run raises VDIG with VIN and reads only
+settled levels, and its settled errors with the 10 us limit stayed within 1.2e-4 of their values with
+the old 0.2 us cap at all five corners (``signoff sim signoff/yanlin.toml whole``, both decks). The error bench sweeps its two load lines, a quarter
 of its run, only at nominal tt, where they feed the datasheet's curve. KLU in place of Sparse
 gave the same figures to the digits printed in 6 to 45 % less CPU time a run (loadstep 33 %,
 mode change 26 %, sink and start-up 20 %, the top bench 9 %), and nothing to the error bench,

@@ -38,6 +38,9 @@ set devices {
     XM35 pfet  5    4    1  VO    pc    VIN
     XM36 pfet  4    8    1  ILIM  ILIM  VIN
     XM37 pfet  4    8    1  nlim  ILIM  VIN
+    XM38 pfet  10   3    1  f1    ss    tail
+    XM39 pfet  0.5  20   1  ss    pc    s1
+    XM40 pfet  0.5  20   1  s1    pc    VIN
 }
 
 # resistors: name, W, L, segments, first end, last end
@@ -67,6 +70,8 @@ set capacitors {
     XC10 30  30  VB  VSS
     XC11 30  30  nlim VSS
     XC12 30  30  nlim VSS
+    XC13 30  30  ss   VSS
+    XC14 30  30  ss   VSS
 }
 
 # floorplan rows from the top, each a list of guard-ring groups {ring net, arrays}
@@ -76,8 +81,8 @@ set capacitors {
 # how fast the detector releases the sink.
 set rows {
     {
-        {VIN XM3 XM4 XM36 XM37 XM25 XM8 XM6}
-        {tail {XM9 XM10 centroid}}
+        {VIN XM3 XM4 XM36 XM37 XM25 XM8 XM6 XM39 XM40}
+        {tail {XM9 XM10 centroid} XM38}
         {dtail {XM26 XM27 centroid}}
         {VSS XM30 {XM28 XM29 interdigitated} XM33}
         {VIN XM31 XM32}
@@ -89,6 +94,7 @@ set rows {
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
         {VSS {XM22 rows 6} XM24 XRL}
         {VSS XM5 XM7 XM2 XM1}
+        {- XC13 XC14}
     }
 }
 

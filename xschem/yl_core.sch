@@ -313,3 +313,25 @@ T {2 pF holds VB at AC, so above 500 kHz the OTA sees 580 kOhm and keeps its pha
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 700 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 670 0 0 {name=lc10t lab=VB}
 C {devices/lab_pin.sym} 2400 730 0 0 {name=lc10b lab=VSS}
+T {start-up input} 0 2300 0 0 0.25 0.25 {}
+T {start-up input beside VREF: while VIN is too low for the VREF input to conduct, its gate near VSS still does, and the loop holds the output near twice ss at 1.2 V instead of driving the pass fully on; small, because its drain loads f1, which the release after the 2.5 V to 1.2 V change feels; off once ss is near VIN} 60 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2400 0 0 {name=M38 W=10 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l38g lab=ss}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l38b lab=tail}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l38s lab=tail}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l38d lab=f1}
+T {about 15 nA from the bias through two long, narrow devices in series, so ss rises slower than VIN's headroom on a 200 us ramp at 3.0 V, at ss with low R and C, -40 C} 660 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2400 0 0 {name=M39 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=l39g lab=pc}
+C {devices/lab_pin.sym} 620 2400 0 1 {name=l39b lab=VIN}
+C {devices/lab_pin.sym} 620 2370 0 1 {name=l39s lab=s1}
+C {devices/lab_pin.sym} 620 2430 0 1 {name=l39d lab=ss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2400 0 0 {name=M40 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=l40g lab=pc}
+C {devices/lab_pin.sym} 920 2400 0 1 {name=l40b lab=VIN}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=l40s lab=VIN}
+C {devices/lab_pin.sym} 920 2430 0 1 {name=l40d lab=s1}
+T {3.6 pF sets the ramp with M39; ss starts from VSS with VIN and falls with it through M39's drain junction} 1260 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=lc13t lab=ss}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=lc13b lab=VSS}

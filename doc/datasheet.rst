@@ -128,17 +128,13 @@ Line regulation is largest in 2.5 V mode at 50 mA, where the pass runs closest t
 regulation comes from the error bench's trimmed points at 3.3 V and is read over -40 to 125 C.
 The start-up time runs from the start of the VIN ramp until the output is within 2 % of its
 level, 1.2 V before a late VDIG, and is longest on the 200 us ramp, which it follows.
+While VIN is still too low for the error amplifier's VREF input, a start-up input on a slow
+internal ramp holds the loop, so the output does not overshoot at power-up and reads within
+1 % before VDIG arrives on every ramp from 0.1 us to 10 ms. A supply that falls below about
+2 V without reaching 0 V and rises again is not covered by it.
 
 Rows not met
 ------------
-
-The output before VDIG arrives reads 1.07 % high at ss_cold_3v6 on the 200 us ramp, against
-1 % (row startup_early of the project's own). While VIN is too low for the OTA to regulate, the
-driver holds the pass fully on, the output overshoots, and the sink lets go at its trip, 1.5 %
-high, so only the bleed drains the rest. The same overshoot can leave the output between 1 %
-and 1.5 % high for some hundreds of microseconds at other corners and ramps. The soft start
-planned for the hard macro is the fix (design notes, sections "Overshoot at power-up before
-VDIG" and "Overshoot at power-up with the limiter from VREF").
 
 Supply rejection at 10 kHz and 50 mA is a stretch row of the specification (40 dB) and is not
 met. Three attempts are recorded in the design notes, section "Supply rejection". The quiescent

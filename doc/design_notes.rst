@@ -267,17 +267,18 @@ edit of those tables, and the placement and straps follow from it. The matched p
 same even finger count on both devices, and a device split into stacked rows needs a finger
 count that divides by the number of rows.
 
-The upper row holds the PMOS bias mirrors, the limiter's reference pair XM36 and XM37 and the
-two tail sources in one VIN well, then the OTA input pair and the detector input pair, each in
-its own well tied to its tail. Next come the detector's NMOS mirror loads with its second stage
+The upper row holds the PMOS bias mirrors, the limiter's reference pair XM36 and XM37, the
+two tail sources and the start-up input's two sources XM39 and XM40 in one VIN well, then the
+OTA input pair with the start-up input XM38 beside it and the detector input pair, each in its
+own well tied to its tail. Next come the detector's NMOS mirror loads with its second stage
 XM30 on their left and XM33 on their right, a small VIN well with XM31 and XM32, and the MIM
 capacitors C10 and C11 (two units). The lower row starts with the folding sinks, followed by a
 VIN well with the OTA's PMOS mirror and cascodes (XM15 to XM18) and the two shift sources XM19
 and XM35. The next group holds XM13 and XM14, the level shift XR3 and XM34, the driver XM21,
 the load resistor XR1, the balance shift XR4 and the balance diode XM20. The limiter group
 follows: XM22 as six stacked arrays of 45 fingers, the reference unit XM24 beside them, and the
-resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 close the row. Every group
-except the capacitors has its own guard ring, which also ties its well or the substrate.
+resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 and the start-up input's capacitor C13 (two units)
+close the row. Every group except the capacitors has its own guard ring, which also ties its well or the substrate.
 
 The limiter's capacitor was first drawn as one MIM of 45 um by 45 um. The kit's generator
 clamps a MIM at 30 um a side, while the script placed the plates' drops for 45 um, so both drops
@@ -325,7 +326,7 @@ C10 is taller than the upper row. Its lower edge is in line with the row's devic
 reaches into the channel above, where no other track runs that far to the right. Both plates
 leave on the left, and their metal3 drops stand at least 1.34 um from the MIM (rule capm.11).
 
-The core measures 532.7 um by 104.0 um (54,833 um2 in signoff's area figure). In ``signoff run
+The core measures 588.7 um by 107.0 um (62,380 um2 in signoff's area figure). In ``signoff run
 signoff/yanlin_core.toml --only drc,lvs,pex`` DRC finds no error in Magic's full rules or in
 the KLayout deck, LVS matches the schematic with its 9 ports, and the merged extraction holds
 the wiring capacitance that the pex check reports. The nets that set the loop's phase margin,
@@ -339,13 +340,14 @@ Net      Wiring    Largest parts
 VO       14.8 fF   VSS 5.5 fF, VIN 2.4 fF
 drv      8.8 fF    VSS 3.9 fF, IBC 1.9 fF
 o1       30.7 fF   VSS 8.6 fF, VREF 7.0 fF
-o2       29.1 fF   VSS 13.3 fF, DISCH 4.7 fF
-d1       82.0 fF   VSS 57.7 fF, DET 7.7 fF
-VB       166.6 fF  VSS 149.4 fF
-DISCH    10.3 fF   o2 4.7 fF, VSS 3.7 fF
+o2       29.9 fF   VSS 13.7 fF, DISCH 5.0 fF
+d1       82.3 fF   VSS 58.0 fF, DET 7.7 fF
+VB       171.5 fF  VSS 152.7 fF
+DISCH    10.8 fF   o2 5.0 fF, VSS 3.9 fF
 sd       148.8 fF  sl 76.5 fF, nlim 56.7 fF
 sl       140.7 fF  sd 76.5 fF, nlim 37.0 fF
-nlim     413.1 fF  VSS 274.3 fF, sd 56.7 fF
+nlim     417.3 fF  VSS 267.5 fF, sd 56.7 fF
+ss       262.8 fF  VSS 218.4 fF, f1 10.9 fF
 =======  ========  =======================================================
 
 VB's wiring only adds to the 1.8 pF of C10. The wire-load estimates C1 to C9 have left the
@@ -368,8 +370,9 @@ coupling capacitor of the extraction stays. The [[cell]] entry of yl_core names 
 ``extracted`` in both configurations, and signoff checks it against the schematic (LVS) and
 against Magic's capacitance before every bench simulates it.
 
-Magic extracts 418 devices from yl_core (each finger, each resistor unit and each MIM unit),
-and the merged netlist holds 60. ``make merge-check`` writes the same extraction once more with
+Magic extracts 423 devices from yl_core (each finger, each resistor unit and each MIM unit),
+and the merged netlist holds 64. The comparison below was run on the layout before the
+start-up input, with 418 devices and 60 merged. ``make merge-check`` writes the same extraction once more with
 one device a finger (``yanlin.merge --fingers``) and runs one nominal bench and one mismatch row
 from both netlists, with the CPU time of each command, into ``doc/merge_check.txt``.
 
@@ -712,8 +715,7 @@ samples 7 and 22). The shifters held code 00000 in each, since the level fell st
 seed 1234 there the worst sample read 0.930 %. At ss_cold, where the startup_early_mc row runs,
 CI's samples read -0.012 to 0.447 % and those of seed 1234 -0.092 to 0.440 %. The nominal runs
 read at most 0.66 %, on the 200 us ramp at ss_cold_3v6, from the decay of the same kind of
-overshoot. A soft start that keeps the power-up from overshooting is not built, and the case
-stands in the list of open items.
+overshoot. The start-up input (section "Start-up input") removes these overshoots.
 
 Overshoot at power-up with the limiter from VREF
 ------------------------------------------------
@@ -731,12 +733,58 @@ reaches 1.234 V (2.8 % high) at VIN = 2.07 V, before the OTA takes over. The sin
 trip, 1.218 V, and the bleed drains the rest at 17 uV/us at -40 C, so 200 us after the ramp it
 still stands 0.81 % high on the schematic and 1.16 % high extracted (1.075 % with the KLU solver
 of the sign-off run, section "Simulation time").
+The start-up input of the next section removes the case.
 
-The soft start planned for the hard macro gives the OTA a third input on a ramp that sits at
-VSS while the bias starts, so its PMOS inputs conduct at a lower VIN and the loop holds the
-output back. It is the planned fix for this case and for the other power-up overshoots of the
-pending row startup_overshoot, and the row startup_early is pending until it is built and this
-point is run again.
+Start-up input
+--------------
+
+The OTA has a third input, XM38 (W 10 um, L 3 um), beside the VREF input XM9, with its drain on
+f1 and its gate on a node ``ss``. Two PMOS devices in series (XM39 and XM40, W 0.5 um, L 20 um
+each, gates on the bias line pc) charge C13 (two 30 by 30 um MIM units, 3.6 pF) on ss from the
+moment the bias starts. ss starts at VSS with VIN, and falls with VIN through XM39's drain
+junction when VIN falls. While VIN is too low for the VREF input to conduct, XM38, whose gate
+is near VSS, still does, so the tail current divides between XM38 and the FB input and the loop
+holds the output near the level that ss sets, instead of driving the pass fully on. Once ss
+has risen well past VREF, XM38 turns off and VREF takes over; ss runs on to near VIN, where XM38
+carries only leakage. On the schematic (``signoff sim signoff/yanlin.toml startup --corner X
+--schematic`` on the 1 us ramp, ss read from the deck with its nodes saved) ss rises at
+4.4 mV/us at ss_cold, 5.4 mV/us at tt and 7.7 mV/us at ff_hot.
+
+At ss_cold_3v6 on the 200 us ramp the output now rises under the loop, reaches 1.2 V without the
+overshoot and reads early_error_pct = 0.212 % (yl_core extracted, ``signoff sim
+signoff/yanlin.toml startup``), against 1.075 % before. The same run gave 0.218 % at most over
+every corner and ramp and startup_early_mc 0.493 % at most over CI's 30 samples at ss_cold, and
+0.556 % with seed 4242. The power-up overshoot at ff_hot_3v0 on the 1 us ramp, which left two of
+CI's 30 samples above 1 %, is gone: the same 30 samples read -0.138 to 0.430 %. ``make
+crossings`` with the start-up bench alone (doc/crossings_startup.txt) met every row at the eight
+crossings, startup_early at most 0.228 %.
+
+XM38 is small, so it is not a soft start of bounded slope. Beside the 240 um FB input it needs
+some 0.4 V more gate drive for the same current, so once VIN is high enough for the VREF input
+the loop follows the lower of VREF and about ss + 0.4 V, and on a fast ramp in 2.5 V mode the output still
+rises at the current limit to about 2.1 V (164 mV/us at tt on the schematic) and then follows
+ss to 2.5 V. The bounded ramp, with ss held at VSS while the bias starts or SHDN is high,
+belongs to the shutdown and soft start of the hard macro. Until then a VIN that falls below
+about 2 V without reaching VSS and rises again starts with ss still high, and the input does
+not act.
+
+Three earlier versions were run:
+
+- XM38 of W 40 um with one L 8 um source: ss rose at 19 mV/us at ss_cold_3v6, faster than the
+  output could follow at VIN = 1.6 V, and the output overshot as before (0.916 % on the
+  schematic).
+- XM38 of W 40 um with one L 20 um source: startup met everywhere on the extraction, but the
+  release after the 2.5 V to 1.2 V change read 1.033 us at ss_cold_3v6, -40 C, against 0.756 us
+  before. DISCH fell at the same time; the tap now touched VREF 0.4 us earlier, once, before its
+  last fall, because XM38's drain loads f1. With XM38 of W 10 um the release reads 0.736 us
+  there, as built.
+- XM38 of W 10 um with one L 20 um source: at ss with low R and C, -40 C, 3.0 V, on the 200 us
+  ramp ss outran VIN's headroom, the VREF and start-up inputs both lost their current near
+  VIN = 2 V, and the output overshot to 1.234 V (0.849 % on the schematic). Two sources in
+  series halve the current and give 0.229 % there.
+
+The cost is 1 deg of phase margin or less (47.27 deg at the least margin point, extracted,
+against 47.4 deg) and 14 % of the core's area.
 
 Current limit from VREF
 -----------------------

@@ -234,7 +234,8 @@ next stages, which showed that the current limit and dropout are one design prob
        1/200 of its length. The level shifter's block bench is loaded by yl_divider and covers
        ramps of 0.1 us to 10 ms at tt, ss and ff, -40 and 125 C.
      - startup_early at every corner, startup_early_mc (30 samples at ss_cold); the overshoot
-       at power-up that remains at ff_hot_3v0 is pending (startup_overshoot)
+       at power-up at ff_hot_3v0 and at ss_cold_3v6 is removed by yl_core's start-up input
+       (design notes, section "Start-up input")
    * - D2
      - Dropout at ss, 125 C was 339 mV nominal and 350.5 mV at mean + 3 sigma over ten seeds,
        capped by the driver's limiter.

@@ -41,6 +41,9 @@ set devices {
     XM38 pfet  10   3    1  f1    ss    tail
     XM39 pfet  0.5  20   1  ss    pc    s1
     XM40 pfet  0.5  20   1  s1    pc    VIN
+    XM41 pfet  2    1    1  ss    sn    VIN
+    XM42 pfet  1    2    1  sn    ss    VIN
+    XM43 nfet  0.5  20   1  sn    ss    VSS
 }
 
 # resistors: name, W, L, segments, first end, last end
@@ -81,7 +84,7 @@ set capacitors {
 # how fast the detector releases the sink.
 set rows {
     {
-        {VIN XM3 XM4 XM36 XM37 XM25 XM8 XM6 XM39 XM40}
+        {VIN XM3 XM4 XM36 XM37 XM25 XM8 XM6 XM39 XM40 XM41 XM42}
         {tail {XM9 XM10 centroid} XM38}
         {dtail {XM26 XM27 centroid}}
         {VSS XM30 {XM28 XM29 interdigitated} XM33}
@@ -93,7 +96,7 @@ set rows {
         {VIN XM15 XM16 XM17 XM19 XM35 XM18}
         {VSS XM13 XM14 XR3 XM34 XM21 XR1 XR4 XM20}
         {VSS {XM22 rows 6} XM24 XRL}
-        {VSS XM5 XM7 XM2 XM1}
+        {VSS XM5 XM7 XM2 XM1 XM43}
         {- XC13 XC14}
     }
 }

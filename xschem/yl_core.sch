@@ -335,3 +335,19 @@ T {3.6 pF sets the ramp with M39; ss starts from VSS with VIN and falls with it 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2370 0 0 {name=lc13t lab=ss}
 C {devices/lab_pin.sym} 1200 2430 0 0 {name=lc13b lab=VSS}
+T {latch: once ss passes the threshold of M42 and M43, about 1 V below VIN, M41 ties ss to VIN, so at DC ss is held by 2 um of channel rather than the 15 nA source; the weak node alone doubled the solver's iterations; M42 is short so that sn follows VIN on a 0.1 us ramp and M41 stays off at power-up, and M43 is long so that little current crosses while ss passes} 1860 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M41 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l41g lab=sn}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l41b lab=VIN}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l41s lab=VIN}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l41d lab=ss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 2400 0 0 {name=M42 W=1 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=l42g lab=ss}
+C {devices/lab_pin.sym} 2120 2400 0 1 {name=l42b lab=VIN}
+C {devices/lab_pin.sym} 2120 2370 0 1 {name=l42s lab=VIN}
+C {devices/lab_pin.sym} 2120 2430 0 1 {name=l42d lab=sn}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 2600 0 0 {name=M43 W=0.5 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 2600 0 0 {name=l43g lab=ss}
+C {devices/lab_pin.sym} 2120 2600 0 1 {name=l43b lab=VSS}
+C {devices/lab_pin.sym} 2120 2570 0 1 {name=l43d lab=sn}
+C {devices/lab_pin.sym} 2120 2630 0 1 {name=l43s lab=VSS}

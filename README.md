@@ -118,11 +118,10 @@ sink current with the core extracted 0.21 uA at most (ff_hot), SIGNOFF PASS.
 
 Every part of the specification is built. `signoff/pending` holds the stretch rows for supply
 rejection and the quiescent current's spread, the release missed at one crossing of passives
-against transistors, Newton's failure from the start point (below), the overshoot at power-up
-that can leave the output between 1 % and the detector's trip for some hundreds of
-microseconds, and the point of startup_early where that overshoot now reads 1.07 % (design
-notes, sections "Overshoot at power-up before VDIG" and "Overshoot at power-up with the limiter
-from VREF"). The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
+against transistors and Newton's failure from the start point (below). The overshoot at
+power-up that could leave the output between 1 % and the detector's trip for some hundreds of
+microseconds is removed by yl_core's start-up input (design notes, section "Start-up input").
+The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
 from the same run.
 
 The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
@@ -135,10 +134,10 @@ The curves below are drawn by `doc/plots.py` from the tables of the same run at 
 
 ### yl_core as drawn
 
-yl_core measures 532.7 um by 104.0 um (54,833 um2 in signoff's area figure). `make layout` draws
+yl_core measures 588.7 um by 107.0 um (62,380 um2 in signoff's area figure). `make layout` draws
 it with `layout/yl_core.tcl` from the kit's device generators and then writes its merged
 extraction, `build/layout/yl_core.merged.spice`: Magic's flat extraction with the parallel
-fingers of each device as one device that carries `mult` and `m` (418 devices become 60), which
+fingers of each device as one device that carries `mult` and `m` (423 devices become 64), which
 every bench simulates. The picture is drawn by `doc/layout_image.py`. "Layout of yl_core" and
 "Merged extraction" in `doc/design_notes.rst` give the floorplan, the matching and the check of
 the merged netlist against one device a finger.
@@ -192,11 +191,10 @@ of the sign-off run above.
   within 0.46 LSB (ss with low R and C, 125 C). iq and function_tt, held to tt by the
   specification, are printed there without a verdict that counts.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES=startup
-  CROSSINGS_DOC=doc/crossings_startup.txt` ran the start-up bench alone at those corners after
-  the level shifters gained their VDIG detector (2026-12-25, d6f5b36's netlists, yl_core
-  extracted). The locked startup row was met everywhere. startup_early was missed at ss with
-  low R and C, 125 C, 3.0 V, 1.05 % on the 1 us ramp, from the overshoot at power-up that
-  `signoff/pending` lists.
+  CROSSINGS_DOC=doc/crossings_startup.txt CROSSINGS_OUT=build/crossings_startup` ran the
+  start-up bench alone at those corners with yl_core's start-up input (2026-12-25, aa3bec8's
+  netlists, yl_core merged and extracted). Every row was met; startup_early read 0.228 % at
+  most, at ss with low R and C, -40 C, 3.0 V.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES="short dropout modechange
   stability"`, one corner a make, ran the benches of the current limit and the loop at those
   corners with the limiter from VREF (2026-12-25, commit b391343's netlists, yl_core merged and

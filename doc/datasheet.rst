@@ -100,7 +100,7 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``signoff run signoff/yanlin.toml`` by ``.ci/run`` on
-a clean clone of commit b391343, over five corners:
+a clean clone of commit 0f20e16, over five corners:
 tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and
 C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Rows with their
 own temperature list run at -40, 27 and 125 C at each corner, and mismatch rows use CI's fixed

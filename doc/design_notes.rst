@@ -268,7 +268,8 @@ same even finger count on both devices, and a device split into stacked rows nee
 count that divides by the number of rows.
 
 The upper row holds the PMOS bias mirrors, the limiter's reference pair XM36 and XM37, the
-two tail sources and the start-up input's two sources XM39 and XM40 in one VIN well, then the
+two tail sources, the start-up input's two sources XM39 and XM40 and its latch XM41 and XM42
+in one VIN well, then the
 OTA input pair with the start-up input XM38 beside it and the detector input pair, each in its
 own well tied to its tail. Next come the detector's NMOS mirror loads with its second stage
 XM30 on their left and XM33 on their right, a small VIN well with XM31 and XM32, and the MIM
@@ -277,8 +278,8 @@ VIN well with the OTA's PMOS mirror and cascodes (XM15 to XM18) and the two shif
 and XM35. The next group holds XM13 and XM14, the level shift XR3 and XM34, the driver XM21,
 the load resistor XR1, the balance shift XR4 and the balance diode XM20. The limiter group
 follows: XM22 as six stacked arrays of 45 fingers, the reference unit XM24 beside them, and the
-resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 and the start-up input's capacitor C13 (two units)
-close the row. Every group except the capacitors has its own guard ring, which also ties its well or the substrate.
+resistor ladder of R2 and R5. The bias diodes XM5, XM7, XM2 and XM1 with the latch's XM43, and the start-up input's
+capacitor C13 (two units), close the row. Every group except the capacitors has its own guard ring, which also ties its well or the substrate.
 
 The limiter's capacitor was first drawn as one MIM of 45 um by 45 um. The kit's generator
 clamps a MIM at 30 um a side, while the script placed the plates' drops for 45 um, so both drops
@@ -326,7 +327,7 @@ C10 is taller than the upper row. Its lower edge is in line with the row's devic
 reaches into the channel above, where no other track runs that far to the right. Both plates
 leave on the left, and their metal3 drops stand at least 1.34 um from the MIM (rule capm.11).
 
-The core measures 588.7 um by 107.0 um (62,380 um2 in signoff's area figure). In ``signoff run
+The core measures 611.3 um by 109.0 um (66,000 um2 in signoff's area figure). In ``signoff run
 signoff/yanlin_core.toml --only drc,lvs,pex`` DRC finds no error in Magic's full rules or in
 the KLayout deck, LVS matches the schematic with its 9 ports, and the merged extraction holds
 the wiring capacitance that the pex check reports. The nets that set the loop's phase margin,
@@ -370,8 +371,8 @@ coupling capacitor of the extraction stays. The [[cell]] entry of yl_core names 
 ``extracted`` in both configurations, and signoff checks it against the schematic (LVS) and
 against Magic's capacitance before every bench simulates it.
 
-Magic extracts 423 devices from yl_core (each finger, each resistor unit and each MIM unit),
-and the merged netlist holds 64. The comparison below was run on the layout before the
+Magic extracts 426 devices from yl_core (each finger, each resistor unit and each MIM unit),
+and the merged netlist holds 67. The comparison below was run on the layout before the
 start-up input, with 418 devices and 60 merged. ``make merge-check`` writes the same extraction once more with
 one device a finger (``yanlin.merge --fingers``) and runs one nominal bench and one mismatch row
 from both netlists, with the CPU time of each command, into ``doc/merge_check.txt``.
@@ -742,31 +743,32 @@ The OTA has a third input, XM38 (W 10 um, L 3 um), beside the VREF input XM9, wi
 f1 and its gate on a node ``ss``. Two PMOS devices in series (XM39 and XM40, W 0.5 um, L 20 um
 each, gates on the bias line pc) charge C13 (two 30 by 30 um MIM units, 3.6 pF) on ss from the
 moment the bias starts. ss starts at VSS with VIN, and falls with VIN through XM39's drain
-junction when VIN falls. While VIN is too low for the VREF input to conduct, XM38, whose gate
-is near VSS, still does, so the tail current divides between XM38 and the FB input and the loop
-holds the output near the level that ss sets, instead of driving the pass fully on. Once ss
-has risen well past VREF, XM38 turns off and VREF takes over; ss runs on to near VIN, where XM38
-carries only leakage. On the schematic (``signoff sim signoff/yanlin.toml startup --corner X
---schematic`` on the 1 us ramp, ss read from the deck with its nodes saved) ss rises at
-4.4 mV/us at ss_cold, 5.4 mV/us at tt and 7.7 mV/us at ff_hot.
+junction when VIN falls. Once ss passes the threshold of the inverter XM42 and XM43, about 1 V
+below VIN, its output sn turns on XM41 (W 2 um, L 1 um), which ties ss to VIN. While VIN is too
+low for the VREF input to conduct, XM38, whose gate is near VSS, still does, so the tail current
+divides between XM38 and the FB input and the loop holds the output near the level that ss sets,
+instead of driving the pass fully on. Once ss has risen well past VREF, XM38 turns off and VREF
+takes over; ss runs on to near VIN, where XM38 carries only leakage. On the schematic (``signoff
+sim signoff/yanlin.toml startup --corner X --schematic`` on the 1 us ramp, ss read from the deck
+with its nodes saved) ss rises at 4.4 mV/us at ss_cold, 5.4 mV/us at tt and 7.7 mV/us at ff_hot.
 
 At ss_cold_3v6 on the 200 us ramp the output now rises under the loop, reaches 1.2 V without the
 overshoot and reads early_error_pct = 0.212 % (yl_core extracted, ``signoff sim
 signoff/yanlin.toml startup``), against 1.075 % before. The same run gave 0.218 % at most over
-every corner and ramp and startup_early_mc 0.493 % at most over CI's 30 samples at ss_cold, and
-0.556 % with seed 4242. The power-up overshoot at ff_hot_3v0 on the 1 us ramp, which left two of
-CI's 30 samples above 1 %, is gone: the same 30 samples read -0.138 to 0.430 %. ``make
+every corner and ramp and startup_early_mc 0.438 % at most over CI's 30 samples at ss_cold, and
+0.475 % with seed 4242. The power-up overshoot at ff_hot_3v0 on the 1 us ramp, which left two of
+CI's 30 samples above 1 %, is gone: the same 30 samples read -0.117 to 0.395 %. ``make
 crossings`` with the start-up bench alone (doc/crossings_startup.txt) met every row at the eight
 crossings, startup_early at most 0.228 %.
 
 XM38 is small, so it is not a soft start of bounded slope. Beside the 240 um FB input it needs
 some 0.4 V more gate drive for the same current, so once VIN is high enough for the VREF input
-the loop follows the lower of VREF and about ss + 0.4 V, and on a fast ramp in 2.5 V mode the output still
-rises at the current limit to about 2.1 V (164 mV/us at tt on the schematic) and then follows
-ss to 2.5 V. The bounded ramp, with ss held at VSS while the bias starts or SHDN is high,
-belongs to the shutdown and soft start of the hard macro. Until then a VIN that falls below
-about 2 V without reaching VSS and rises again starts with ss still high, and the input does
-not act.
+the loop follows the lower of VREF and about ss + 0.4 V, and on a fast ramp in 2.5 V mode the
+output still rises at the current limit to about 2.1 V (164 mV/us at tt on the schematic) and
+then follows ss to 2.5 V. The bounded ramp, with ss held at VSS while the bias starts or SHDN is
+high, belongs to the shutdown and soft start of the hard macro. Until then a VIN that falls
+below about 2 V without reaching VSS and rises again starts with ss still high, and the input
+does not act.
 
 Three earlier versions were run:
 
@@ -783,8 +785,20 @@ Three earlier versions were run:
   VIN = 2 V, and the output overshot to 1.234 V (0.849 % on the schematic). Two sources in
   series halve the current and give 0.229 % there.
 
-The cost is 1 deg of phase margin or less (47.27 deg at the least margin point, extracted,
-against 47.4 deg) and 14 % of the core's area.
+The latch is there for the solver. Without it ss rests at DC on the 15 nA source alone, and
+every operating point of the DC benches took about twice the Newton iterations: the model
+bench at tt took 85.2 s of CPU against 40.6 s before the start-up input (``signoff sim
+signoff/yanlin.toml model --corner tt``, extracted), the dropout bench at ss_cold_3v6 61 s
+against 44 s, and CI's whole run grew from 11,349 to 16,647 core-seconds and 37.5 minutes. With
+XM38's gate tied to VIN the model bench took 38 s on the schematic, and with a 2 um source in
+place of the 15 nA one 42 s, so the weak node was the cause. With the latch the model bench
+takes 41.8 s and the dropout bench 44.3 s, and on the schematic its figures agree to 1e-8 V
+with those of a netlist in which XM38's gate is tied to VIN. XM42 was first drawn long (L 20 um) like XM43: sn then followed VIN too slowly on a
+fast ramp, XM41 closed at power-up, the input never acted, and startup_early read 1.052 % at
+ff_hot_3v0 on the 10 us ramp. XM42 of L 2 um keeps XM41 open until ss has risen.
+
+The cost is 1 deg of phase margin or less (47.28 deg at the least margin point, extracted,
+against 47.4 deg) and 20 % of the core's area.
 
 Current limit from VREF
 -----------------------
@@ -853,8 +867,10 @@ above the drive that dropout needs, so it costs dropout through its triode drop 
 at 0.35 mA for 300 units of W 1 um, L 1 um). The sizing taken is the one with 270 units, with
 the capacitor drawn as two MIM units of 3.6 pF in all.
 
-With yl_core drawn and extracted (merged), ``signoff sim signoff/yanlin.toml`` gave these
-figures at the rows' corners, with CI's seeds and with seed 4242.
+With yl_core drawn and extracted (merged), before the start-up input, ``signoff sim
+signoff/yanlin.toml`` gave these figures at the rows' corners, with CI's seeds and with seed
+4242. CI's run of 0f20e16, with the start-up input, gave 328.8 mV, 237.9 mA, 262.9 mA and
+47.3 deg for the same rows, its mismatch draws moved by the devices added.
 
 =====================================================  ==================  ==================
 Row                                                    CI's samples        Seed 4242
@@ -906,9 +922,8 @@ Simulation time
 
 CI runs every bench at every corner of its rows, each run on one core, with signoff spreading
 the runs over the machine's cores. The table gives the core-seconds of each bench in the sign-off
-run of commit 1e8f9fb on 8 cores (25 minutes 42 s for the whole of ``.ci/run`` on a clean
-clone, 1,433 s of it in yanlin's spec check; the run of b391343, whose figures the README
-holds, took 26 minutes 37 s), taken from each run
+run of commit 0f20e16 on 8 cores (28 minutes 4 s for the whole of ``.ci/run`` on a clean
+clone, 1,560 s of it in yanlin's spec check), taken from each run
 folder's first and last file, with the number of runs of each bench and of each row. Rows of the
 same bench and conditions share their runs. Eight runs share the machine at once, so a run takes
 about twice the CPU time it takes alone.
@@ -916,37 +931,38 @@ about twice the CPU time it takes alone.
 ===========  =====  =======  ========================================================================
 Bench        Runs   Core-s   Rows (runs of each)
 ===========  =====  =======  ========================================================================
-dropout      45     618      dropout (15), dropout_mc (30)
-error        35     2742     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
+dropout      45     814      dropout (15), dropout_mc (30)
+error        35     2856     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
                              untrimmed_2v5 (15), untrimmed_1v2 (15), load_regulation_2v5 (15),
                              load_regulation_1v2 (15)
-flow         1      101      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
+flow         1      141      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
                              flow_hold_fast (1), flow_route (1)
-iq           70     322      iq (2), iq_corners (10), iq_mc (60)
-line         12     104      line_regulation (12)
-loadstep     20     450      undershoot (20), load_settle (20)
+iq           70     443      iq (2), iq_corners (10), iq_mc (60)
+line         12     129      line_regulation (12)
+loadstep     20     568      undershoot (20), load_settle (20)
 logic        1      1        logic_bench (1), logic_reset (1)
-modechange   45     1128     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
+modechange   45     1105     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
                              peak_vin_up (15), peak_vin_up_mc (30)
-model        15     632      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
+model        15     830      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
                              trim_step (5), trim_step_1v2 (5), trim_dnl (5), trim_inl (5),
                              trim_dnl_tt (1)
-psrr         10     14       psrr (10)
-short        45     330      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
+psrr         10     18       psrr (10)
+short        45     464      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
                              short_dissipation (15)
-sink         165    1934     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
-stability    180    634      phase_margin (180), phase_margin_worst (1)
-startup      75     845      startup (20), startup_early (25), startup_early_mc (30), startup_time
+sink         165    1804     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
+stability    180    720      phase_margin (180), phase_margin_worst (1)
+startup      75     762      startup (20), startup_early (25), startup_early_mc (30), startup_time
                              (20)
-top          5      1256     top_step (5), top_reset (5), top_reset_code (5)
-whole        5      27       function_tt (1), function (5)
-yield        1      211      yield (1)
-total        730    11349    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
+top          5      1314     top_step (5), top_reset (5), top_reset_code (5)
+whole        5      25       function_tt (1), function (5)
+yield        1      314      yield (1)
+total        730    12309    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
 ===========  =====  =======  ========================================================================
 
 The sign-off run of commit 18eeedf, the same design with Sparse everywhere and the load lines
-in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``. The
-planted faults took 42 s of wall time in yanlin and 13 s in yanlin_core, where the layout
+in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``, and
+that of 1e8f9fb, before the start-up input, 11,349 core-seconds and 25 minutes 42 s. The
+planted faults took 54 s of wall time in yanlin and 13 s in yanlin_core, where the layout
 fault fails LVS and runs no simulation. Each circuit fault reruns one point: feedforward_to_vss
 the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C (phase_margin_worst),
 and trim_segment_short the trim's step error at tt (trim_dnl_tt). Aimed at the locked rows, the

@@ -28,7 +28,7 @@ of the divider scales both modes by 0.2 % a step.
 ## Results
 
 The table below holds the figures of `signoff run signoff/yanlin.toml` by `.ci/run` on a clean
-clone of commit b391343 (26 minutes 37 s on 8 cores for the whole of `.ci/run`). yl_core is
+clone of commit 0f20e16 (28 minutes 4 s on 8 cores for the whole of `.ci/run`). yl_core is
 simulated from its merged extraction (capacitance only) and the other blocks from their
 schematics, over the five corners
 of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C),
@@ -36,9 +36,8 @@ both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), bot
 and C. Each row runs at the temperatures of its own `at` list. signoff words every row "on the
 schematic" in this kind of configuration; its note lists the blocks simulated from netlists, and
 yl_core is not among them. Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V
-and 0, 1 and 50 mA, after a trim read once at 27 C. yanlin ends SIGNOFF OPEN, with the row
-startup_early missed at one point and listed in `signoff/pending`, and yanlin_core ends SIGNOFF
-PASS.
+and 0, 1 and 50 mA, after a trim read once at 27 C. yanlin and yanlin_core both end SIGNOFF
+PASS; the two stretch rows missed are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -47,8 +46,8 @@ PASS.
 | Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.21 % | ss_cold_3v6 |
 | Error after trim, 2.5 V mode | within 1 % | -0.76 % | tt, 125 C |
 | Error after trim, 1.2 V mode | within 1 % | -0.57 % | tt, 125 C |
-| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.76 % | tt, 125 C |
-| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | -0.62 % | tt, 125 C |
+| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.83 % | tt, 125 C |
+| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | -0.71 % | tt, 125 C |
 | Untrimmed error, 2.5 V mode (printed) | none | -0.93 % | tt, 125 C |
 | Untrimmed error, 1.2 V mode (printed) | none | -0.74 % | tt, 125 C |
 | 2.5 V to 1.2 V at no load, to 2 % | 100 us | 36.0 us | ss_cold, 125 C |
@@ -57,12 +56,12 @@ PASS.
 | Sink current in regulation, 30 mismatch samples | 0.5 uA | 0.21 uA | ff_hot |
 | Undershoot, 0 to 50 mA in 100 ns | 80 mV | 23.7 mV | ff_hot_3v0, 2.5 V, 10 mOhm |
 | Settling to 1 % after the step | 10 us | 0 us (never leaves the band) | every corner |
-| Phase margin at 0, 1 and 50 mA | 45 deg | 47.4 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
+| Phase margin at 0, 1 and 50 mA | 45 deg | 47.3 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
 | Dropout at 50 mA, 2.5 V mode | 350 mV | 321 mV | ss_cold, 125 C |
 | Quiescent current at no load | 120 uA | 117.2 uA | tt, 2.5 V mode |
 | Model minus transistors, untrimmed, no load, 2.5 V mode | within 3 mV | 0.007 mV | ss_cold_3v6 |
-| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | tt |
-| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.015 mV | tt |
+| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | ss_cold_3v6 |
+| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.012 mV | tt |
 | Model minus transistors, 10 mismatch samples, 1.2 V mode | within 3 mV | -0.002 mV | tt |
 | Trim logic bench, failed checks | 0 | 0 | RTL, Icarus |
 | Reset test, unknown outputs | 0 | 0 | RTL, Icarus |
@@ -76,28 +75,28 @@ The project's own rows, from the reviews, are held in the same run.
 
 | Row of the project's own | Limit | Worst | Where |
 |---|---|---|---|
-| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.76 us | ss_cold, 27 C |
-| Trip margin, sigma over mean, 30 samples (sink_margin_mc) | 1/6 | 0.145 | ff_hot |
-| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 327.7 mV | ss_cold, 125 C |
+| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.76 us | ss_cold, -40 C |
+| Trip margin, sigma over mean, 30 samples (sink_margin_mc) | 1/6 | 0.101 | ff_hot |
+| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 328.8 mV | ss_cold, 125 C |
 | Current into a 0.5 Ohm short (short_circuit) | 300 mA | 146 to 226 mA | ff_hot, -40 C at most |
-| The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 241.4 mA | ff_hot, -40 C |
-| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 103 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 237.9 mA | ff_hot, -40 C |
+| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 113 mA | ff_hot, -40 C |
 | Peak VIN current, 1.2 V to 2.5 V change (peak_vin_up) | 300 mA | 252 mA | ff_hot, -40 C |
-| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 266.1 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 262.9 mA | ff_hot, -40 C |
 | Peak VIN current from the onset of the short (short_onset_peak, printed) | none | 148 to 238 mA | ff_hot, -40 C at most |
 | Power in the pass into the short (short_dissipation, printed) | none | 428 to 789 mW | ff_hot, -40 C at most |
-| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 1.07 %, missed | ss_cold_3v6, 200 us ramp |
-| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.56 % | ss_cold |
-| Start-up time to 2 % (startup_time, printed) | none | 10 to 216 us | 200 us ramp at most |
+| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.22 % | ss_cold, 10 ms ramp |
+| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.44 % | ss_cold |
+| Start-up time to 2 % (startup_time, printed) | none | 57 to 217 us | 200 us ramp at most |
 | Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00002 %, code 0 | every corner |
 | Trim step, 2.5 V and 1.2 V modes (trim_step, trim_step_1v2) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
 | Trim step error against the fitted step (trim_dnl) | 0.5 LSB | 0.40 LSB | ff_hot |
 | Trim deviation from the fitted line (trim_inl) | 0.5 LSB | -0.40 LSB | ff_hot |
 | Step written through the serial pins against the model (top_step) | within 2 % | -0.16 % | ff_hot |
-| Phase margin at its least point, alone (phase_margin_worst) | 45 deg | 47.4 deg | ss_cold_3v6 |
+| Phase margin at its least point, alone (phase_margin_worst) | 45 deg | 47.3 deg | ss_cold_3v6 |
 | Trim step error at typical, alone (trim_dnl_tt) | 0.5 LSB | 0.31 LSB | tt |
 | Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 9.0 mV/V | ss_cold, 2.5 V, 50 mA at most |
-| Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -22.5 mV, -10.0 mV | tt, 125 C |
+| Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -22.5 mV, -10.0 mV | tt |
 | Quiescent current over the corners (iq_corners, printed) | none | 82 to 183 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 | Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 85 to 145 uA, unmet | tt, 2.5 V mode |
 
@@ -134,10 +133,10 @@ The curves below are drawn by `doc/plots.py` from the tables of the same run at 
 
 ### yl_core as drawn
 
-yl_core measures 588.7 um by 107.0 um (62,380 um2 in signoff's area figure). `make layout` draws
+yl_core measures 611.3 um by 109.0 um (66,000 um2 in signoff's area figure). `make layout` draws
 it with `layout/yl_core.tcl` from the kit's device generators and then writes its merged
 extraction, `build/layout/yl_core.merged.spice`: Magic's flat extraction with the parallel
-fingers of each device as one device that carries `mult` and `m` (423 devices become 64), which
+fingers of each device as one device that carries `mult` and `m` (426 devices become 67), which
 every bench simulates. The picture is drawn by `doc/layout_image.py`. "Layout of yl_core" and
 "Merged extraction" in `doc/design_notes.rst` give the floorplan, the matching and the check of
 the merged netlist against one device a finger.
@@ -192,7 +191,7 @@ of the sign-off run above.
   specification, are printed there without a verdict that counts.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES=startup
   CROSSINGS_DOC=doc/crossings_startup.txt CROSSINGS_OUT=build/crossings_startup` ran the
-  start-up bench alone at those corners with yl_core's start-up input (2026-12-25, aa3bec8's
+  start-up bench alone at those corners with yl_core's start-up input (2026-12-25, 0f20e16's
   netlists, yl_core merged and extracted). Every row was met; startup_early read 0.228 % at
   most, at ss with low R and C, -40 C, 3.0 V.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES="short dropout modechange

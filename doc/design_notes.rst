@@ -568,7 +568,7 @@ now go to separate files, and a figure that is missing, or is not a number, fail
 Serial write on transistors
 ---------------------------
 
-yl_ldo_top simulates yl_trim as the kit's sky130_fd_sc_hd cells (10 dfrtp_1 from Yosys), with
+yl_ldo_top simulates yl_trim as the kit's sky130_fd_sc_hd cells (16 dfrtp_1 from Yosys), with
 3 fF of estimated wire load on each signal net. In the first top runs the shift register raced
 at ss_cold and ff_hot and the codes 7, 9 and 1 came back in place of 5. The cells' netlists carry
 almost no charge on their inner nodes, so ngspice stepped 1 to 2 ns through a clock edge, longer

@@ -795,7 +795,11 @@ place of the 15 nA one 42 s, so the weak node was the cause. With the latch the 
 takes 41.8 s and the dropout bench 44.3 s, and on the schematic its figures agree to 1e-8 V
 with those of a netlist in which XM38's gate is tied to VIN. XM42 was first drawn long (L 20 um) like XM43: sn then followed VIN too slowly on a
 fast ramp, XM41 closed at power-up, the input never acted, and startup_early read 1.052 % at
-ff_hot_3v0 on the 10 us ramp. XM42 of L 2 um keeps XM41 open until ss has risen.
+ff_hot_3v0 on the 10 us ramp. XM42 of L 2 um keeps XM41 open until ss has risen. With the
+start-up deck's step capped at 10 ns on the 0.1 us ramp (``signoff sim signoff/yanlin.toml
+startup`` with ``tmax`` set in a copy of the deck, yl_core extracted), the input acted as with
+the deck's own step: start-up times of 80, 102 and 54 us and early errors of 0.155, 0.182 and
+0.142 % at tt, ss_cold and ff_hot.
 
 The cost is 1 deg of phase margin or less (47.28 deg at the least margin point, extracted,
 against 47.4 deg) and 20 % of the core's area.

@@ -46,7 +46,7 @@ VREF       input      0.6 V          reference, gates only
 MODE       input      VDIG           low selects 1.2 V, high selects 2.5 V
 VDIG       supply     1.6 to 1.95 V  logic supply of yl_trim and the level shifters' inputs
 SCLK       input      VDIG           shift clock of yl_trim, rising edge, up to 10 MHz
-SDI        input      VDIG           serial trim data, TRIM[4] first
+SDI        input      VDIG           serial frame, DRIFT[2] first, TRIM[0] last
 SLOAD      input      VDIG           copies the shift register to the trim code on its rising edge
 RST_N      input      VDIG           asynchronous reset of yl_trim to code 00000, active low
 SDO        output     VDIG           last stage of the shift register, for read-back
@@ -159,17 +159,19 @@ a step of 0.197 % and a target of 2.5058 V. The code is written through SCLK, SD
 below, and both modes are read again at 1 mA. A part passes when each lies within 0.5 % of
 2.5 V and 1.2 V.
 
-The code is two's complement and is shifted in with TRIM[4] first. ``python3 -m yanlin.trim``
-writes the sequence of every code to ``tests/cases/trim_sequences.txt``.
+Every write is one eight-bit frame: the drift code DRIFT[2:0], unsigned and 000 in this
+procedure, and then the trim code TRIM[4:0], two's complement, DRIFT[2] first and TRIM[0]
+last. DRIFT is held for the drift trim, which is not built yet. ``python3 -m yanlin.trim``
+writes the sequence of every frame to ``tests/cases/trim_sequences.txt``.
 
 =======================  =================  ==================================================
 Event                    Time               Note
 =======================  =================  ==================================================
-SDI set to bit k         k x 100 ns         k = 0 for TRIM[4] to 4 for TRIM[0], SCLK low
+SDI set to bit k         k x 100 ns         k = 0 for DRIFT[2] to 7 for TRIM[0], SCLK low
 SCLK rises               k x 100 + 50 ns    shifts bit k in
 SCLK falls               (k + 1) x 100 ns
-SLOAD rises              550 ns             TRIM takes the shifted code
-SLOAD falls              600 ns
+SLOAD rises              850 ns             DRIFT and TRIM take the shifted frame
+SLOAD falls              900 ns
 =======================  =================  ==================================================
 
 yl_trim is timed after routing for SCLK at 10 MHz with SDI changing up to 20 ns after SCLK

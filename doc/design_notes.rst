@@ -568,16 +568,24 @@ now go to separate files, and a figure that is missing, or is not a number, fail
 Serial write on transistors
 ---------------------------
 
-yl_ldo_top simulates yl_trim as the kit's sky130_fd_sc_hd cells (10 dfrtp_1 from Yosys), with
+yl_ldo_top simulates yl_trim as the kit's sky130_fd_sc_hd cells (16 dfrtp_1 from Yosys), with
 3 fF of estimated wire load on each signal net. In the first top runs the shift register raced
 at ss_cold and ff_hot and the codes 7, 9 and 1 came back in place of 5. The cells' netlists carry
 almost no charge on their inner nodes, so ngspice stepped 1 to 2 ns through a clock edge, longer
 than a flip-flop's clock-to-output delay, and one stage took its neighbour's new bit. Buffers on
 the inputs, a tighter charge tolerance and gear integration did not help, and a 100 ps largest
 step did but made the run too slow. The pin sources of ``benches/top_pins.spice`` (written by
-``python3 -m yanlin.serial``) now carry a point every 50 ps through each edge, which keeps the
-waveforms and forces short steps only there. The bench reads the code back from the register's
+``python3 -m yanlin.serial``) now carry a point every 50 ps through each edge of SCLK and SLOAD,
+which keeps the waveforms and forces short steps only there; SDI moves half a period away from
+any clock edge and keeps its two corners. The bench reads the code back from the register's
 outputs and prints it beside the output step.
+
+The eight-bit frame doubled the top bench: 2,732 core-seconds over its five runs in CI's run of
+99ea10b against 1,314 with five-bit writes, the longest run 564 s, and the whole of ``.ci/run``
+took 34 minutes 34 s. Without the pacing on SDI, and with the top bench's rows first among the
+project's own, CI's run of b4b3d7e took 2,980 core-seconds in the top bench, the longest run
+622 s, and 35 minutes 22 s in all: the pacing of SDI was not the cost, and the top runs still
+start about 21 minutes into the run, after every run of the locked rows.
 
 Another draw
 ~~~~~~~~~~~~

@@ -120,11 +120,12 @@ Second review
      - The serial trim protocol is undefined; a tester sending MSB first into an LSB-first
        register sets -16 for +1.
      - medium
-     - yl_trim shifts TRIM[4] first on rising SCLK and copies to the shadow register on a
-       rising SLOAD. The trim procedure writes its pin sequence for every code to
-       tests/cases/trim_sequences.txt, the logic bench replays all 32 codes from it, and the
-       top bench writes +5 and -5 through the pins on transistors. The planted fault
-       shift_trim0_first (TRIM[0] first) gives 21,904 failed checks.
+     - yl_trim shifts an eight-bit frame in, DRIFT[2] first and TRIM[0] last, on rising SCLK
+       and copies it to the shadow register on a rising SLOAD (P1). The trim procedure writes
+       its pin sequence for every frame to tests/cases/trim_sequences.txt, the logic bench
+       replays all 256 frames from it, and the top bench writes +5 and -5 through the pins on
+       transistors. The planted fault shift_trim0_first (shifting towards shift[0]) gives
+       37,640 failed checks.
      - logic_bench; top_step
 
 Review of the first cut
@@ -286,6 +287,17 @@ next stages, which showed that the current limit and dropout are one design prob
      - The floor is set by dropout and the ceiling is 300 mA. The limit's reference comes
        from VREF across poly, and its ratio rests on matched poly units (D2, D3).
      - short_circuit, short_circuit_mc, dropout_mc
+   * - P1
+     - An eight-bit yl_trim written with five-bit frames loads DRIFT with the old
+       shift[2:0]: the top bench's second write (-5 after +5) loads DRIFT = 101, which moves
+       the read at 125 C by 0.44 % and the measured step by 22 %, and a TRIM write after a
+       DRIFT write returns DRIFT to 000 where the 27 C verify cannot see it.
+     - high
+     - Every write is a whole eight-bit frame, DRIFT[2] first and TRIM[0] last; the one-read
+       procedure sends DRIFT = 000, and SDO reads all eight bits back. The logic bench replays
+       all 256 frames, and writes two pairs of frames without a reset between them with their
+       read-back; the top bench writes eight-bit frames.
+     - logic_bench; top_step
 
 Review of the limiter plan and the simulation cost
 --------------------------------------------------

@@ -31,8 +31,8 @@ set_input_delay {*}$sclk -clock_fall -min 0 [get_ports SDI]
 
 set_output_delay {*}$sclk -max [expr {0.3 * $period}] [get_ports SDO]
 set_output_delay {*}$sclk -min 0 [get_ports SDO]
-set_output_delay {*}$sload -max [expr {0.3 * $period}] [get_ports {TRIM[*]}]
-set_output_delay {*}$sload -min 0 [get_ports {TRIM[*]}]
+set_output_delay {*}$sload -max [expr {0.3 * $period}] [get_ports {DRIFT[*] TRIM[*]}]
+set_output_delay {*}$sload -min 0 [get_ports {DRIFT[*] TRIM[*]}]
 
 # reset
 # RST_N is released while both clocks are idle, so it is bounded from the pin and has no removal check

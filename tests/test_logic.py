@@ -8,7 +8,7 @@ spec = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
-OUTPUT = """replay: 32 codes written and read back
+OUTPUT = """replay: 256 frames written and read back
 FAIL random step 12 at 48315 ns: SDO 0, model 1
 failures = 3
 yl_trim_tb.sv:199: $finish called at 249790000 (1ps)
@@ -21,7 +21,7 @@ def test_figure_line_parses():
 
 
 @pytest.mark.parametrize("text", [
-    "replay: 32 codes written and read back\n",
+    "replay: 256 frames written and read back\n",
     "failures = three\n",
     "failures = 2x\n",
     "failures: 2\n",

@@ -28,14 +28,14 @@ def test_committed_sources_match_the_generator(tmp_path):
     assert fresh.read_text() == (ROOT / "benches/top_pins.spice").read_text()
 
 
-def test_each_write_shifts_in_its_code_msb_first():
+def test_each_write_shifts_in_a_frame_with_drift_zero_msb_first():
     for code in (5, -5, -16, 15):
         points = serial.pwl_points(((code, "t_start"),))
         rising = [time for time, sclk, _, _ in trim.pin_sequence(code) if sclk]
         # SDI is sampled where SCLK crosses half way, 5 ns into its rising edge
         bits = [round(level_at(points["sdi"], 0, time + 5)) for time in rising]
-        assert bits == trim.code_bits(code)
-        assert level_at(points["sload"], 0, 560) == 1
+        assert bits == trim.frame_bits(code) == [0, 0, 0] + trim.code_bits(code)
+        assert level_at(points["sload"], 0, 860) == 1
 
 
 def test_edges_are_paced_and_monotonic():

@@ -69,10 +69,20 @@ def test_verify_checks_both_modes():
     assert not passed and errors[1] == pytest.approx(-0.04) and errors[0] == 0
 
 
-def test_pin_sequence_shifts_trim4_first_then_loads():
-    events = trim.pin_sequence(-5)
+def test_frame_sends_drift2_first_and_trim0_last():
+    assert trim.frame_bits(-5) == [0, 0, 0, 1, 1, 0, 1, 1]
+    assert trim.frame_bits(0, 6) == [1, 1, 0, 0, 0, 0, 0, 0]
+    assert trim.frame_bits(15, 7) == [1, 1, 1, 0, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        trim.frame_bits(0, 8)
+    with pytest.raises(ValueError):
+        trim.frame_bits(0, -1)
+
+
+def test_pin_sequence_shifts_a_whole_frame_then_loads():
+    events = trim.pin_sequence(-5, 3)
     rising = [sdi for (_, sclk, sdi, _), (_, before, _, _) in zip(events[1:], events) if sclk and not before]
-    assert rising == trim.code_bits(-5) == [1, 1, 0, 1, 1]
+    assert rising == trim.frame_bits(-5, 3) == [0, 1, 1, 1, 1, 0, 1, 1]
     times = [time for time, *_ in events]
     assert times == sorted(times)
     loads = [time for time, _, _, sload in events if sload]

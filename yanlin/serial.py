@@ -9,14 +9,18 @@ RELEASE = "t_release"
 EDGE_NS = 10
 PINS = ("sclk", "sdi", "sload")
 
-# points every 50 ps through each edge and 5 ns beyond, which are breakpoints for ngspice:
-# the cells' inner nodes carry so little charge that the step control otherwise strides
-# over a clock-to-output delay, and a stage of the shift register takes its neighbour's new bit
+# points every 50 ps through each clock edge and 5 ns beyond, which are breakpoints for
+# ngspice: the cells' inner nodes carry so little charge that the step control otherwise strides
+# over a clock-to-output delay, and a stage of the shift register takes its neighbour's new bit.
+# SDI moves half a period away from any clock edge and needs only its two corners
 PACE_PS = 50
 SETTLE_NS = 5
+CLOCKS = ("sclk", "sload")
 
 
-def edge_points(start, time, old, new):
+def edge_points(start, time, old, new, paced=True):
+    if not paced:
+        return [(f"{start}+{time * 1000}p", old), (f"{start}+{(time + EDGE_NS) * 1000}p", new)]
     points = []
     for step in range(0, (EDGE_NS + SETTLE_NS) * 1000 // PACE_PS + 1):
         offset_ps = step * PACE_PS
@@ -32,7 +36,7 @@ def pwl_points(writes=WRITES):
             for pin, level in zip(PINS, levels):
                 old = points[pin][-1][1]
                 if level != old:
-                    points[pin] += edge_points(start, time, old, level)
+                    points[pin] += edge_points(start, time, old, level, pin in CLOCKS)
     return points
 
 

@@ -8,6 +8,7 @@ module yl_trim_reset_tb;
   logic rst_n_open;
 
   logic sdo_unknown, sdo_open;
+  logic [2:0] drift_unknown, drift_open;
   logic [4:0] trim_unknown, trim_open;
 
   yl_trim unknown_inputs (
@@ -16,6 +17,7 @@ module yl_trim_reset_tb;
     .SLOAD(sload),
     .RST_N(rst_n),
     .SDO(sdo_unknown),
+    .DRIFT(drift_unknown),
     .TRIM(trim_unknown)
   );
 
@@ -25,25 +27,27 @@ module yl_trim_reset_tb;
     .SLOAD(sload_open),
     .RST_N(rst_n_open),
     .SDO(sdo_open),
+    .DRIFT(drift_open),
     .TRIM(trim_open)
   );
 
   int unknown_outputs = 0;
 
-  task automatic count(input string where, input string copy, input logic [5:0] outputs);
+  task automatic count(input string where, input string copy, input logic [8:0] outputs);
     string name;
-    for (int index = 0; index < 6; index++)
+    for (int index = 0; index < 9; index++)
       if ($isunknown(outputs[index])) begin
         unknown_outputs++;
-        if (index == 5) name = "SDO";
+        if (index == 8) name = "SDO";
+        else if (index >= 5) name = $sformatf("DRIFT[%0d]", index - 5);
         else name = $sformatf("TRIM[%0d]", index);
         $display("UNKNOWN %s, %s: %s is %b", where, copy, name, outputs[index]);
       end
   endtask
 
   task automatic count_both(input string where);
-    count(where, "inputs unknown", {sdo_unknown, trim_unknown});
-    count(where, "inputs floating", {sdo_open, trim_open});
+    count(where, "inputs unknown", {sdo_unknown, drift_unknown, trim_unknown});
+    count(where, "inputs floating", {sdo_open, drift_open, trim_open});
   endtask
 
   initial begin

@@ -7,10 +7,13 @@ module yl_trim_tb;
   localparam int GAP_NS = 200;
   localparam int RANDOM_STEPS = 20000;
   localparam int CODES = 32;
+  localparam int DRIFTS = 8;
+  localparam int FRAMES = CODES * DRIFTS;
   localparam int MAX_EVENTS = 64;
 
   logic sclk, sdi, sload, rst_n;
   logic sdo;
+  logic [2:0] drift;
   logic [4:0] trim;
 
   yl_trim dut (
@@ -19,6 +22,7 @@ module yl_trim_tb;
     .SLOAD(sload),
     .RST_N(rst_n),
     .SDO(sdo),
+    .DRIFT(drift),
     .TRIM(trim)
   );
 
@@ -26,20 +30,20 @@ module yl_trim_tb;
 
   // reference model: the bits written since reset, newest last
   bit written[$];
-  logic [4:0] model_trim;
+  logic [7:0] model_frame;
 
-  function automatic logic [4:0] last_five();
-    logic [4:0] word;
-    word = 5'b00000;
-    for (int age = 0; age < 5; age++)
+  function automatic logic [7:0] last_eight();
+    logic [7:0] word;
+    word = 8'b00000000;
+    for (int age = 0; age < 8; age++)
       if (age < written.size()) word[age] = written[written.size() - 1 - age];
     return word;
   endfunction
 
   function automatic logic model_sdo();
-    logic [4:0] word;
-    word = last_five();
-    return word[4];
+    logic [7:0] word;
+    word = last_eight();
+    return word[7];
   endfunction
 
   // the levels before a change are the ones sampled at its edge, so an edge must not move
@@ -55,13 +59,13 @@ module yl_trim_tb;
       $fatal(1, "bench drives SCLK and SLOAD up together at %0t", $time);
     if (next_rst_n !== 1'b1) begin
       written.delete();
-      model_trim = 5'b00000;
+      model_frame = 8'b00000000;
     end else if (rst_n === 1'b1) begin
       if (sclk_rises) begin
         written.push_back(sdi);
-        if (written.size() > 5) void'(written.pop_front());
+        if (written.size() > 8) void'(written.pop_front());
       end
-      if (sload_rises) model_trim = last_five();
+      if (sload_rises) model_frame = last_eight();
     end
     sclk = next_sclk;
     sdi = next_sdi;
@@ -75,23 +79,23 @@ module yl_trim_tb;
   endtask
 
   task automatic compare(input string where);
-    if (trim !== model_trim)
-      fail(where, $sformatf("TRIM %b, model %b", trim, model_trim));
+    if ({drift, trim} !== model_frame)
+      fail(where, $sformatf("DRIFT TRIM %b %b, model %b %b", drift, trim, model_frame[7:5], model_frame[4:0]));
     if (sdo !== model_sdo())
       fail(where, $sformatf("SDO %b, model %b", sdo, model_sdo()));
   endtask
 
   // trim procedure's pin sequence
-  int event_count[CODES];
-  int event_time[CODES][MAX_EVENTS];
-  logic [2:0] event_pins[CODES][MAX_EVENTS];
+  int event_count[FRAMES];
+  int event_time[FRAMES][MAX_EVENTS];
+  logic [2:0] event_pins[FRAMES][MAX_EVENTS];
 
   function automatic bit is_level(input int value);
     return value == 0 || value == 1;
   endfunction
 
   task automatic read_sequences(input string path);
-    int file, fields, code, time_ns, level_sclk, level_sdi, level_sload, index, line_number;
+    int file, fields, drift_code, code, time_ns, level_sclk, level_sdi, level_sload, index, line_number;
     // icarus 12 reads a line only into a vector
     logic [8*256:1] text;
     string line, rest;
@@ -103,12 +107,15 @@ module yl_trim_tb;
       line = string'(text);
       if (line.len() > 1 && line[0] != "#") begin
         // %d takes x and z as digits, so unknown fields and levels other than 0 and 1 are refused here
-        fields = $sscanf(line, "%d %d %d %d %d %s", code, time_ns, level_sclk, level_sdi, level_sload, rest);
-        if (fields != 5 || $isunknown({code, time_ns, level_sclk, level_sdi, level_sload}) || time_ns < 0
+        fields = $sscanf(line, "%d %d %d %d %d %d %s", drift_code, code, time_ns, level_sclk, level_sdi,
+                         level_sload, rest);
+        if (fields != 6 || $isunknown({drift_code, code, time_ns, level_sclk, level_sdi, level_sload}) || time_ns < 0
             || !is_level(level_sclk) || !is_level(level_sdi) || !is_level(level_sload))
           $fatal(1, "%s:%0d: unreadable line", path, line_number);
         if (code < -16 || code > 15) $fatal(1, "%s:%0d: code %0d out of range", path, line_number, code);
-        index = code + 16;
+        if (drift_code < 0 || drift_code >= DRIFTS)
+          $fatal(1, "%s:%0d: drift code %0d out of range", path, line_number, drift_code);
+        index = drift_code * CODES + code + 16;
         if (event_count[index] == MAX_EVENTS) $fatal(1, "%s:%0d: too many events", path, line_number);
         if (event_count[index] > 0 && time_ns < event_time[index][event_count[index] - 1] + STEP_NS)
           $fatal(1, "%s:%0d: events closer than %0d ns", path, line_number, STEP_NS);
@@ -118,15 +125,16 @@ module yl_trim_tb;
       end
     end
     $fclose(file);
-    for (index = 0; index < CODES; index++)
-      if (event_count[index] == 0) $fatal(1, "%s: no write of code %0d", path, index - 16);
+    for (index = 0; index < FRAMES; index++)
+      if (event_count[index] == 0)
+        $fatal(1, "%s: no frame of drift code %0d and code %0d", path, index / CODES, index % CODES - 16);
   endtask
 
-  task automatic replay(input int code);
-    int index = code + 16;
+  task automatic replay(input int drift_code, input int code);
+    int index = drift_code * CODES + code + 16;
     int start;
-    logic [4:0] word = code[4:0];
-    string where = $sformatf("write of code %0d", code);
+    logic [7:0] word = {drift_code[2:0], code[4:0]};
+    string where = $sformatf("frame of drift code %0d and code %0d", drift_code, code);
     start = $time;
     for (int step = 0; step < event_count[index]; step++) begin
       #(start + event_time[index][step] - $time);
@@ -134,21 +142,23 @@ module yl_trim_tb;
       #SETTLE_NS compare(where);
     end
     #GAP_NS;
-    if (trim !== word) fail(where, $sformatf("TRIM %b after SLOAD, code %b", trim, word));
+    if ({drift, trim} !== word)
+      fail(where, $sformatf("DRIFT TRIM %b %b after SLOAD, frame %b", drift, trim, word));
 
-    // read back through SDO, TRIM[4] first
-    where = $sformatf("readback of code %0d", code);
-    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+    // read back through SDO, DRIFT[2] first
+    where = $sformatf("readback of drift code %0d and code %0d", drift_code, code);
+    for (int bit_index = 7; bit_index >= 0; bit_index--) begin
       drive(1'b0, 1'b0, 1'b0, 1'b1);
       #50 compare(where);
       if (sdo !== word[bit_index])
-        fail(where, $sformatf("SDO %b for TRIM[%0d], code %b", sdo, bit_index, word));
+        fail(where, $sformatf("SDO %b for frame bit %0d, frame %b", sdo, bit_index, word));
       drive(1'b1, 1'b0, 1'b0, 1'b1);
       #50 compare(where);
     end
     drive(1'b0, 1'b0, 1'b0, 1'b1);
     #50 compare(where);
-    if (trim !== word) fail(where, $sformatf("TRIM %b after readback, code %b", trim, word));
+    if ({drift, trim} !== word)
+      fail(where, $sformatf("DRIFT TRIM %b %b after readback, frame %b", drift, trim, word));
     #GAP_NS;
   endtask
 
@@ -190,8 +200,17 @@ module yl_trim_tb;
     drive(1'b0, 1'b0, 1'b0, 1'b1);
     #STEP_NS compare("reset release");
 
-    for (int code = -16; code <= 15; code++) replay(code);
-    $display("replay: %0d codes written and read back", CODES);
+    for (int drift_code = 0; drift_code < DRIFTS; drift_code++)
+      for (int code = -16; code <= 15; code++) replay(drift_code, code);
+    $display("replay: %0d frames written and read back", FRAMES);
+
+    // a drift frame, then a trim frame without a reset between them: the second frame replaces
+    // the first whole, its DRIFT = 000 included, and reads back
+    replay(5, 0);
+    replay(0, -7);
+    replay(6, 0);
+    replay(6, 9);
+    $display("frame pairs: 2 written and read back");
 
     random_run(RANDOM_STEPS);
 

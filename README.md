@@ -105,8 +105,8 @@ comparator input, and a mean 6.9 sigma from zero over CI's 30 samples at ff_hot.
 
 The planted faults (`tests/faults/`) are each caught in the same run: the feed-forward capacitor
 returned to VSS gives -8.3 degrees in phase_margin_worst; the 8 LSB trim segment drawn at the
-4 LSB length gives a step error of 4.8 LSB in trim_dnl_tt; the trim register shifting TRIM[0]
-first gives 21,904 failed checks in the logic bench; and the core's input pair with its drains
+4 LSB length gives a step error of 4.8 LSB in trim_dnl_tt; the trim register shifting towards its
+first stage gives 37,640 failed checks in the logic bench; and the core's input pair with its drains
 crossed fails LVS. Each circuit fault reruns a row of one point, so the faults check takes
 about 40 s.
 
@@ -294,36 +294,43 @@ within 1 % over 3.0 and 3.6 V, 0 and 50 mA and -40, 27 and 125 C in both modes.
 
 ## Serial trim register
 
-yl_trim holds the trim code for yl_ldo_top, on VDIG. The code is shifted in on rising SCLK with
-TRIM[4] first and copied to TRIM on a rising SLOAD, so the outputs hold still while a new code is
-shifted. RST_N clears both registers to 00000 without a clock. SDO is the last stage of the shift
-register, and five further clocks read the shifted code back with TRIM[4] first. The trim
-procedure writes at 10 MHz, and `python3 -m yanlin.trim` writes its pin sequence for every code
-to `tests/cases/trim_sequences.txt`.
+yl_trim holds the trim code and the drift code for yl_ldo_top, on VDIG. Every write is one
+eight-bit frame, shifted in on rising SCLK with DRIFT[2] first and TRIM[0] last, and copied to
+DRIFT and TRIM together on a rising SLOAD, so the outputs hold still while a new frame is
+shifted. RST_N clears both registers to zero without a clock. SDO is the last stage of the shift
+register, and eight further clocks read the shifted frame back with DRIFT[2] first. The trim
+procedure writes at 10 MHz with DRIFT = 000 in the frame, and `python3 -m yanlin.trim` writes
+the pin sequence of every frame (each drift code with each trim code) to
+`tests/cases/trim_sequences.txt`. DRIFT[2:0] is held for the divider's drift units, which are
+not built yet, and drives nothing in yl_ldo_top.
 
 | Pin | Direction | Function |
 |---|---|---|
 | SCLK | input | shift clock, rising edge |
-| SDI | input | serial data, TRIM[4] first |
-| SLOAD | input | copies the shift register to TRIM on its rising edge |
+| SDI | input | serial data, DRIFT[2] first, TRIM[0] last |
+| SLOAD | input | copies the shift register to DRIFT and TRIM on its rising edge |
 | RST_N | input | asynchronous reset, active low |
 | SDO | output | last stage of the shift register |
+| DRIFT[2:0] | output | drift code, unsigned |
 | TRIM[4:0] | output | trim code, two's complement |
 
 `benches/logic.py` simulates two testbenches with Icarus and prints two figures. The
-self-checking testbench replays the pin sequence of all 32 codes, reads each code back through
-SDO, and then drives 20,000 random steps of SCLK, SDI, SLOAD and RST_N from a fixed seed, with
-310 resets among them. One pin changes a step and the steps are 10 ns apart, so SDI never moves
-at a clock edge. TRIM and SDO are compared after every step with a model that keeps the last five
-bits written since reset, and `failures` counts the mismatches. The reset test asserts RST_N
-while every other input is unknown or floating, then raises SCLK and SLOAD and returns them to
-unknown levels while the reset is held, and `unknown_outputs` counts the output bits left X or Z.
+self-checking testbench replays the pin sequence of all 256 frames, reads each frame back
+through SDO, writes two pairs of frames without a reset between them (a drift frame followed by
+a trim frame with DRIFT = 000, and a drift frame followed by a trim frame with the same drift
+code) and reads each back, and then drives 20,000 random steps of SCLK, SDI, SLOAD and RST_N
+from a fixed seed, with 310 resets among them. One pin changes a step and the steps are 10 ns
+apart, so SDI never moves at a clock edge. DRIFT, TRIM and SDO are compared after every step
+with a model that keeps the last eight bits written since reset, and `failures` counts the
+mismatches. The reset test asserts RST_N while every other input is unknown or floating, then
+raises SCLK and SLOAD and returns them to unknown levels while the reset is held, and
+`unknown_outputs` counts the output bits left X or Z.
 
 ## yl_ldo_top
 
-yl_ldo_top (`spice/yl_ldo_top.spice`) is yl_ldo with yl_trim inside, so TRIM[4:0] are internal
-nets and the tester writes the code through SCLK, SDI and SLOAD. `make netlists` maps
-`rtl/yl_trim.sv` to sky130_fd_sc_hd cells with Yosys (`synth/yl_trim.tcl`, ten dfrtp_1 cells)
+yl_ldo_top (`spice/yl_ldo_top.spice`) is yl_ldo with yl_trim inside, so DRIFT[2:0] and TRIM[4:0] are
+internal nets and the tester writes the frame through SCLK, SDI and SLOAD. `make netlists` maps
+`rtl/yl_trim.sv` to sky130_fd_sc_hd cells with Yosys (`synth/yl_trim.tcl`, sixteen dfrtp_1 cells)
 and writes the gate-level netlist as SPICE over the kit's cell netlists
 (`python3 -m yanlin.gates`), with 3 fF of estimated wire load on each signal net. The bench
 `benches/top.py` simulates it on transistors at every corner, VDIG at the corner's level. It

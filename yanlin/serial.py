@@ -9,17 +9,22 @@ RELEASE = "t_release"
 EDGE_NS = 10
 PINS = ("sclk", "sdi", "sload")
 
-# points every 50 ps through each clock edge and 5 ns beyond, which are breakpoints for
+# points every 100 ps through each edge of SCLK and 2 ns beyond, which are breakpoints for
 # ngspice: the cells' inner nodes carry so little charge that the step control otherwise strides
-# over a clock-to-output delay, and a stage of the shift register takes its neighbour's new bit.
-# SDI moves half a period away from any clock edge and needs only its two corners
-PACE_PS = 50
-SETTLE_NS = 5
-CLOCKS = ("sclk", "sload")
+# over the flip-flops' clock transitions, and a stage of the shift register takes its neighbour's
+# bit, on a falling edge too (both latches open for one step). SLOAD copies the shift register
+# while it stands still, and SDI moves half a period away from any clock edge, so those edges keep
+# their two corners
+PACE_PS = 100
+SETTLE_NS = 2
 
 
-def edge_points(start, time, old, new, paced=True):
-    if not paced:
+def paced(pin):
+    return pin == "sclk"
+
+
+def edge_points(start, time, old, new, fine=True):
+    if not fine:
         return [(f"{start}+{time * 1000}p", old), (f"{start}+{(time + EDGE_NS) * 1000}p", new)]
     points = []
     for step in range(0, (EDGE_NS + SETTLE_NS) * 1000 // PACE_PS + 1):
@@ -36,7 +41,7 @@ def pwl_points(writes=WRITES):
             for pin, level in zip(PINS, levels):
                 old = points[pin][-1][1]
                 if level != old:
-                    points[pin] += edge_points(start, time, old, level, pin in CLOCKS)
+                    points[pin] += edge_points(start, time, old, level, paced(pin))
     return points
 
 

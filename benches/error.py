@@ -10,6 +10,7 @@ from yanlin.measure import percent_error, worst_magnitude
 LINES = (3.0, 3.3, 3.6)
 LOADS = (0.0, 1e-3, 50e-3)
 MODES = ((1, "2v5"), (0, "1v2"))
+MID = "1v8"
 
 
 def tester(folder):
@@ -23,17 +24,23 @@ def tester(folder):
 
 
 def outputs(code, temp, folder, load_lines):
-    # the tester's check of both modes, then line and load at the row's temperature, trimmed
-    # and at code 0, then the trimmed load lines at 3.3 V for the datasheet's curve
+    # the tester's check of every level, then line and load at the row's temperature, trimmed
+    # and at code 0 in the two modes and trimmed at 1.8 V, then the trimmed load lines at 3.3 V
+    # for the datasheet's curve
     control = []
-    for mode, tag in MODES:
+    for tag, (mode, mid, _) in fixture.LEVELS.items():
         control += fixture.closed_output(f"verify_{tag}", temp=trim.READ_TEMP, vin=trim.READ_VIN,
-                                         load=trim.READ_LOAD, mode=mode, code=code)
+                                         load=trim.READ_LOAD, mode=mode, mid=mid, code=code)
     points = [(trimmed, mode, vin, load) for trimmed in (True, False) for mode, _ in MODES
               for vin in LINES for load in LOADS]
     for index, (trimmed, mode, vin, load) in enumerate(points):
         control += fixture.closed_output(f"point_{index}", temp=temp, vin=vin, load=load,
                                          mode=mode, code=code if trimmed else 0)
+    mode, mid, target = fixture.LEVELS[MID]
+    middle = [(vin, load) for vin in LINES for load in LOADS]
+    for index, (vin, load) in enumerate(middle):
+        control += fixture.closed_output(f"middle_{index}", temp=temp, vin=vin, load=load,
+                                         mode=mode, mid=mid, code=code)
     control += ["set wr_singlescale", "set wr_vecnames"]
     for mode, tag in MODES if load_lines else ():
         control += fixture.settings(temp=temp, vin=trim.READ_VIN, load=0, mode=mode, code=code,
@@ -41,12 +48,14 @@ def outputs(code, temp, folder, load_lines):
         control += ["dc iload 0 0.05 2.5e-3", f"wrdata loadline_{tag}.txt v(vout)"]
     figures = fixture.simulate("grid", "yanlin static output error", control, folder)
 
-    verified = dict(zip([mode for mode, _ in MODES], fixture.expect(
-        figures, [f"verify_{tag}" for _, tag in MODES], folder)))
+    verified = dict(zip([level for _, _, level in fixture.LEVELS.values()], fixture.expect(
+        figures, [f"verify_{tag}" for tag in fixture.LEVELS], folder)))
     values = fixture.expect(figures, [f"point_{index}" for index in range(len(points))], folder)
     errors = {(trimmed, mode): [] for trimmed in (True, False) for mode, _ in MODES}
     for (trimmed, mode, _, _), vout in zip(points, values):
         errors[trimmed, mode].append(percent_error(vout, fixture.TARGETS[mode]))
+    errors[MID] = [percent_error(vout, target) for vout in fixture.expect(
+        figures, [f"middle_{index}" for index in range(len(middle))], folder)]
     outputs = dict(zip(points, values))
     return verified, errors, outputs
 
@@ -66,12 +75,13 @@ def main():
     load_lines = os.environ["SIGNOFF_CORNER"] == "tt" and not fixture.mismatch()
     verified, errors, points = outputs(code, temp, folder, load_lines)
     passed, deviations = trim.verify(verified)
-    print(f"verify_2v5_pct = {deviations[1] * 100:.4g}")
-    print(f"verify_1v2_pct = {deviations[0] * 100:.4g}")
+    for tag, (_, _, level) in fixture.LEVELS.items():
+        print(f"verify_{tag}_pct = {deviations[level] * 100:.4g}")
     if not passed:
         print("note: the part fails the tester's verification")
     print(f"error_2v5_pct = {worst_magnitude(errors[True, 1]):.6g}")
     print(f"error_1v2_pct = {worst_magnitude(errors[True, 0]):.6g}")
+    print(f"error_1v8_pct = {worst_magnitude(errors[MID]):.6g}")
     print(f"untrimmed_2v5_pct = {worst_magnitude(errors[False, 1]):.6g}")
     print(f"untrimmed_1v2_pct = {worst_magnitude(errors[False, 0]):.6g}")
     for mode, tag in MODES:

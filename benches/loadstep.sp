@@ -2,12 +2,13 @@
 * and 70 us after a change into the mode under test
 .include spice/yl_ldo.spice
 .include benches/board.spice
-.param sel=1 esr=0.05
+.param sel=1 mid=0 esr=0.05
 
 vin vin 0 {vdd}
 vdig vdig 0 {vdig}
 vmode mode 0 pwl(0 {sel*vdig} 200u {sel*vdig} 200.01u {(1-sel)*vdig} 400u {(1-sel)*vdig} 400.01u {sel*vdig})
-xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
+vmid mid 0 {mid*vdig}
+xboard vin vout vdig mode mid 0 0 0 0 0 fb fb vout yl_board
 vload vout load_node 0
 iload load_node 0 pwl(0 0 20u 0 20.1u 50m 80u 50m 80.1u 0 100u 0 100.1u 50m 160u 50m 160.1u 0
 + 470u 0 470.1u 50m 530u 50m 530.1u 0)

@@ -8,36 +8,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yanlin import fixture, model
 
-MODES = ((1, "2v5"), (0, "1v2"))
 CODES = fixture.CODES
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
+    # the 1.8 V level's rows are held at the nominal corners, so mismatch samples leave it out;
+    # the trim's linearity stays a figure of the two modes
+    levels = ["2v5", "1v2"] if fixture.mismatch() else ["2v5", "1v8", "1v2"]
+
     # transistors first, then the blocks of the same run and so of the same mismatch draw
     control = []
-    for mode, tag in MODES:
-        control += fixture.closed_output(f"vout_{tag}", mode=mode)
-    for mode, tag in MODES:
-        control += fixture.balance(f"amp_{tag}", mode, fixture.TARGETS[mode])
+    for tag in levels:
+        mode, mid, _ = fixture.LEVELS[tag]
+        control += fixture.closed_output(f"vout_{tag}", mode=mode, mid=mid)
+    for tag in levels:
+        mode, mid, target = fixture.LEVELS[tag]
+        control += fixture.balance(f"amp_{tag}", mode, target, mid=mid)
         for code in CODES:
             control += fixture.divider_ratio(f"beta_{tag}_{fixture.code_name(code)}", mode, code,
-                                             fixture.TARGETS[mode])
+                                             target, mid=mid)
     figures = fixture.simulate("model", "yanlin static-error model", control, folder)
 
     inl = []
     dnl = []
-    for mode, tag in MODES:
+    for tag in levels:
+        _, _, target = fixture.LEVELS[tag]
         (measured,) = fixture.expect(figures, [f"vout_{tag}"], folder)
         vref, offset, gain = fixture.amplifier(figures, f"amp_{tag}", folder)
         ratios = fixture.expect(figures, [f"beta_{tag}_{fixture.code_name(code)}"
                                           for code in CODES], folder)
         beta = ratios[CODES.index(0)]
-        predicted = model.output(vref, offset, beta, gain, fixture.TARGETS[mode])
+        predicted = model.output(vref, offset, beta, gain, target)
         step, deviation = model.trim_fit(CODES, ratios)
-        inl.append(deviation[np.argmax(np.abs(deviation))])
-        dnl.append(model.worst_step_error(CODES, ratios))
+        if tag != "1v8":
+            inl.append(deviation[np.argmax(np.abs(deviation))])
+            dnl.append(model.worst_step_error(CODES, ratios))
         print(f"agree_{tag}_mv = {(predicted - measured) * 1e3:.6g}")
         print(f"vout_model_{tag}_v = {predicted:.8g}")
         print(f"vout_transistors_{tag}_v = {measured:.8g}")

@@ -6,7 +6,7 @@
 vin vin 0 dc {vdd} ac 1
 vdig vdig 0 {vdig}
 vmode mode 0 {sel*vdig}
-xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
+xboard vin vout vdig mode 0 0 0 0 0 0 fb fb vout yl_board
 iload vout 0 50m
 
 .control

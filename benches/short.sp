@@ -6,7 +6,7 @@
 vin vin 0 {vdd}
 vdig vdig 0 {vdig}
 vmode mode 0 {vdig}
-xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
+xboard vin vout vdig mode 0 0 0 0 0 0 fb fb vout yl_board
 
 * the short: a conductance that rises from zero to 2 S in 10 ns at 20 us, set by a PWL control
 vshort close 0 pwl(0 0 20u 0 20.01u 1)

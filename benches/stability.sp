@@ -1,12 +1,13 @@
 * yanlin loop gain by double injection at the feedback node
 .include spice/yl_ldo.spice
 .include benches/board.spice
-.param sel=1 esr=0.05 iload=0 vz=1 iz=0
+.param sel=1 mid=0 esr=0.05 iload=0 vz=1 iz=0
 
 vin vin 0 {vdd}
 vdig vdig 0 {vdig}
 vmode mode 0 {sel*vdig}
-xboard vin vout vdig mode 0 0 0 0 0 fbd fbc vout yl_board
+vmid mid 0 {mid*vdig}
+xboard vin vout vdig mode mid 0 0 0 0 0 fbd fbc vout yl_board
 iload vout 0 {iload}
 
 * voltage injection from the divider side (fbd) to the OTA side (fbc), current injection into fbc

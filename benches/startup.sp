@@ -52,7 +52,7 @@ vdig vdig 0 pwl(0 0 {1u+tdig+from_ramp_end*tramp} 0 {11u+tdig+from_ramp_end*tram
 * marks the runs that must read the output before VDIG
 vrequest request 0 {from_ramp_end}
 rrequest request 0 1meg
-xboard vin vout vdig vdig 0 0 0 0 0 fb fb vout yl_board
+xboard vin vout vdig vdig 0 0 0 0 0 0 fb fb vout yl_board
 * runs that read the output before VDIG stop 300 us after VDIG, which the 2.5 V level needs;
 * the others stop at least 800 us after both VDIG and the ramp's end, for the final level
 .tran {max(0.2u, tramp/1000)} {0.8m-0.5m*from_ramp_end+tramp+tdig}

@@ -17,7 +17,7 @@ vin vin 0 {vdd}
 vdig vdig 0 {vdig}
 vmode mode_drv 0 {vdig}
 iload vout 0 1m
-xboard vin vout vdig mode_drv sclk_drv sdi_drv sload_drv rst_n_drv sdo yl_board_top
+xboard vin vout vdig mode_drv 0 sclk_drv sdi_drv sload_drv rst_n_drv sdo yl_board_top
 
 .control
 op

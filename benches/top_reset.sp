@@ -21,7 +21,7 @@ vsdi sdi_drv 0 0
 vsload sload_drv 0 0
 vrst_n rst_n_drv 0 pwl(0 0 {t_release} 0 {t_release+10n} {vdig})
 iload vout 0 1m
-xboard vin vout vdig mode_drv sclk_drv sdi_drv sload_drv rst_n_drv sdo yl_board_top
+xboard vin vout vdig mode_drv 0 sclk_drv sdi_drv sload_drv rst_n_drv sdo yl_board_top
 
 .control
 op

@@ -9,7 +9,7 @@ vdig vdig 0 pwl(0 0 10u 0 110u {vdig})
 vmode mode 0 pwl(0 0 1.1m 0 1.10001m {vdig} 3.4m {vdig} 3.40001m 0)
 vload vout load_node 0
 iload load_node 0 pwl(0 0 2.2m 0 2.2001m 50m 2.3m 50m 2.3001m 0 4.5m 0 4.5001m 50m 4.6m 50m 4.6001m 0)
-xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
+xboard vin vout vdig mode 0 0 0 0 0 0 fb fb vout yl_board
 
 .control
 save v(vout) v(mode) i(vload) v(vdig)

@@ -256,6 +256,69 @@ def test_sink_that_never_trips_fails(tmp_path):
         post.sink(tmp_path)
 
 
+def test_sink_at_1v8_prints_figures_of_its_own(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_MID", "1.0")
+    sink_tables(tmp_path, {1: 0.01, 0: 0.015})
+    post.sink(tmp_path)
+    values = figures(capsys)
+    assert values["isink_1v8_ua"] == pytest.approx([2e-3], rel=1e-3)
+    assert values["margin_1v8_mv"] == pytest.approx([9.0], abs=0.02)
+    assert "isink_ua" not in values and "margin_mv" not in values
+
+
+# changes between neighbouring levels
+
+MID_COLUMNS = ["time", "v(vout)", "v(mode)", "v(mid)", "v(vdig)"]
+
+
+def mid_table(path, taus, vdig=1.8, stop=720e-6):
+    # 2.5 to 1.8 V at 20 us, 1.8 to 1.2 V at 220 us, 1.2 to 1.8 V at 420 us, 1.8 to 2.5 V at 570 us
+    t = np.linspace(0, stop, int(stop / 25e-9) + 1)
+    mode = np.where((t >= 20e-6) & (t < 570e-6), 0.0, vdig)
+    mid = np.where((t >= 220e-6) & (t < 420e-6), 0.0, vdig)
+    vout = np.full_like(t, 2.5)
+    for (start, v0, final), tau in zip(((20e-6, 2.5, 1.8), (220e-6, 1.8, 1.2), (420e-6, 1.2, 1.8),
+                                        (570e-6, 1.8, 2.5)), taus):
+        vout = np.where(t >= start, first_order(t, start, v0, final, tau), vout)
+    write_table(path, MID_COLUMNS, [t, vout, mode, mid, np.full_like(t, vdig)])
+
+
+def test_modemid_settling_of_each_change(tmp_path, capsys):
+    taus = (8e-6, 6e-6, 2e-6, 3e-6)
+    mid_table(tmp_path / "modemid.txt", taus)
+    post.modemid(tmp_path)
+    values = figures(capsys)
+    # 2 % band: tau * ln(step / (0.02 * final))
+    expected = {"down_25_18_us": 8 * np.log(0.7 / 0.036), "down_18_12_us": 6 * np.log(0.6 / 0.024),
+                "up_12_18_us": 2 * np.log(0.6 / 0.036), "up_18_25_us": 3 * np.log(0.7 / 0.05)}
+    for name, value in expected.items():
+        assert values[name][0] == pytest.approx(value, rel=3e-3)
+    assert values["down_us"][0] == pytest.approx(expected["down_25_18_us"], rel=3e-3)
+    assert values["up_us"][0] == pytest.approx(expected["up_18_25_us"], rel=3e-3)
+
+
+def test_modemid_takes_the_slower_change_in_either_order(tmp_path, capsys):
+    for taus in ((4e-6, 12e-6, 5e-6, 1e-6), (12e-6, 4e-6, 1e-6, 5e-6)):
+        mid_table(tmp_path / "modemid.txt", taus)
+        post.modemid(tmp_path)
+        values = figures(capsys)
+        assert values["down_us"][0] == pytest.approx(
+            max(values["down_25_18_us"][0], values["down_18_12_us"][0]))
+        assert values["down_us"][0] > 30 and values["up_us"][0] > 7
+
+
+def test_modemid_without_a_change_fails(tmp_path):
+    mid_table(tmp_path / "modemid.txt", (8e-6, 6e-6, 2e-6, 3e-6), stop=500e-6)
+    with pytest.raises(MeasureError):
+        post.modemid(tmp_path)
+
+
+def test_modemid_record_cut_after_the_last_change_fails(tmp_path):
+    mid_table(tmp_path / "modemid.txt", (8e-6, 6e-6, 2e-6, 30e-6), stop=600e-6)
+    with pytest.raises(MeasureError):
+        post.modemid(tmp_path)
+
+
 # ac and dc
 
 def test_psrr_at_10k(tmp_path, capsys):

@@ -60,14 +60,19 @@ def test_constants_from_the_model():
     assert target == pytest.approx(2.5 * 2.499 / 2.490)
 
 
-def test_verify_checks_both_modes():
-    assert trim.verify({1: 2.51, 0: 1.203})[0]
-    assert not trim.verify({1: 2.51, 0: 1.21})[0]
-    assert trim.verify({1: 2.49, 0: 1.2})[0]
-    assert not trim.verify({1: 2.485, 0: 1.2})[0]
-    passed, errors = trim.verify({1: 2.4, 0: 1.2})
-    assert not passed and errors[1] == pytest.approx(-0.04) and errors[0] == 0
+def test_verify_checks_every_level():
+    assert trim.verify({2.5: 2.51, 1.8: 1.806, 1.2: 1.203})[0]
+    assert not trim.verify({2.5: 2.51, 1.8: 1.8, 1.2: 1.21})[0]
+    assert not trim.verify({2.5: 2.5, 1.8: 1.79, 1.2: 1.2})[0]
+    assert trim.verify({2.5: 2.49, 1.8: 1.8, 1.2: 1.2})[0]
+    assert not trim.verify({2.5: 2.485, 1.8: 1.8, 1.2: 1.2})[0]
+    passed, errors = trim.verify({2.5: 2.4, 1.8: 1.8, 1.2: 1.2})
+    assert not passed and errors[2.5] == pytest.approx(-0.04) and errors[1.2] == 0
 
+
+def test_verify_needs_every_level():
+    with pytest.raises(ValueError):
+        trim.verify({2.5: 2.5, 1.2: 1.2})
 
 def test_frame_sends_drift2_first_and_trim0_last():
     assert trim.frame_bits(-5) == [0, 0, 0, 1, 1, 0, 1, 1]

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {string of 500 kOhm at code 00000; every tap below the trim leg, so one code scales both modes} 0 -760 0 0 0.25 0.25 {}
+T {string of 500 kOhm at code 00000; every tap below the trim leg, so one code scales all three levels} 0 -760 0 0 0.25 0.25 {}
 T {trim leg: 1, 2, 4, 8 LSB in series when their bit is 1, 16 LSB when bit 4 is 0; LSB = 1 kOhm = 0.2 %} 0 -720 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -800 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -300 -770 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -740 0 0 {name=p3 lab=VOUT}
 C {devices/ipin.sym} -300 -710 0 0 {name=p4 lab=MODE}
-C {devices/ipin.sym} -300 -680 0 0 {name=p5 lab=MODEB}
+C {devices/ipin.sym} -300 -680 0 0 {name=p5 lab=MID}
+C {devices/ipin.sym} -300 -665 0 0 {name=p18 lab=MIDB}
 C {devices/ipin.sym} -300 -650 0 0 {name=p6 lab=T0}
 C {devices/ipin.sym} -300 -620 0 0 {name=p7 lab=T0B}
 C {devices/ipin.sym} -300 -590 0 0 {name=p8 lab=T1}
@@ -33,11 +34,21 @@ C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=R2 W=1.41 L=6.474 model=res_hig
 C {devices/lab_pin.sym} 0 420 0 0 {name=lr2a lab=fb25}
 C {devices/lab_pin.sym} 0 480 0 0 {name=lr2b lab=det25}
 C {devices/lab_pin.sym} -20 450 0 0 {name=lr2c lab=VSS}
-T {126.31 kOhm} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R3 W=1.41 L=546.376 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 270 0 0 {name=lr3a lab=det12}
+T {44.14 kOhm: 1.8 V detector tap, 1.5 % below the 1.8 V tap} 40 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R3 W=1.41 L=190.43 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 270 0 0 {name=lr3a lab=det18}
 C {devices/lab_pin.sym} 0 330 0 0 {name=lr3b lab=fb25}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lr3c lab=VSS}
+T {2.46 kOhm: 1.8 V tap at 2.5/1.8 of the 2.5 V tap, a third of the string} -560 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -600 300 0 0 {name=R11 W=1.41 L=9.47 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 270 0 0 {name=lr11a lab=fb18}
+C {devices/lab_pin.sym} -600 330 0 0 {name=lr11b lab=det18}
+C {devices/lab_pin.sym} -620 300 0 0 {name=lr11c lab=VSS}
+T {79.52 kOhm: up to the 1.2 V detector tap} -560 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -600 150 0 0 {name=R12 W=1.41 L=344.07 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 120 0 0 {name=lr12a lab=det12}
+C {devices/lab_pin.sym} -600 180 0 0 {name=lr12b lab=fb18}
+C {devices/lab_pin.sym} -620 150 0 0 {name=lr12c lab=VSS}
 T {3.69 kOhm: detector 1.5 % below feedback} 40 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R4 W=1.41 L=14.804 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 120 0 0 {name=lr4a lab=fb12}
@@ -131,7 +142,7 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=ls2 lab=fb25}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=ls3 lab=VSS}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=ls4 lab=FB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 200 0 0 {name=MS2 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=ls5 lab=MODEB}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=ls5 lab=s12}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=ls6 lab=fb12}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=ls7 lab=VSS}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=ls8 lab=FB}
@@ -141,10 +152,68 @@ C {devices/lab_pin.sym} 1220 320 0 1 {name=ls10 lab=det25}
 C {devices/lab_pin.sym} 1220 350 0 1 {name=ls11 lab=VSS}
 C {devices/lab_pin.sym} 1220 380 0 1 {name=ls12 lab=DET}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 350 0 0 {name=MS4 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 350 0 0 {name=ls13 lab=MODEB}
+C {devices/lab_pin.sym} 1380 350 0 0 {name=ls13 lab=s12}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=ls14 lab=det12}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=ls15 lab=VSS}
 C {devices/lab_pin.sym} 1420 380 0 1 {name=ls16 lab=DET}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 500 0 0 {name=MS5 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=ls17 lab=s18}
+C {devices/lab_pin.sym} 1220 470 0 1 {name=ls18 lab=fb18}
+C {devices/lab_pin.sym} 1220 500 0 1 {name=ls19 lab=VSS}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=ls20 lab=FB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 500 0 0 {name=MS6 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 500 0 0 {name=ls21 lab=s18}
+C {devices/lab_pin.sym} 1420 470 0 1 {name=ls22 lab=det18}
+C {devices/lab_pin.sym} 1420 500 0 1 {name=ls23 lab=VSS}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=ls24 lab=DET}
+T {one of three: MODE selects 2.5 V; with MODE low, MID selects 1.8 V over 1.2 V} 1200 620 0 0 0.2 0.2 {}
+T {NOR gates on VIN, minimum size: they drive two selector gates each} 1200 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=MD1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=ld1a lab=MODE}
+C {devices/lab_pin.sym} 1220 720 0 1 {name=ld1b lab=VIN}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=ld1c lab=VIN}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=ld1d lab=d18}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 850 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 850 0 0 {name=ld2a lab=MIDB}
+C {devices/lab_pin.sym} 1220 820 0 1 {name=ld2b lab=d18}
+C {devices/lab_pin.sym} 1220 850 0 1 {name=ld2c lab=VIN}
+C {devices/lab_pin.sym} 1220 880 0 1 {name=ld2d lab=s18}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 950 0 0 {name=MD3 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 950 0 0 {name=ld3a lab=MODE}
+C {devices/lab_pin.sym} 1220 920 0 1 {name=ld3b lab=s18}
+C {devices/lab_pin.sym} 1220 950 0 1 {name=ld3c lab=VSS}
+C {devices/lab_pin.sym} 1220 980 0 1 {name=ld3d lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 950 0 0 {name=MD4 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 950 0 0 {name=ld4a lab=MIDB}
+C {devices/lab_pin.sym} 1320 920 0 1 {name=ld4b lab=s18}
+C {devices/lab_pin.sym} 1320 950 0 1 {name=ld4c lab=VSS}
+C {devices/lab_pin.sym} 1320 980 0 1 {name=ld4d lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 750 0 0 {name=MD5 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 750 0 0 {name=ld5a lab=MODE}
+C {devices/lab_pin.sym} 1520 720 0 1 {name=ld5b lab=VIN}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=ld5c lab=VIN}
+C {devices/lab_pin.sym} 1520 780 0 1 {name=ld5d lab=d12}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 850 0 0 {name=MD6 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 850 0 0 {name=ld6a lab=MID}
+C {devices/lab_pin.sym} 1520 820 0 1 {name=ld6b lab=d12}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=ld6c lab=VIN}
+C {devices/lab_pin.sym} 1520 880 0 1 {name=ld6d lab=s12}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 950 0 0 {name=MD7 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 950 0 0 {name=ld7a lab=MODE}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=ld7b lab=s12}
+C {devices/lab_pin.sym} 1520 950 0 1 {name=ld7c lab=VSS}
+C {devices/lab_pin.sym} 1520 980 0 1 {name=ld7d lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 950 0 0 {name=MD8 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 950 0 0 {name=ld8a lab=MID}
+C {devices/lab_pin.sym} 1620 920 0 1 {name=ld8b lab=s12}
+C {devices/lab_pin.sym} 1620 950 0 1 {name=ld8c lab=VSS}
+C {devices/lab_pin.sym} 1620 980 0 1 {name=ld8d lab=VSS}
+C {devices/capa.sym} 1840 400 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1840 370 0 0 {name=lc7 lab=s18}
+C {devices/lab_pin.sym} 1840 430 0 0 {name=lc8 lab=VSS}
+C {devices/capa.sym} 1940 400 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1940 370 0 0 {name=lc9 lab=s12}
+C {devices/lab_pin.sym} 1940 430 0 0 {name=lc10 lab=VSS}
 T {feed-forward: cancels the pole of the tap against the input pair} 1640 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 170 0 0 {name=lc1 lab=VOUT}

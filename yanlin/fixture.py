@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TARGETS = {1: 2.5, 0: 1.2}
 
+# MODE and MID of each level, and its target
+LEVELS = {"2v5": (1, 0, 2.5), "1v8": (0, 1, 1.8), "1v2": (0, 0, 1.2)}
+
 # the loop can be closed, or opened with the OTA's feedback input driven by vx and the output
 # held by vforce; the fixture's resistors of 1 mOhm and 1 TOhm join or part the nodes without
 # changing the circuit text, so every deck of a run expands the same instances in the same
@@ -25,18 +28,19 @@ CIRCUIT = """\
 .include {netlist}
 .include {root}/spice/yl_ldo.spice
 .include {root}/benches/board.spice
-.param vin_set=3.3 load_set=0 mode_set=1 b4=0 b3=0 b2=0 b1=0 b0=0 esr=0.05
+.param vin_set=3.3 load_set=0 mode_set=1 mid_set=0 b4=0 b3=0 b2=0 b1=0 b0=0 esr=0.05
 .param loop=1 vx_set=0.6 vforce_set=2.5
 vin vin 0 {{vin_set}}
 vdig vdig 0 {{vdig}}
 vmode mode 0 {{mode_set*vdig}}
+vmid mid 0 {{mid_set*vdig}}
 vtrim4 trim4 0 {{b4*vdig}}
 vtrim3 trim3 0 {{b3*vdig}}
 vtrim2 trim2 0 {{b2*vdig}}
 vtrim1 trim1 0 {{b1*vdig}}
 vtrim0 trim0 0 {{b0*vdig}}
 iload vout 0 {{load_set}}
-xboard vin vout vdig mode trim4 trim3 trim2 trim1 trim0 fbd fbc vout yl_board
+xboard vin vout vdig mode mid trim4 trim3 trim2 trim1 trim0 fbd fbc vout yl_board
 rloop fbd fbc {{1e-3 + (1 - loop)*1e12}}
 vx fbx 0 {{vx_set}}
 rx fbx fbc {{1e-3 + loop*1e12}}
@@ -48,10 +52,14 @@ FIGURE = re.compile(r"^(fig_\w+) = (\S+)$")
 
 
 def settings(temp=None, vin=None, load=None, mode=None, code=None, loop=None, vx=None,
-             vforce=None):
+             vforce=None, mid=None):
+    # MID is low unless asked for, whenever MODE is set, because alterparam outlives reset
+    if mode is not None and mid is None:
+        mid = 0
     lines = []
     for name, value in (("vin_set", vin), ("load_set", load), ("mode_set", mode),
-                        ("loop", loop), ("vx_set", vx), ("vforce_set", vforce)):
+                        ("mid_set", mid), ("loop", loop), ("vx_set", vx),
+                        ("vforce_set", vforce)):
         if value is not None:
             lines.append(f"alterparam {name}={value}")
     if code is not None:
@@ -82,9 +90,9 @@ def closed_output(name, **conditions):
     ]
 
 
-def divider_ratio(name, mode, code, held, temp=None):
+def divider_ratio(name, mode, code, held, temp=None, mid=0):
     # feedback tap over output with the output held, loop open
-    return settings(temp=temp, mode=mode, code=code, loop=0, vforce=held) + ["op"] + [
+    return settings(temp=temp, mode=mode, mid=mid, code=code, loop=0, vforce=held) + ["op"] + [
         f"let fig_{name} = v(fbd)/v(vout)",
         f"print fig_{name}",
     ]
@@ -142,19 +150,19 @@ def expect(figures, names, log):
     return [figures[name] for name in names]
 
 
-def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0):
+def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0, mid=0):
     # the error amplifier's balance with the output held: its feedback input is swept for zero
-    # net current into the output, within 20 mV of VREF in 2 mV and then in 0.3 mV steps,
-    # because the pass runs below threshold at no load and the current is far from linear over
-    # a millivolt; a last sweep of three inputs at three held outputs gives the crossing, G_m
-    # and G_out
-    return settings(temp=temp, vin=vin, load=load, mode=mode, code=code, loop=0,
-                    vforce=held) + [
-        "dc vx 0.58 0.62 2e-3",
-        "let net = i(vforce)",
-        "meas dc coarse when net=0",
-        "let low = coarse - 3e-3",
-        "let high = coarse + 3e-3",
+    # net current into the output. The closed loop's input at the same conditions lies within a
+    # millivolt of it (the output's distance from the held level over the loop gain), so the
+    # sweep spans 1.5 mV each side of it in 0.3 mV steps and then 60 uV steps, because the pass
+    # runs below threshold at no load and the current is far from linear over a millivolt; a last
+    # sweep of three inputs at three held outputs gives the crossing, G_m and G_out. Each point
+    # costs a whole operating point, so the first guess replaces a 20 mV search
+    return settings(temp=temp, vin=vin, load=load, mode=mode, mid=mid, code=code, loop=1) + [
+        "op",
+        "let low = v(fbc) - 1.5e-3",
+        "let high = v(fbc) + 1.5e-3",
+    ] + settings(temp=temp, loop=0, vforce=held) + [
         "dc vx $&low $&high 3e-4",
         "let net = i(vforce)",
         "meas dc medium when net=0",

@@ -26,6 +26,11 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def level_tag():
+    # runs in 1.8 V mode print figures of their own, so no locked figure takes them in
+    return "_1v8" if float(os.environ.get("SIGNOFF_MID", "0")) > 0.5 else ""
+
+
 def edges(t, signal, level):
     # times where signal crosses level, with the direction of each crossing
     above = signal > level
@@ -61,7 +66,7 @@ def release_delay(t, tap, vref, disch, vin, down, up):
 
 def stability(folder):
     table = read_table(folder / "loop.txt", ["loop"])
-    show("pm_deg", phase_margin(table["frequency"], table["loop"]))
+    show(f"pm{level_tag()}_deg", phase_margin(table["frequency"], table["loop"]))
 
 
 def psrr(folder):
@@ -109,6 +114,31 @@ def modechange(folder):
     show("peak_vin_up_ma", 1e3 * overshoot(t, drawn, up, t[-1], 0.0))
 
 
+def modemid(folder):
+    # 2.5 to 1.8 V (MODE falls), 1.8 to 1.2 V (MID falls), 1.2 to 1.8 V (MID rises) and
+    # 1.8 to 2.5 V (MODE rises), each settled within 2 % of the level held before the next
+    table = read_table(folder / "modemid.txt", ["v(vout)", "v(mode)", "v(mid)", "v(vdig)"])
+    t, vout = table["time"], table["v(vout)"]
+    vdig = float(np.median(table["v(vdig)"]))
+    mode = edges(t, table["v(mode)"], vdig / 2)
+    mid = edges(t, table["v(mid)"], vdig / 2)
+    if [rising for _, rising in mode] != [False, True] or [rising for _, rising in mid] != [False, True]:
+        raise MeasureError(f"expected MODE and MID each to fall and rise once, got {mode}, {mid}")
+    changes = [(mode[0][0], "down_25_18"), (mid[0][0], "down_18_12"), (mid[1][0], "up_12_18"),
+               (mode[1][0], "up_18_25")]
+    if [name for _, name in sorted(changes)] != [name for _, name in changes]:
+        raise MeasureError(f"the four changes are out of order: {sorted(changes)}")
+    ends = [time for time, _ in changes[1:]] + [t[-1]]
+    times = {}
+    for (start, name), end in zip(changes, ends):
+        final = mean_between(t, vout, end - 40e-6, end - 10e-6)
+        inside = t < end
+        times[name] = settle_time(t[inside], vout[inside], start, final, 0.02 * final, 10e-6)
+        show(f"{name}_us", 1e6 * times[name])
+    show("down_us", 1e6 * max(times["down_25_18"], times["down_18_12"]))
+    show("up_us", 1e6 * max(times["up_12_18"], times["up_18_25"]))
+
+
 def loadstep(folder):
     table = read_table(folder / "load.txt", ["v(vout)", "i(vload)"])
     t, vout, load = table["time"], table["v(vout)"], table["i(vload)"]
@@ -134,10 +164,11 @@ def loadstep(folder):
         settles.append(settle_time(t[inside], vout[inside], step, final, 0.01 * final, 20e-6))
         previous = release
 
-    show("undershoot_mv", 1e3 * worst(undershoots, "max"))
-    show("dip_mv", 1e3 * worst(dips, "max"))
-    show("droop_mv", 1e3 * worst(droops, "max"))
-    show("settle_us", 1e6 * worst(settles, "max"))
+    tag = level_tag()
+    show(f"undershoot{tag}_mv", 1e3 * worst(undershoots, "max"))
+    show(f"dip{tag}_mv", 1e3 * worst(dips, "max"))
+    show(f"droop{tag}_mv", 1e3 * worst(droops, "max"))
+    show(f"settle{tag}_us", 1e6 * worst(settles, "max"))
 
 
 def whole(folder):
@@ -200,22 +231,26 @@ def startup(folder):
 def sink(folder):
     # idle sink current over the first 20 us, then the trip of the forced rise; the margin
     # is the trip above regulation, referred to the comparator input (0.6 V)
+    # a 1.8 V run holds that level alone, and its deck writes it as sink_0.txt
+    tag = level_tag()
+    names = {0: "1v8"} if tag else MODE_NAMES
     margins = []
-    for mode in (1, 0):
+    for mode in (0,) if tag else (1, 0):
         table = read_table(folder / f"sink_{mode}.txt", ["v(vout)", "i(vsink_meter)"])
         t, vout, current = table["time"], table["v(vout)"], -table["i(vsink_meter)"]
-        show("isink_ua", 1e6 * mean_between(t, current, 0, 20e-6))
+        show(f"isink{tag}_ua", 1e6 * mean_between(t, current, 0, 20e-6))
         regulated = mean_between(t, vout, 0, 20e-6)
         trips = [time for time, rising in edges(t, current, 10e-6) if rising and time > 20e-6]
         if not trips:
             raise MeasureError(f"sink never tripped in mode {mode}")
         tripped = float(np.interp(trips[0], t, vout))
         margins.append(600 * (tripped - regulated) / regulated)
-        show(f"margin_{MODE_NAMES[mode]}_mv", margins[-1])
+        show(f"margin_{names[mode]}_mv", margins[-1])
 
     # the lesser margin is printed once more, because a statistic over samples takes one value
     # a run
-    show("margin_mv", worst(margins, "min"))
+    if not tag:
+        show("margin_mv", worst(margins, "min"))
 
 
 def short(folder):
@@ -256,6 +291,7 @@ BENCHES = {
     "dropout": dropout_sweep,
     "line": line,
     "modechange": modechange,
+    "modemid": modemid,
     "loadstep": loadstep,
     "whole": whole,
     "startup": startup,

@@ -20,9 +20,9 @@ READ_TEMP = 27.0
 READ_VIN = 3.3
 LINE_LOADS = (0.0, READ_LOAD, 50e-3)
 
-# both modes after the write, 27 C, 3.3 V, 1 mA
+# every level after the write, 27 C, 3.3 V, 1 mA
 VERIFY_LIMIT = 0.005
-
+LEVELS = (2.5, 1.8, 1.2)
 
 def constants(codes, ratios, outputs):
     """Trim step and read target from the model at the read conditions.
@@ -44,10 +44,11 @@ def pick_code(measured, target, step):
 
 
 def verify(outputs):
-    """Pass or fail of the written part, from its output in each mode (1 for 2.5 V, 0 for 1.2 V)."""
-    errors = {mode: outputs[mode] / target - 1 for mode, target in ((1, 2.5), (0, 1.2))}
+    """Pass or fail of the written part, from its output at each level (keyed by the level in V)."""
+    if sorted(outputs) != sorted(LEVELS):
+        raise ValueError(f"verify needs the output at each of {LEVELS} V, got {sorted(outputs)}")
+    errors = {level: outputs[level] / level - 1 for level in LEVELS}
     return all(abs(error) <= VERIFY_LIMIT for error in errors.values()), errors
-
 
 def code_bits(code):
     # two's complement, TRIM[4] first

@@ -6,7 +6,7 @@
 vin vin 0 {vdd}
 vdig vdig 0 {vdig}
 vmode mode 0 pwl(0 {vdig} 20u {vdig} 20.01u 0 320u 0 320.01u {vdig})
-xboard vin vout vdig mode 0 0 0 0 0 fb fb vout yl_board
+xboard vin vout vdig mode 0 0 0 0 0 0 fb fb vout yl_board
 
 .control
 op

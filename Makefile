@@ -2,7 +2,7 @@ CELLS := yl_bias yl_core yl_pass yl_divider yl_sink yl_level_shifter
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout flow test signoff crossings sink-mc100 merge-check clean
+.PHONY: levels all netlists layout flow test signoff crossings sink-mc100 merge-check clean
 
 all: netlists
 
@@ -139,6 +139,28 @@ merge-check: netlists layout
 	  done; \
 	done; \
 	cat $(MERGE_DOC); exit $$status
+
+# rows of the 1.8 V level outside CI, at the corners of their rows; signoff
+# sim exits 1 when a row is missed, so the verdicts are kept and the status is returned after
+# the last bench
+LEVELS_CONFIG := levels/yanlin_levels.toml
+LEVELS_RUNS := modemid agreement error_middle "stability --at mid=1 --at sel=0" \
+	"loadstep --at mid=1 --at sel=0" "sink --at mid=1 --samples 0"
+LEVELS_OUT ?= build/levels
+LEVELS_DOC ?= doc/levels.txt
+
+levels: netlists layout
+	signoff validate $(LEVELS_CONFIG)
+	@rm -rf $(LEVELS_OUT) && mkdir -p $(LEVELS_OUT)
+	@echo "# written by make levels: the rows of $(LEVELS_CONFIG), yl_core extracted and the other blocks from their schematics" > $(LEVELS_DOC)
+	@status=0; \
+	for run in $(LEVELS_RUNS); do \
+	  bench=$${run%% *}; log=$(LEVELS_OUT)/$$bench.log; \
+	  signoff sim $(LEVELS_CONFIG) $$run -j $(JOBS) --out $(LEVELS_OUT)/$$bench > $$log 2>&1 || status=1; \
+	  grep '^row [a-z_0-9]*\(1v8\|mid\|temps\)' $$log >> $(LEVELS_DOC) \
+	    || { echo "row $$bench: no verdict, see $$log" >> $(LEVELS_DOC); status=1; }; \
+	done; \
+	cat $(LEVELS_DOC); exit $$status
 
 clean:
 	rm -rf build

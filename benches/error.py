@@ -23,10 +23,10 @@ def tester(folder):
     return measured, step, target
 
 
-def outputs(code, temp, folder, load_lines):
+def outputs(code, temp, folder, load_lines, with_middle):
     # the tester's check of every level, then line and load at the row's temperature, trimmed
-    # and at code 0 in the two modes and trimmed at 1.8 V, then the trimmed load lines at 3.3 V
-    # for the datasheet's curve
+    # and at code 0 in the two modes and, when asked, trimmed at 1.8 V, then the trimmed load
+    # lines at 3.3 V for the datasheet's curve
     control = []
     for tag, (mode, mid, _) in fixture.LEVELS.items():
         control += fixture.closed_output(f"verify_{tag}", temp=trim.READ_TEMP, vin=trim.READ_VIN,
@@ -37,7 +37,7 @@ def outputs(code, temp, folder, load_lines):
         control += fixture.closed_output(f"point_{index}", temp=temp, vin=vin, load=load,
                                          mode=mode, code=code if trimmed else 0)
     mode, mid, target = fixture.LEVELS[MID]
-    middle = [(vin, load) for vin in LINES for load in LOADS]
+    middle = [(vin, load) for vin in LINES for load in LOADS] if with_middle else []
     for index, (vin, load) in enumerate(middle):
         control += fixture.closed_output(f"middle_{index}", temp=temp, vin=vin, load=load,
                                          mode=mode, mid=mid, code=code)
@@ -60,7 +60,8 @@ def outputs(code, temp, folder, load_lines):
     return verified, errors, outputs
 
 
-def main():
+def main(middle=False):
+    # the 1.8 V level's grid runs when asked for (python3 benches/error.py middle)
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
 
@@ -73,7 +74,7 @@ def main():
 
     # the load lines feed only the datasheet's curve at tt, and they are a quarter of the run
     load_lines = os.environ["SIGNOFF_CORNER"] == "tt" and not fixture.mismatch()
-    verified, errors, points = outputs(code, temp, folder, load_lines)
+    verified, errors, points = outputs(code, temp, folder, load_lines, middle)
     passed, deviations = trim.verify(verified)
     for tag, (_, _, level) in fixture.LEVELS.items():
         print(f"verify_{tag}_pct = {deviations[level] * 100:.4g}")
@@ -81,7 +82,8 @@ def main():
         print("note: the part fails the tester's verification")
     print(f"error_2v5_pct = {worst_magnitude(errors[True, 1]):.6g}")
     print(f"error_1v2_pct = {worst_magnitude(errors[True, 0]):.6g}")
-    print(f"error_1v8_pct = {worst_magnitude(errors[MID]):.6g}")
+    if middle:
+        print(f"error_1v8_pct = {worst_magnitude(errors[MID]):.6g}")
     print(f"untrimmed_2v5_pct = {worst_magnitude(errors[False, 1]):.6g}")
     print(f"untrimmed_1v2_pct = {worst_magnitude(errors[False, 0]):.6g}")
     for mode, tag in MODES:
@@ -92,4 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    fixture.command(main)
+    fixture.command(lambda: main(middle=sys.argv[1:] == ["middle"]))

@@ -10,13 +10,18 @@ from yanlin import fixture, model
 
 CODES = fixture.CODES
 
+# the two modes' trim is fitted over every code; the 1.8 V level's step over the tester's codes,
+# since its taps share the trim leg with the other two
+CODES_OF = {"2v5": CODES, "1v8": fixture.TESTER_CODES, "1v2": CODES}
 
-def main():
+
+def main(agreement_only=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # the 1.8 V level's rows are held at the nominal corners, so mismatch samples leave it out;
     # the trim's linearity stays a figure of the two modes
     levels = ["2v5", "1v2"] if fixture.mismatch() else ["2v5", "1v8", "1v2"]
+    codes_of = {tag: [0] for tag in levels} if agreement_only else CODES_OF
 
     # transistors first, then the blocks of the same run and so of the same mismatch draw
     control = []
@@ -26,7 +31,7 @@ def main():
     for tag in levels:
         mode, mid, target = fixture.LEVELS[tag]
         control += fixture.balance(f"amp_{tag}", mode, target, mid=mid)
-        for code in CODES:
+        for code in codes_of[tag]:
             control += fixture.divider_ratio(f"beta_{tag}_{fixture.code_name(code)}", mode, code,
                                              target, mid=mid)
     figures = fixture.simulate("model", "yanlin static-error model", control, folder)
@@ -37,25 +42,29 @@ def main():
         _, _, target = fixture.LEVELS[tag]
         (measured,) = fixture.expect(figures, [f"vout_{tag}"], folder)
         vref, offset, gain = fixture.amplifier(figures, f"amp_{tag}", folder)
+        codes = codes_of[tag]
         ratios = fixture.expect(figures, [f"beta_{tag}_{fixture.code_name(code)}"
-                                          for code in CODES], folder)
-        beta = ratios[CODES.index(0)]
+                                          for code in codes], folder)
+        beta = ratios[codes.index(0)]
         predicted = model.output(vref, offset, beta, gain, target)
-        step, deviation = model.trim_fit(CODES, ratios)
-        if tag != "1v8":
-            inl.append(deviation[np.argmax(np.abs(deviation))])
-            dnl.append(model.worst_step_error(CODES, ratios))
         print(f"agree_{tag}_mv = {(predicted - measured) * 1e3:.6g}")
         print(f"vout_model_{tag}_v = {predicted:.8g}")
         print(f"vout_transistors_{tag}_v = {measured:.8g}")
         print(f"offset_{tag}_mv = {offset * 1e3:.6g}")
         print(f"gain_{tag}_db = {20 * np.log10(gain):.5g}")
         print(f"beta_{tag} = {beta:.8g}")
+        if agreement_only:
+            continue
+        step, deviation = model.trim_fit(codes, ratios)
         print(f"step_{tag}_pct = {step * 100:.6g}")
-    print(f"trim_inl_lsb = {max(inl, key=abs):.4g}")
-    print(f"trim_dnl_lsb = {max(dnl, key=abs):.4g}")
+        if tag != "1v8":
+            inl.append(deviation[np.argmax(np.abs(deviation))])
+            dnl.append(model.worst_step_error(codes, ratios))
+    if inl:
+        print(f"trim_inl_lsb = {max(inl, key=abs):.4g}")
+        print(f"trim_dnl_lsb = {max(dnl, key=abs):.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    fixture.command(main)
+    fixture.command(lambda: main(agreement_only=sys.argv[1:] == ["agreement"]))

@@ -11,9 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build/signoff/yanlin/spec/values.csv"
+# the rows that run outside CI, from the runs of make levels
+LEVELS_VALUES = ROOT / "build/levels"
 OUTPUT = ROOT / "doc/characteristics.rst"
 
 TRANSISTORS = "transistors, yl_core extracted"
+LEVELS = "transistors, yl_core extracted, make levels"
 
 # datasheet order: row, parameter, conditions, source
 ELECTRICAL = [
@@ -21,6 +24,8 @@ ELECTRICAL = [
     ("error_1v2", "Output error, 1.2 V mode, trimmed", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", TRANSISTORS),
     ("error_2v5_mc", "Output error, 2.5 V mode, trimmed, mismatch", "tt, 10 samples, -40 and 125 C", TRANSISTORS),
     ("error_1v2_mc", "Output error, 1.2 V mode, trimmed, mismatch", "tt, 10 samples, -40 and 125 C", TRANSISTORS),
+    ("error_1v8", "Output error, 1.8 V, trimmed", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", LEVELS),
+    ("error_1v8_mc", "Output error, 1.8 V, trimmed, mismatch", "tt, 10 samples, -40 and 125 C", LEVELS),
     ("untrimmed_2v5", "Output error, 2.5 V mode, code 0", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", TRANSISTORS),
     ("untrimmed_1v2", "Output error, 1.2 V mode, code 0", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", TRANSISTORS),
     ("function", "Settled error in the whole run, code 0", "start-up, mode changes, load steps", TRANSISTORS),
@@ -33,15 +38,21 @@ ELECTRICAL = [
     ("load_regulation_1v2", "Load regulation, 1.2 V mode", "0 to 50 mA, 3.3 V, trimmed, -40 to 125 C", TRANSISTORS),
     ("mode_down", "2.5 V to 1.2 V change, to 2 %", "no load", TRANSISTORS),
     ("mode_up", "1.2 V to 2.5 V change, to 2 %", "no load", TRANSISTORS),
+    ("mode_down_mid", "2.5 V to 1.8 V and 1.8 V to 1.2 V changes, to 2 %", "no load, the slower", LEVELS),
+    ("mode_up_mid", "1.2 V to 1.8 V and 1.8 V to 2.5 V changes, to 2 %", "no load, the slower", LEVELS),
     ("release", "Sink released after the 2.5 V to 1.2 V change", "no load", TRANSISTORS),
     ("peak_vin_down", "Peak VIN current, 2.5 V to 1.2 V change", "no load", TRANSISTORS),
     ("peak_vin_up", "Peak VIN current, 1.2 V to 2.5 V change", "no load", TRANSISTORS),
     ("peak_vin_up_mc", "Peak VIN current, 1.2 V to 2.5 V, mean -/+ 3 sigma", "ff_hot, -40 C, 30 samples", TRANSISTORS),
     ("sink_off", "Sink current in regulation", "both modes, no load", TRANSISTORS),
     ("sink_off_mc", "Sink current in regulation, mismatch", "30 samples at each corner", TRANSISTORS),
+    ("sink_off_1v8", "Sink current in regulation, 1.8 V", "no load", LEVELS),
     ("undershoot", "Undershoot, 0 to 50 mA step", "100 ns edges, both modes, 10 and 100 mOhm", TRANSISTORS),
     ("load_settle", "Settling to 1 % after the step", "as above", TRANSISTORS),
+    ("undershoot_1v8", "Undershoot, 0 to 50 mA step, 1.8 V", "100 ns edges, 10 and 100 mOhm", LEVELS),
+    ("load_settle_1v8", "Settling to 1 % after the step, 1.8 V", "as above", LEVELS),
     ("phase_margin", "Phase margin", "0, 1, 50 mA, both modes, 10 and 100 mOhm, -40 to 125 C", TRANSISTORS),
+    ("phase_margin_1v8", "Phase margin, 1.8 V", "0, 1, 50 mA, 10 and 100 mOhm, -40 to 125 C", LEVELS),
     ("dropout", "Dropout at 50 mA", "2.5 V mode, output 2 % low", TRANSISTORS),
     ("dropout_mc", "Dropout at 50 mA, mean -/+ 3 sigma", "ss_cold, 125 C, 30 samples", TRANSISTORS),
     ("short_circuit", "Current limit, VIN current into a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
@@ -49,15 +60,21 @@ ELECTRICAL = [
     ("short_onset_peak", "Peak VIN current at the onset of a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
     ("short_dissipation", "Power in the pass into a short", "0.5 Ohm from 2.5 V, -40 to 125 C", TRANSISTORS),
     ("iq", "Quiescent current", "tt, no load, both modes", TRANSISTORS),
+    ("iq_1v8", "Quiescent current, 1.8 V", "tt, no load", TRANSISTORS),
     ("iq_corners", "Quiescent current over the corners", "no load, both modes", TRANSISTORS),
     ("iq_mc", "Quiescent current, mean -/+ 3 sigma", "tt, 30 samples, both modes", TRANSISTORS),
     ("psrr", "Supply rejection at 10 kHz", "50 mA, both modes", TRANSISTORS),
     ("trim_step", "Trim step, 2.5 V mode", "fit over 32 codes", "divider, transistors"),
     ("trim_step_1v2", "Trim step, 1.2 V mode", "fit over 32 codes", "divider, transistors"),
+    ("trim_step_1v8", "Trim step, 1.8 V", "fit over codes -16, 0 and +15", "divider, transistors"),
     ("trim_dnl", "Trim step error", "both modes", "divider, transistors"),
     ("trim_inl", "Trim linearity", "both modes", "divider, transistors"),
     ("model_2v5", "Model minus transistors, 2.5 V mode", "code 0, no load", "model and transistors"),
     ("model_1v2", "Model minus transistors, 1.2 V mode", "code 0, no load", "model and transistors"),
+    ("model_1v8", "Model minus transistors, 1.8 V", "code 0, no load", "model and transistors"),
+    ("model_2v5_temps", "Model minus transistors, 2.5 V mode", "tt, -40 and 125 C", "model and transistors, make levels"),
+    ("model_1v8_temps", "Model minus transistors, 1.8 V", "tt, -40 and 125 C", "model and transistors, make levels"),
+    ("model_1v2_temps", "Model minus transistors, 1.2 V mode", "tt, -40 and 125 C", "model and transistors, make levels"),
     ("model_2v5_mc", "Model minus transistors, 2.5 V mode, mismatch", "tt, 10 samples", "model and transistors"),
     ("model_1v2_mc", "Model minus transistors, 1.2 V mode, mismatch", "tt, 10 samples", "model and transistors"),
     ("yield", "Trimmed yield", "2,000 model samples at tt", "model"),
@@ -171,15 +188,21 @@ def main(argv):
     if not values_path.is_file():
         print(f"error: {values_path} is missing; run signoff first", file=sys.stderr)
         return 1
-    rows = rows_of(ROOT / "signoff/yanlin.limits.toml", ROOT / "signoff/yanlin.toml")
+    rows = rows_of(ROOT / "signoff/yanlin.limits.toml", ROOT / "signoff/yanlin.toml",
+                   ROOT / "levels/yanlin_levels.toml")
     values = read_values(values_path)
+    outside = rows_of(ROOT / "levels/yanlin_levels.toml")
+    for path in sorted(LEVELS_VALUES.glob("*/spec/values.csv")):
+        for name, entries in read_values(path).items():
+            if name in outside:
+                values[name] += entries
     missing = [name for name, *_ in ELECTRICAL + LOGIC if name not in rows]
     if missing:
         print(f"error: rows {', '.join(missing)} are not in the configuration", file=sys.stderr)
         return 1
     stamp = date.fromtimestamp(values_path.stat().st_mtime).isoformat()
     text = [
-        f".. generated by python3 doc/datasheet.py from the values of the sign-off run of {stamp}; do not edit",
+        f".. generated by python3 doc/datasheet.py from the values of the sign-off run of {stamp} and of make levels; do not edit",
         "",
     ]
     text += section("Electrical characteristics", ELECTRICAL, rows, values)

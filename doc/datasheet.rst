@@ -1,22 +1,23 @@
-Yanlin: 50 mA LDO with selectable 2.5 V or 1.2 V output
-=========================================================
+Yanlin: 50 mA LDO with selectable 2.5 V, 1.8 V or 1.2 V output
+================================================================
 
 Description
 -----------
 
 Yanlin is a low-dropout linear regulator hard macro on SKY130, built from g5v0d10v5 devices. It
-runs from 3.0 to 3.6 V and gives 2.5 V or 1.2 V, chosen by the MODE pin, to loads of 0 to 50 mA
-on an external 1 uF capacitor with 10 to 100 mOhm ESR. A PMOS pass is driven in current mode by a
+runs from 3.0 to 3.6 V and gives 2.5 V, 1.8 V or 1.2 V, chosen by the MODE and MID pins, to loads
+of 0 to 50 mA on an external 1 uF capacitor with 10 to 100 mOhm ESR. A PMOS pass is driven in current mode by a
 folded-cascode OTA, and the output capacitor sets the dominant pole.
 
 An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF and turns on
-a current-limited NMOS sink while the output stands above that threshold. The change from 2.5 V
-to 1.2 V is therefore set by the sink and not by the load, and takes under 40 us at no load. A
+a current-limited NMOS sink while the output stands above that threshold. A change to a lower
+level is therefore set by the sink and not by the load, and the change from 2.5 V to 1.2 V takes
+under 40 us at no load. A
 constant bleed of about 20 uA removes what the sink leaves. The pass current is limited to 270
 times a reference current set by VREF across a poly resistor, through a limiter whose ratio
 rests on matched poly units.
 
-A 5-bit trim in the top leg of the divider scales both modes alike by about 0.2 % a step over
+A 5-bit trim in the top leg of the divider scales every level alike by about 0.2 % a step over
 -3.2 % to +3.0 %. yl_ldo_top holds the code in a serial register (yl_trim) that the tester writes
 through SCLK, SDI and SLOAD after one reading at 27 C.
 
@@ -29,8 +30,8 @@ through SCLK, SDI and SLOAD after one reading at 27 C.
      20 uA bleed       │ DISCH                                         │
                        └──────────► yl_sink (800:1 mirror of VREF/R) ──┤
    VREF ─────────────► ▲ FB, DET ◄── yl_divider: 500 kOhm string ◄─────┘
-                                     trim leg on top, taps for each mode
-   MODE ───────────────► level shifters (VDIG to VIN) ◄── TRIM[4:0] ◄── yl_trim ◄── SCLK, SDI, SLOAD, RST_N
+                                     trim leg on top, taps for each level
+   MODE, MID ──────────► level shifters (VDIG to VIN) ◄── TRIM[4:0] ◄── yl_trim ◄── SCLK, SDI, SLOAD, RST_N
                                                                           └──► SDO
 
 Pins
@@ -41,20 +42,29 @@ Pin        Direction  Level          Function
 =========  =========  =============  ======================================================
 VIN        supply     3.0 to 3.6 V   input and supply of the analog blocks
 VSS        ground     0 V
-VOUT       output     2.5 or 1.2 V   0 to 50 mA, 1 uF external, ESR 10 to 100 mOhm
+VOUT       output     2.5, 1.8, 1.2  0 to 50 mA, 1 uF external, ESR 10 to 100 mOhm
 VREF       input      0.6 V          reference, gates only
-MODE       input      VDIG           low selects 1.2 V, high selects 2.5 V
+MODE       input      VDIG           high selects 2.5 V
+MID        input      VDIG           with MODE low, high selects 1.8 V and low 1.2 V
 VDIG       supply     1.6 to 1.95 V  logic supply of yl_trim and the level shifters' inputs
 SCLK       input      VDIG           shift clock of yl_trim, rising edge, up to 10 MHz
 SDI        input      VDIG           serial frame, DRIFT[2] first, TRIM[0] last
-SLOAD      input      VDIG           copies the shift register to the trim code on its rising edge
-RST_N      input      VDIG           asynchronous reset of yl_trim to code 00000, active low
+SLOAD      input      VDIG           copies the shift register to the codes on its rising edge
+RST_N      input      VDIG           asynchronous reset of yl_trim to codes 000 and 00000, active low
 SDO        output     VDIG           last stage of the shift register, for read-back
 =========  =========  =============  ======================================================
 
 yl_ldo, the regulator without yl_trim, has TRIM[4:0] as VDIG-level inputs in place of SCLK, SDI,
 SLOAD, RST_N and SDO. Without VDIG every level shifter reads low, so the output comes up at
 1.2 V with the nominal code.
+
+===========  ===========  ===========
+MODE         MID          VOUT
+===========  ===========  ===========
+1            either       2.5 V
+0            1            1.8 V
+0            0            1.2 V
+===========  ===========  ===========
 
 Operating conditions
 --------------------
@@ -83,7 +93,7 @@ Pin or condition                   Range           Set by
 =================================  ==============  =================================================
 VIN to VSS                         0 to 5.5 V      gate to source of the g5v0d10v5 devices, 5.5 V
 VOUT                               0 V to VIN      the pass's drain and the divider
-VREF, MODE, TRIM[4:0]              0 to 5.5 V      gates of g5v0d10v5 devices only
+VREF, MODE, MID, TRIM[4:0]         0 to 5.5 V      gates of g5v0d10v5 devices only
 VDIG, SCLK, SDI, SLOAD, RST_N      0 to 1.95 V     the 1.8 V devices of yl_trim's standard cells
 Junction temperature               -40 to 125 C    the range of the characteristics
 =================================  ==============  =================================================
@@ -156,12 +166,12 @@ The step is the model's trim step in 2.5 V mode, a least-squares fit of the divi
 -16, 0 and +15. The target is the model's output at 1 mA on its load line at the read conditions,
 scaled so that the outputs at no load and 50 mA lie equally far from 2.5 V. At tt these come to
 a step of 0.197 % and a target of 2.5058 V. The code is written through SCLK, SDI and SLOAD as
-below, and both modes are read again at 1 mA. A part passes when each lies within 0.5 % of
-2.5 V and 1.2 V.
+below with DRIFT = 000, and every level is read again at 1 mA. A part passes when each lies
+within 0.5 % of 2.5 V, 1.8 V and 1.2 V.
 
 Every write is one eight-bit frame: the drift code DRIFT[2:0], unsigned and 000 in this
 procedure, and then the trim code TRIM[4:0], two's complement, DRIFT[2] first and TRIM[0]
-last. DRIFT is held for the drift trim, which is not built yet. ``python3 -m yanlin.trim``
+last. DRIFT is held for a drift trim, which is not in the design. ``python3 -m yanlin.trim``
 writes the sequence of every frame to ``tests/cases/trim_sequences.txt``.
 
 =======================  =================  ==================================================
@@ -183,6 +193,8 @@ Curves
 .. image:: loadline_tt.png
 
 .. image:: modechange_tt.png
+
+.. image:: modemid_tt.png
 
 .. image:: loadstep_tt.png
 

@@ -18,6 +18,12 @@ its internal nodes t0 to t4, and yl_ldo's MODE port was the same net as the leve
 output ``mode``. Internal nets were renamed (``n0`` to ``n4`` in yl_divider, ``sel25``,
 ``sel12`` and ``tr0`` to ``tr4`` in yl_ldo).
 
+The same slip came back with the 1.8 V level: the MID level shifter's output was named ``mid``,
+the same net as the MID pin, so the shifter drove the pin's 1 kOhm source to VIN. The 1.8 V level
+still regulated, but the iq bench read 448.5 uA at tt in 1.8 V mode. The shifter's outputs are
+now ``mid_on`` and ``mid_off``, and iq_1v8 reads 115.5 uA (``signoff sim signoff/yanlin.toml iq
+--corner tt``, yl_core extracted).
+
 Bias current and quiescent current
 ----------------------------------
 
@@ -147,6 +153,28 @@ seed 11, 206 from the 100-sample draw; 4 and 3 of 66 and 6 of 206 as drawn):
    device instead of three gave 2 and 4; a continuous current from the pull-ups into nb, with
    the switch removed, gave 1 and 2 of 66 and 3 of 206.
 3. As a diagnosis, the bias replaced by ideal current sources: 1 and 0 of 66, but 6 of 206.
+
+Once, Newton from the start point did converge, to a nonphysical state. In CI's run of the 1.8 V
+level (commit f579953) one point of the error bench at ss_cold_3v6, -40 C, 2.5 V mode, 3.3 V, no
+load, code 0 read 3.637 V, with the lower part of the divider's string near 75 V, DET near
+3.7 kV and the tap selectors off, and the model bench's first guess of the balance at the same
+corner put the feedback input at 2.894 V. The same deck reached 2.505 V once Newton's first
+attempt was skipped. Every operating point of the fixture's decks (error, model, yield and the
+divider of the top bench) now starts with gmin stepping (``noopiter``), in steps of up to a
+factor of 100 (``gminfactor=100``): on a closed-loop deck of one operating point and six swept
+points this took 25 % fewer Newton iterations than the default factor of 10 and left the figures
+unchanged to 1e-7 V, and the error bench's grid at ss_cold_3v6, -40 C then needed no transient
+fallback, against one before and three with ``noopiter`` alone, and ran in 57 s against 61 s.
+The decks of signoff's own benches keep ngspice's defaults, where the two options cost 6 % on a
+sink run at ff_hot_3v0.
+
+Newton also fails from a converged neighbour. Every point of a DC sweep of the whole regulator
+(the load in 1 mA steps with the loop closed, or the feedback input in 0.3 mV steps with the
+output held) falls to dynamic gmin stepping, with itl2 at 50 or 500 and with reltol loosened to
+1e-2, and an operating point with six swept points took 12,731 Newton iterations (ff, 3.0 V, 27
+C, the error bench's deck). A swept point therefore costs as much as an operating point from the
+start, about 0.6 s alone, which is why the benches keep their points few (section "Balance
+search").
 
 A 1 pS shunt on every node (ngspice's gshunt) gave 1 of the 66 of seed 11. None moved the
 count beyond sampling noise, so the circuit is unchanged, and the item stays pending as
@@ -524,11 +552,22 @@ Balance search
 
 The first search swept the feedback input in 1 mV steps and interpolated the zero of the net
 current. It missed the balance by 0.36 mV at tt, no load, because the pass runs below threshold
-there and the current changes by a factor of e every 0.35 mV. The search now sweeps within 20 mV of
+there and the current changes by a factor of e every 0.35 mV. The search then swept within 20 mV of
 VREF in 2 mV steps (the balances of the first sign-off run lay from -6.6 mV to +2.0 mV), then in
-0.3 mV steps about the first crossing, and ends with three inputs 60 uV apart at three
+0.3 mV steps about the first crossing, and ended with three inputs 60 uV apart at three
 held outputs 1 mV apart, through which a parabola gives the balance, G_m and G_out. The balance
 at tt agrees with a sweep in 2 uV steps to 0.1 uV.
+
+Every point of these sweeps falls to gmin stepping, as an operating point from the start does
+(section "Operating point"). The first guess is now the feedback input of the closed loop at the
+same conditions, which lies within about 0.5 mV of the balance with the output held (the
+output's distance from the held level over the loop gain of 42 to 45 dB). The 0.3 mV sweep spans
+1.5 mV about it, and a search takes one operating point and 20 swept points in place of 51. The
+error bench at tt printed the same figures, to every digit, at -40, 27 and 125 C, and the model
+bench at ff_hot moved by 0.4 uV (``signoff sim signoff/yanlin.toml error --corner tt``,
+2026-12-26, against CI's run of 0f20e16). The saving is smaller than the count suggests, because
+a swept point takes less time than an operating point from the start: the error bench's tester
+deck took 26 to 41 s a run in CI's run of f579953 against 21 to 41 s in that of 0f20e16.
 
 Trim read at the row's temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -575,7 +614,7 @@ almost no charge on their inner nodes, so ngspice stepped 1 to 2 ns through a cl
 than a flip-flop's clock-to-output delay, and one stage took its neighbour's new bit. Buffers on
 the inputs, a tighter charge tolerance and gear integration did not help, and a 100 ps largest
 step did but made the run too slow. The pin sources of ``benches/top_pins.spice`` (written by
-``python3 -m yanlin.serial``) now carry a point every 50 ps through each edge of SCLK and SLOAD,
+``python3 -m yanlin.serial``) carried a point every 50 ps through each edge of SCLK and SLOAD,
 which keeps the waveforms and forces short steps only there; SDI moves half a period away from
 any clock edge and keeps its two corners. The bench reads the code back from the register's
 outputs and prints it beside the output step.
@@ -586,6 +625,16 @@ took 34 minutes 34 s. Without the pacing on SDI, and with the top bench's rows f
 project's own, CI's run of b4b3d7e took 2,980 core-seconds in the top bench, the longest run
 622 s, and 35 minutes 22 s in all: the pacing of SDI was not the cost, and the top runs still
 start about 21 minutes into the run, after every run of the locked rows.
+
+The forced points were then cut. SLOAD copies the shift register while it stands still, so its
+edges keep their two corners. Without points on the falling edges of SCLK the register failed at
+three corners: at tt both writes read back as -9, at ss_cold +5 and -5 as +6 and -1, at ff_hot -5
+as -1. A long step through a falling edge leaves a flip-flop's two latches open together for that
+step, and the stage takes its neighbour's bit. With a point every 100 ps through both edges of
+SCLK and 2 ns beyond (the largest step that had been enough), every corner read back +5 and -5
+and the step stayed within 0.17 % of the model's (``signoff sim signoff/yanlin.toml top`` at the
+five corners, 2026-12-26). The top deck at tt took 200 to 220 s with eight runs on the machine,
+against 340 s alone with the 50 ps points on both clocks.
 
 Another draw
 ~~~~~~~~~~~~
@@ -928,6 +977,73 @@ runs from 3.0 to 2.5 V in 10 mV steps, which starts in regulation at every corne
 the 2 % point by more than 0.1 V, and the 30 samples of dropout_mc fit in CI. Dropout at
 ss_cold, 125 C came to 338.8 mV against 339.2 mV with the old sweep (``signoff sim`` with
 yl_core extracted).
+
+Third output level
+------------------
+
+The 1.8 V level takes its feedback tap where the string below it is 2.5/1.8 times the 2.5 V
+tap's, so that the one trim code read in 2.5 V mode sets it as it sets the other two; a third
+of the string would have put it 0.08 % off, because the 2.5 V tap sits at 0.2398 of the
+string and not at 0.24. The detector tap is 1.5 % below it, as for the other levels. The old
+126.3 kOhm segment between the 2.5 V tap and the 1.2 V detector tap is now three: 44.14 kOhm,
+2.46 kOhm and 79.52 kOhm, from the kit's res_high_po at 1.41 um (278 Ohm of head and
+230.3 Ohm/um of body at 27 C, fitted from two lengths). The model bench read the 1.8 V ratio as
+0.33308 against 0.33307 wanted (``signoff sim signoff/yanlin.toml model --corner tt``,
+2026-12-26). Two NOR gates on VIN, fed by the MODE and MID level shifters, select one of the three
+tap pairs, so without VDIG the 1.2 V pair is selected.
+
+Drift trim, first build
+-----------------------
+
+The drift trim is not in the design. A first build was simulated and set aside for its
+simulation cost: its drift units, their six transmission gates and three more level shifters
+added 366 circuit equations to the regulator's 1,274, and a sink run at ff_hot_3v0, -40 C took
+24.9 s against 18.4 s without them (the two decks run side by side), about a third more, on every
+bench. With the 1.8 V level's rows CI had already taken 38.5 minutes. The figures below are of
+that build, from ``signoff sim`` runs at the corners named, and they fix its sizes for the next.
+
+Each bit b of DRIFT exchanges 2^b units of 9.22 kOhm of res_high_po for p-diffusion of the same
+resistance at 27 C, through one transmission gate in each path, so the gates' resistance is in
+the string at every code. A unit is 1.84 % of the string, and the p-diffusion's temperature
+coefficient is 1.475e-3/C against the poly's 0.621e-3/C from 27 to 125 C on the kit's cards, so a
+code adds 15.7 ppm/C to the ratio. The first units, 8.78 kOhm, gave 14.29 ppm/C a code in the
+model bench at tt, and the units were scaled by 15/14.29. R5 below them was shortened by the
+units' poly and by the 352 Ohm that the three gates add, so code 000 leaves the 2.5 V ratio where
+it was (0.23964 with the gates alone against 0.23981 before). The model bench at tt then read
+15.00 ppm/C a code and a 27 C shift of at most 0.0005 % over the codes.
+
+The p-diffusion is 2 um wide. Over the kit's corners its sheet resistance moves by +13.19 % and
+-13.80 % (res high with fets ss, res low with fets ff) against +12.95 % and -14.08 % for the poly
+at 1.41 um, because the narrower active edge of the ss and ff corners offsets part of the
+p-diffusion's own spread. At code 7 the exchanged units are 12.9 % of the string, so the 27 C
+output moves by at most 0.04 % with the code at those corners. At 1 um the p-diffusion moved
++10.8 % and -11.8 %, which would move the output by 0.28 %.
+
+The kit's res_generic_pd subcircuit cannot be simulated in this string. Its two well diodes
+(sky130_fd_pr__model__parasitic__diode_pd2nw) carry a series resistance of 900e-12 Ohm, and with
+it ngspice's solution no longer sums the currents at the resistor's ends to zero, by some
+microamps. In a deck of two 115 kOhm poly resistors and one p-diffusion unit between them, the
+upper node read 0.575 V with the subcircuit and 1.301 V with its resistor alone, where the
+currents do sum to zero. With the diodes' series resistance set to zero in a copy of the model,
+outside the project, the node read 1.301 V again.
+The first build therefore drew each p-diffusion unit as the kit's resistor model of that device,
+``rpdiff``, and left the well junction out of the simulation. A drawn divider would have to
+carry the well, tied to VIN, as a terminal that LVS sees.
+
+With the units in the string the drift bench ran the two-temperature procedure at tt for a
+reference that drifts by -50 and +50 ppm/C: the part's own slope read -59.7 and +40.2 ppm/C, the
+procedure picked codes 4 and 0, and the output stayed within 0.80 % over every level, 3.0 and
+3.6 V, 0 and 50 mA and -40, 27 and 125 C, against -1.25 % in 2.5 V mode for the same parts with
+DRIFT = 000. At ss_cold_3v6 the model bench read 15.03 ppm/C a code and a 27 C shift of 0.031 %.
+
+The junction's leakage was taken from the kit's diode alone, driven by voltage sources, where its
+own current is exact: at 125 C and 1.3 V of reverse bias (a node at 2.3 V in 2.5 V mode, VIN at
+3.6 V) one unit end of 93.8 um2 and 95.8 um leaks 116 pA at tt, ss and ff alike. The 14 ends of the
+seven units inject 1.6 nA into the string above the taps, 0.03 % of its 5 uA, and lower the output
+by about 0.005 % through the 70 kOhm above them. The kit's p-diffusion model carries no voltage
+coefficient, so none is simulated. A unit holds at most 46 mV at 2.5 V, and the well-to-resistor
+voltage differs by about 1.2 V between the 2.5 V and 1.2 V modes, so each 0.1 %/V of sensitivity to
+that voltage would move the 1.2 V level against the 2.5 V level by 0.015 % at code 7.
 
 Simulation time
 ---------------

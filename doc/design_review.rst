@@ -213,8 +213,9 @@ Review of the signed-off design
 -------------------------------
 
 The signed-off design was read as netlists, decks and run folders, and its benches were run
-where no row looks. D1 to D6 are its findings, and P2 comes from the review of the plan for the
-next stages, which showed that the current limit and dropout are one design problem.
+where no row looks. D1 to D6 are its findings, and P1 to P3 come from the review of the plan for
+the next stages, which showed that the current limit and dropout are one design problem (P2) and
+fixed the serial frame (P1) and the drift code (P3).
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +299,18 @@ next stages, which showed that the current limit and dropout are one design prob
        all 256 frames, and writes two pairs of frames without a reset between them with their
        read-back; the top bench writes eight-bit frames.
      - logic_bench; top_step
+   * - P3
+     - A two's complement drift code over a resistor of higher temperature coefficient makes
+       code 000 hold four exchanged units, +60 ppm/C above the built divider: every row of the
+       specification moves by +0.59 % at 125 C and -0.40 % at -40 C, and the coded range,
+       -60 to +45 ppm/C, misses the needed -15 to +90 ppm/C.
+     - medium
+     - The drift code is unsigned, 0 to 7, and code 000 is the divider as built. A first build
+       exchanged 2^b units of 9.22 kOhm of res_high_po for p-diffusion 2 um wide per bit,
+       through one gate in each path, for 15.0 ppm/C a code at tt. It is not in the design,
+       because it made every simulation about a third slower (design notes, section "Drift
+       trim, first build").
+     - pending (drift_trim)
 
 Review of the limiter plan and the simulation cost
 --------------------------------------------------

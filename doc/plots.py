@@ -1,6 +1,7 @@
 """Draws the README's and the datasheet's curves from the benches' tables of a sign-off run.
 
-Run `signoff run signoff/yanlin.toml` first; the PNG files in doc/ are written by this script.
+Run `signoff run signoff/yanlin.toml` and `make levels` first; the PNG files in doc/ are written
+by this script.
 """
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from yanlin.measure import read_table
 
 RUNS = ROOT / "build/signoff/yanlin/spec"
+LEVELS = ROOT / "build/levels"
 
 
 def whole():
@@ -134,6 +136,21 @@ def dropout():
     figure.savefig(ROOT / "doc/dropout.png")
 
 
+def modemid():
+    table = read_table(LEVELS / "modemid/spec/modemid/tt_temp_27/modemid.txt",
+                       ["v(vout)", "v(mode)", "v(mid)"])
+    t = table["time"] * 1e6
+    figure, axis = plt.subplots(figsize=(7, 3), dpi=100)
+    axis.plot(t, table["v(vout)"], linewidth=0.8)
+    axis.set_title("2.5 to 1.8, 1.8 to 1.2, 1.2 to 1.8 and 1.8 to 2.5 V at no load, tt "
+                   "(yl_core extracted)", fontsize=9)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/modemid_tt.png")
+
+
 if __name__ == "__main__":
     whole()
     modechange()
@@ -142,3 +159,4 @@ if __name__ == "__main__":
     loadstep()
     psrr()
     dropout()
+    modemid()

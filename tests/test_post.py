@@ -266,6 +266,25 @@ def test_sink_at_1v8_prints_figures_of_its_own(tmp_path, capsys, monkeypatch):
     assert "isink_ua" not in values and "margin_mv" not in values
 
 
+def test_sink_on_at_the_operating_point_reads_its_current(tmp_path, capsys):
+    # the deck stops at once when the sink already draws over 1 mA
+    for mode in (1, 0):
+        write_table(tmp_path / f"sink_{mode}.txt", ["time", "v(vout)", "i(vsink_meter)"],
+                    [np.array([0.0, 1e-9]), np.full(2, 2.5), np.full(2, -4e-3)])
+    post.sink(tmp_path)
+    values = figures(capsys)
+    assert values["isink_ua"] == pytest.approx([4000, 4000])
+    assert values["margin_mv"] == [0.0]
+
+
+def test_sink_record_cut_short_without_the_sink_fails(tmp_path):
+    for mode in (1, 0):
+        write_table(tmp_path / f"sink_{mode}.txt", ["time", "v(vout)", "i(vsink_meter)"],
+                    [np.array([0.0, 1e-6]), np.full(2, 2.5), np.full(2, -2e-9)])
+    with pytest.raises(MeasureError):
+        post.sink(tmp_path)
+
+
 # changes between neighbouring levels
 
 MID_COLUMNS = ["time", "v(vout)", "v(mode)", "v(mid)", "v(vdig)"]

@@ -21,9 +21,10 @@ LEVELS = {"2v5": (1, 0, 2.5), "1v8": (0, 1, 1.8), "1v2": (0, 0, 1.2)}
 # changing the circuit text, so every deck of a run expands the same instances in the same
 # order and draws the same mismatch. These decks keep the Sparse solver: under KLU, source
 # stepping failed at one operating point of a mismatch sample, and the transient fallback
-# then ran for over 20 minutes
+# then ran for over 20 minutes. Every operating point starts with gmin stepping, in steps of
+# up to a factor of 100, because Newton from the start point has converged to a nonphysical state
 CIRCUIT = """\
-.options sparse
+.options sparse noopiter gminfactor=100
 .include {header}
 .include {netlist}
 .include {root}/spice/yl_ldo.spice

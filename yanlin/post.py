@@ -238,6 +238,17 @@ def sink(folder):
     for mode in (0,) if tag else (1, 0):
         table = read_table(folder / f"sink_{mode}.txt", ["v(vout)", "i(vsink_meter)"])
         t, vout, current = table["time"], table["v(vout)"], -table["i(vsink_meter)"]
+        if t[-1] < 20e-6:
+            # the deck stops once the sink draws 1 mA, so a record that ends inside the idle
+            # window is a sink that was on at the operating point: its current is the figure and
+            # the trip sits at regulation
+            if not current[-1] > 1e-3:
+                raise MeasureError(f"the record of mode {mode} ends at {t[-1]:g} s with the "
+                                   f"sink at {current[-1]:g} A")
+            show(f"isink{tag}_ua", 1e6 * current[0])
+            margins.append(0.0)
+            show(f"margin_{names[mode]}_mv", 0.0)
+            continue
         show(f"isink{tag}_ua", 1e6 * mean_between(t, current, 0, 20e-6))
         regulated = mean_between(t, vout, 0, 20e-6)
         trips = [time for time, rising in edges(t, current, 10e-6) if rising and time > 20e-6]

@@ -76,20 +76,22 @@ vdrive drive 0 pwl(0 0 {trise} 0 {trise+10n} {vdig_v} {tfall} {vdig_v} {tfall+10
 * the regulated output, at 1.2 V as it stands before VDIG
 vvout vout 0 1.2
 
-* the six instances of yl_ldo, each driven through the pin's 1 kOhm, loading the divider's gates
+* the seven instances of yl_ldo, each driven through the pin's 1 kOhm, loading the divider's gates
 rmode drive mode 1k
 rtrim0 drive trim0 1k
 rtrim1 drive trim1 1k
 rtrim2 drive trim2 1k
 rtrim3 drive trim3 1k
 rtrim4 drive trim4 1k
+rmid drive mid 1k
 xls_mode vin 0 vdig mode sel25 sel12 yl_level_shifter
 xls_t0 vin 0 vdig trim0 tr0 tr0_b yl_level_shifter
 xls_t1 vin 0 vdig trim1 tr1 tr1_b yl_level_shifter
 xls_t2 vin 0 vdig trim2 tr2 tr2_b yl_level_shifter
 xls_t3 vin 0 vdig trim3 tr3 tr3_b yl_level_shifter
 xls_t4 vin 0 vdig trim4 tr4 tr4_b yl_level_shifter
-xdiv vin 0 vout sel25 sel12 tr0 tr0_b tr1 tr1_b tr2 tr2_b tr3 tr3_b tr4 tr4_b fb det yl_divider
+xls_mid vin 0 vdig mid mid_on mid_off yl_level_shifter
+xdiv vin 0 vout sel25 mid_on mid_off tr0 tr0_b tr1 tr1_b tr2 tr2_b tr3 tr3_b tr4 tr4_b fb det yl_divider
 
 .control
 set num_threads=1
@@ -107,8 +109,8 @@ if $mode_ok = 0
   quit 1
 end
 
-set outputs = ( sel25 tr0 tr1 tr2 tr3 tr4 )
-set complements = ( sel12 tr0_b tr1_b tr2_b tr3_b tr4_b )
+set outputs = ( sel25 mid_on tr0 tr1 tr2 tr3 tr4 )
+set complements = ( sel12 mid_off tr0_b tr1_b tr2_b tr3_b tr4_b )
 set out_list = ( )
 set outb_list = ( )
 set delay_list = ( )
@@ -118,7 +120,8 @@ set rail_list = ( )
 foreach ramp 1e-7 1e-6 1e-5 2e-4 1e-2
   alterparam tramp = $ramp
   reset
-  save vin vdig drive mode sel25 sel12 tr0 tr0_b tr1 tr1_b tr2 tr2_b tr3 tr3_b tr4 tr4_b vvin#branch vvdig#branch
+  save vin vdig drive mode sel25 sel12 mid_on mid_off tr0 tr0_b tr1 tr1_b tr2 tr2_b tr3 tr3_b tr4 tr4_b
+  save vvin#branch vvdig#branch
   tran $&tstep $&tstop
 
   * a measure that fails keeps its marker
@@ -208,8 +211,8 @@ foreach ramp 1e-7 1e-6 1e-5 2e-4 1e-2
     end
   end
 
-  let istatic_hi = (abs(ivin_hi) + abs(ivdig_hi)) / 6
-  let istatic_lo = (abs(ivin_lo) + abs(ivdig_lo)) / 6
+  let istatic_hi = (abs(ivin_hi) + abs(ivdig_hi)) / 7
+  let istatic_lo = (abs(ivin_lo) + abs(ivdig_lo)) / 7
   echo "ramp $ramp s: highest output $&out_nv V, lowest complement $&outb_nv V before VDIG"
   set out_list = ( $out_list $&out_nv )
   set outb_list = ( $outb_list $&outb_nv )

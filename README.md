@@ -1,12 +1,12 @@
 # Yanlin
 
 Yanlin is a PMOS-pass low-dropout regulator hard macro on SKY130, built from g5v0d10v5 devices.
-It runs from VIN of 3.0 to 3.6 V and gives 2.5 V or 1.2 V, chosen by the MODE pin, for loads of
-0 to 50 mA on an external 1 uF capacitor with 10 to 100 mOhm ESR. The output capacitor sets the
-dominant pole. An overshoot detector compares a divider tap 1.5 % below the feedback tap with VREF
-and turns on a current-limited NMOS sink while the output stands above that threshold, so the
-change from 2.5 V to 1.2 V is set by the sink and not by the load. A 5-bit trim in the top leg
-of the divider scales both modes by 0.2 % a step.
+It runs from VIN of 3.0 to 3.6 V and gives 2.5 V, 1.8 V or 1.2 V, chosen by the MODE and MID
+pins, for loads of 0 to 50 mA on an external 1 uF capacitor with 10 to 100 mOhm ESR. The output
+capacitor sets the dominant pole. An overshoot detector compares a divider tap 1.5 % below the
+feedback tap with VREF and turns on a current-limited NMOS sink while the output stands above
+that threshold, so a change to a lower level is set by the sink and not by the load. A 5-bit
+trim in the top leg of the divider scales every level by 0.2 % a step.
 
 ```
  VIN ─┬──────────────┬────────────────────────────────┬──────────────┐
@@ -21,8 +21,8 @@ of the divider scales both modes by 0.2 % a step.
                  │        │        │                800:1 NMOS sink  │
  VREF ───────────┼────────┴────────┴── yl_divider ◄─────────────────┤
                  └──────────────────── 500 kOhm string, trim leg on top,
-                                        taps for 2.5 V and 1.2 V, feed-forward MIM
- MODE, TRIM[4:0] ─► yl_level_shifter x6 (VDIG to VIN, low while VDIG is absent)
+                                        taps for 2.5, 1.8 and 1.2 V, feed-forward MIM
+ MODE, MID, TRIM[4:0] ─► yl_level_shifter x7 (VDIG to VIN, low while VDIG is absent)
 ```
 
 ## Results
@@ -245,21 +245,30 @@ line is in the `.spiceinit` that ngspice reads there.
 | `benches/blocks/` | block testbenches, run by hand from the root after `make netlists` (`ngspice -b benches/blocks/level_shifter.sp`) |
 | `yanlin/` | waveform measurements, post-processing of the benches, the static-error model, the bench fixture of the model, the trim procedure, the gate-level netlist writer and the pin-source writer |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `levels/` | the configuration of the rows of the 1.8 V level that run outside CI, in `make levels` |
 | `tests/` | Python tests, planted faults (`tests/faults/`) and the trim procedure's pin sequence (`tests/cases/`) |
-| `doc/` | datasheet and its table script, design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` and `crossings_startup.txt` written by `make crossings`, and `sink_mc100.txt` written by `make sink-mc100` (all outside CI) |
+| `doc/` | datasheet and its table script, design review, design notes, plots and their script, the layout picture of yl_core and its script (`layout_image.py`), `crossings.txt` and `crossings_startup.txt` written by `make crossings`, `sink_mc100.txt` written by `make sink-mc100` and `levels.txt` written by `make levels` (all outside CI) |
 
 ## Pins of yl_ldo
 
 yl_ldo_top has the same pins with SCLK, SDI, SLOAD, RST_N and SDO of yl_trim (below) in place of
-TRIM[4:0]; `doc/datasheet.rst` lists them.
+TRIM[4:0]; `doc/datasheet.rst` lists them. The two select pins give three levels,
+and without VDIG both read low, so the output comes up at 1.2 V.
+
+| MODE | MID | VOUT |
+|---|---|---|
+| 1 | either | 2.5 V |
+| 0 | 1 | 1.8 V |
+| 0 | 0 | 1.2 V |
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VIN | supply | 3.0 to 3.6 V | input and supply of every analog block |
 | VSS | ground | 0 V | |
-| VOUT | output | 2.5 V or 1.2 V | 0 to 50 mA, 1 uF external, ESR 10 to 100 mOhm |
+| VOUT | output | 2.5, 1.8 or 1.2 V | 0 to 50 mA, 1 uF external, ESR 10 to 100 mOhm |
 | VREF | input | 0.6 V | reference, gates only |
-| MODE | input | VDIG | low selects 1.2 V, high selects 2.5 V |
+| MODE | input | VDIG | high selects 2.5 V |
+| MID | input | VDIG | with MODE low, high selects 1.8 V and low 1.2 V |
 | TRIM[4:0] | input | VDIG | two's complement code, -16 to +15, 00000 nominal |
 | VDIG | supply | 1.6 to 1.95 V | logic supply of the level shifters' inputs |
 
@@ -267,8 +276,8 @@ TRIM[4:0]; `doc/datasheet.rst` lists them.
 
 The tester holds VIN = 3.3 V, 27 C, MODE high and a 1 mA load with code 0, reads VOUT once and
 picks code = round((target / VOUT - 1) / step), clamped to -16 to +15. It writes the code through
-SCLK, SDI and SLOAD, and then reads both modes at 1 mA, which must lie within 0.5 % of 2.5 V and
-1.2 V. The step and the target come from the model at the read conditions (`yanlin/trim.py`
+SCLK, SDI and SLOAD with DRIFT = 000 in the same frame, and then reads every level at 1 mA, which
+must lie within 0.5 % of 2.5 V, 1.8 V and 1.2 V. The step and the target come from the model at the read conditions (`yanlin/trim.py`
 over `yanlin/model.py`): the step is the least-squares trim step of the divider at codes -16, 0
 and +15 in 2.5 V mode, and the target is the model's 1 mA output scaled so that its no-load and 50 mA
 outputs lie equally far from 2.5 V. At tt the error bench of the run above printed 0.197 % and
@@ -276,6 +285,7 @@ outputs lie equally far from 2.5 V. At tt the error bench of the run above print
 the procedure on the transistors, with the model's blocks simulated in the same run, and then
 holds the code over line, load and the row's temperature. `doc/datasheet.rst` gives the pin
 timing of the write.
+
 
 ## Static-error model
 
@@ -301,8 +311,8 @@ shifted. RST_N clears both registers to zero without a clock. SDO is the last st
 register, and eight further clocks read the shifted frame back with DRIFT[2] first. The trim
 procedure writes at 10 MHz with DRIFT = 000 in the frame, and `python3 -m yanlin.trim` writes
 the pin sequence of every frame (each drift code with each trim code) to
-`tests/cases/trim_sequences.txt`. DRIFT[2:0] is held for the divider's drift units, which are
-not built yet, and drives nothing in yl_ldo_top.
+`tests/cases/trim_sequences.txt`. DRIFT[2:0] is held for a drift trim, which is not in the
+design (`signoff/pending`), and drives nothing in yl_ldo_top.
 
 | Pin | Direction | Function |
 |---|---|---|

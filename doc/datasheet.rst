@@ -110,7 +110,8 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``signoff run signoff/yanlin.toml`` by ``.ci/run`` on
-a clean clone of commit 0f20e16, over five corners:
+a clean clone of commit 40568c7, but those whose source names ``make levels``, which come from that
+target's run of the same tree outside CI (doc/levels.txt), over five corners:
 tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and
 C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Rows with their
 own temperature list run at -40, 27 and 125 C at each corner, and mismatch rows use CI's fixed
@@ -151,8 +152,10 @@ met. Three attempts are recorded in the design notes, section "Supply rejection"
 current's mean + 3 sigma over mismatch, a stretch row of the project's own, is 145 uA against
 120 uA. Every other row of the tables above is met. The project's list of open items,
 ``signoff/pending``, also holds the release delay at one crossing of passives against
-transistors (ff with high R and C, -40 C, 3.6 V), which ``make crossings`` runs outside CI, and
-Newton's failure from the start point, which the simulator's fallbacks cover.
+transistors (ff with high R and C, -40 C, 3.6 V), which ``make crossings`` runs outside CI,
+Newton's failure from the start point, which the simulator's fallbacks cover, the rows of the
+1.8 V level that ``make levels`` runs outside CI (their figures above come from its run), and
+the drift trim, which is not in the design.
 
 Trim procedure
 --------------

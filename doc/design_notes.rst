@@ -644,6 +644,12 @@ With seed 77 in place of CI's draw (``signoff sim signoff/yanlin.toml model --co
 within 0.017 mV in 2.5 V mode and 0.0024 mV in 1.2 V mode, and the trimmed error stayed within
 -0.83 % (2.5 V mode, 125 C) and -0.69 % (1.2 V mode, 125 C).
 
+With the 1.8 V level in the divider, the same seed (``signoff sim levels/yanlin_levels.toml
+error_middle --corner tt --samples 10 --seed 77``, 2026-12-26) left the trimmed error within
+-0.80 % (2.5 V mode), -0.69 % (1.2 V mode) and -0.64 % (1.8 V), all at 125 C. The sink bench at
+ff_hot over 30 samples of seed 4242 held the sink off within 0.215 uA, with the trip margin's
+sigma at 0.121 of its mean against the 1/6 allowed.
+
 Yield
 ~~~~~
 
@@ -992,6 +998,15 @@ string and not at 0.24. The detector tap is 1.5 % below it, as for the other lev
 2026-12-26). Two NOR gates on VIN, fed by the MODE and MID level shifters, select one of the three
 tap pairs, so without VDIG the 1.2 V pair is selected.
 
+Its rows of the model bench, the quiescent current and the one sink point that its planted fault
+needs run in CI (40568c7: model within 0.0052 mV, trim step 0.1963 % at least, 115.5 uA at tt).
+The rest run in ``make levels`` (section "Simulation time"), whose run of the same tree met every
+row at every corner: the trimmed error within -0.59 % (tt, 125 C) and -0.71 % over ten samples,
+the changes between neighbouring levels within 18.5 us down and 6.3 us up (ss_cold, 125 C), the
+sink off within 0.20 uA (ff_hot_3v0, 125 C) with a trip margin of 8.3 mV at least, undershoot
+within 18.8 mV, and a phase margin of 55.0 degrees at least (ss_cold_3v6, 50 mA, 10 mOhm,
+-40 C), above the 47.3 degrees of 1.2 V mode at that point.
+
 Drift trim, first build
 -----------------------
 
@@ -1050,8 +1065,8 @@ Simulation time
 
 CI runs every bench at every corner of its rows, each run on one core, with signoff spreading
 the runs over the machine's cores. The table gives the core-seconds of each bench in the sign-off
-run of commit 0f20e16 on 8 cores (28 minutes 4 s for the whole of ``.ci/run`` on a clean
-clone, 1,560 s of it in yanlin's spec check), taken from each run
+run of commit 40568c7 on 8 cores (29 minutes 33 s for the whole of ``.ci/run`` on a clean
+clone, 1,634 s of it in yanlin's spec check), taken from each run
 folder's first and last file, with the number of runs of each bench and of each row. Rows of the
 same bench and conditions share their runs. Eight runs share the machine at once, so a run takes
 about twice the CPU time it takes alone.
@@ -1059,42 +1074,51 @@ about twice the CPU time it takes alone.
 ===========  =====  =======  ========================================================================
 Bench        Runs   Core-s   Rows (runs of each)
 ===========  =====  =======  ========================================================================
-dropout      45     814      dropout (15), dropout_mc (30)
-error        35     2856     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
+dropout      45     758      dropout (15), dropout_mc (30)
+error        35     2380     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
                              untrimmed_2v5 (15), untrimmed_1v2 (15), load_regulation_2v5 (15),
                              load_regulation_1v2 (15)
-flow         1      141      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
+flow         1      131      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
                              flow_hold_fast (1), flow_route (1)
-iq           70     443      iq (2), iq_corners (10), iq_mc (60)
-line         12     129      line_regulation (12)
-loadstep     20     568      undershoot (20), load_settle (20)
-logic        1      1        logic_bench (1), logic_reset (1)
-modechange   45     1105     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
+iq           71     591      iq (2), iq_corners (10), iq_mc (60), iq_1v8 (1)
+line         12     106      line_regulation (12)
+loadstep     20     608      undershoot (20), load_settle (20)
+logic        1      2        logic_bench (1), logic_reset (1)
+modechange   45     1139     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
                              peak_vin_up (15), peak_vin_up_mc (30)
-model        15     830      model_2v5 (5), model_1v2 (5), model_2v5_mc (10), model_1v2_mc (10),
-                             trim_step (5), trim_step_1v2 (5), trim_dnl (5), trim_inl (5),
-                             trim_dnl_tt (1)
+model        15     738      model_2v5 (5), model_1v2 (5), model_1v8 (5), model_2v5_mc (10),
+                             model_1v2_mc (10), trim_step (5), trim_step_1v2 (5), trim_step_1v8 (5),
+                             trim_dnl (5), trim_inl (5), trim_dnl_tt (1)
 psrr         10     18       psrr (10)
-short        45     464      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
+short        45     405      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
                              short_dissipation (15)
-sink         165    1804     sink_off (15), sink_off_mc (150), sink_margin_mc (60)
-stability    180    720      phase_margin (180), phase_margin_worst (1)
-startup      75     762      startup (20), startup_early (25), startup_early_mc (30), startup_time
+sink         166    2915     sink_off (15), sink_off_mc (150), sink_margin_mc (60), sink_off_1v8_tt (1)
+stability    180    792      phase_margin (180), phase_margin_worst (1)
+startup      75     843      startup (20), startup_early (25), startup_early_mc (30), startup_time
                              (20)
-top          5      1314     top_step (5), top_reset (5), top_reset_code (5)
-whole        5      25       function_tt (1), function (5)
-yield        1      314      yield (1)
-total        730    12309    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
+top          5      1366     top_step (5), top_reset (5), top_reset_code (5)
+whole        5      26       function_tt (1), function (5)
+yield        1      180      yield (1)
+total        732    12998    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
 ===========  =====  =======  ========================================================================
+
+Against the run of 0f20e16 (12,309 core-seconds, 28 minutes 4 s) the error bench fell by 476
+core-seconds with the fixture's gmin stepping and the balance's first guess, and the sink bench
+rose by 1,111: 36 of its operating points fell to the transient fallback against 14, with the
+1.8 V level's selectors in the divider. The eight-bit frame with points every 100 ps on both
+edges of SCLK left the top bench at 1,366 core-seconds against 1,314 with five-bit writes and
+points every 50 ps on both clocks.
 
 The sign-off run of commit 18eeedf, the same design with Sparse everywhere and the load lines
 in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``, and
 that of 1e8f9fb, before the start-up input, 11,349 core-seconds and 25 minutes 42 s. The
-planted faults took 54 s of wall time in yanlin and 13 s in yanlin_core, where the layout
+planted faults took 51 s of wall time in yanlin and 14 s in yanlin_core, where the layout
 fault fails LVS and runs no simulation. Each circuit fault reruns one point: feedforward_to_vss
 the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C (phase_margin_worst),
-and trim_segment_short the trim's step error at tt (trim_dnl_tt). Aimed at the locked rows, the
-first reran all 180 points of phase_margin.
+trim_segment_short the trim's step error at tt (trim_dnl_tt), and mid_detector_above_tap the
+sink current at 1.8 V at tt, 27 C (sink_off_1v8_tt), where the sink is on at the operating
+point and the bench reads its current. Aimed at the locked rows, the first reran all 180 points
+of phase_margin.
 
 The benches stop once their figures are read and save only the nodes their posts read. The sink
 bench's run of each mode ends once the tripped sink draws 1 mA, the mode change bench changes
@@ -1115,11 +1139,16 @@ line, and the same deck then completed in 36 s. The start-up bench's early readi
 ss_cold_3v6 on the 200 us ramp, which follows an overshoot at the edge of the loop's waking,
 read 1.075 % with KLU against 1.161 % with Sparse.
 
-The third output level and the drift trim will add rows: the phase margin in 1.8 V mode (90
-runs of about 5 s), a 1.8 V mode in the sink and load step benches, one mode change deck with
-four changes (15 runs of about 50 s), 1.8 V points in the error and model benches (about 1,100
-core-seconds), the drift step on the model's blocks, and error_drift after the two-temperature
-procedure at two reference drifts at every corner (about 1,500 core-seconds). The allowance for
-them is about 4,800 core-seconds, which the error bench's operating points must make room for
-before they are added.
+With every row of the 1.8 V level, CI's run of commit f579953 took 38.5 minutes for the whole of
+``.ci/run`` and 17,032 core-seconds in yanlin's spec check, against 28 minutes and 12,309 for
+0f20e16. The new rows cost about 2,600 of them: the mode change deck of four changes (15 runs,
+514 core-seconds), 90 more stability runs (about 480), 10 load step runs (about 350), 15 sink runs
+(about 150), the 1.8 V points of the error bench (nine a run, about 400, several of them at no
+load needing the transient fallback at ss) and the 1.8 V level of the model bench. The longer
+rows therefore run in ``make levels`` (``levels/yanlin_levels.toml``, doc/levels.txt), and CI
+holds the 1.8 V rows of the model bench, the quiescent current and the one sink point that the
+planted tap fault needs; signoff/pending lists the rest. The error bench's 1.8 V grid runs only
+when it is asked for (``python3 benches/error.py middle``). The first build of the drift trim
+would have added a third to every simulation (section "Drift trim, first build") and its own
+bench of two reference drifts at five corners, about 1,500 core-seconds more.
 

@@ -28,7 +28,7 @@ trim in the top leg of the divider scales every level by 0.2 % a step.
 ## Results
 
 The table below holds the figures of `signoff run signoff/yanlin.toml` by `.ci/run` on a clean
-clone of commit 0f20e16 (28 minutes 4 s on 8 cores for the whole of `.ci/run`). yl_core is
+clone of commit 40568c7 (29 minutes 33 s on 8 cores for the whole of `.ci/run`). yl_core is
 simulated from its merged extraction (capacitance only) and the other blocks from their
 schematics, over the five corners
 of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C),
@@ -42,31 +42,31 @@ PASS; the two stretch rows missed are listed in `signoff/pending`.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Whole run at typical, settled error after each phase, untrimmed | within 1 % | -0.64 % | tt |
-| Whole run, every corner, untrimmed | within 3 % | -0.86 % | ff_hot_3v0 |
+| Whole run, every corner, untrimmed | within 3 % | -0.87 % | ff_hot_3v0 |
 | Start-up, 1 us and 200 us ramps, VDIG on time or 200 us late | within 3 % | 0.21 % | ss_cold_3v6 |
 | Error after trim, 2.5 V mode | within 1 % | -0.76 % | tt, 125 C |
-| Error after trim, 1.2 V mode | within 1 % | -0.57 % | tt, 125 C |
-| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.83 % | tt, 125 C |
-| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | -0.71 % | tt, 125 C |
+| Error after trim, 1.2 V mode | within 1 % | -0.56 % | tt, 125 C |
+| Error after trim, 2.5 V mode, 10 mismatch samples | within 1 % | -0.82 % | tt, 125 C |
+| Error after trim, 1.2 V mode, 10 mismatch samples | within 1 % | 0.68 % | tt, -40 C |
 | Untrimmed error, 2.5 V mode (printed) | none | -0.93 % | tt, 125 C |
 | Untrimmed error, 1.2 V mode (printed) | none | -0.74 % | tt, 125 C |
 | 2.5 V to 1.2 V at no load, to 2 % | 100 us | 36.0 us | ss_cold, 125 C |
-| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.2 us | ss_cold, 125 C |
+| 1.2 V to 2.5 V at no load, to 2 % | 50 us | 11.1 us | ss_cold, 125 C |
 | Sink current in regulation | 0.5 uA | 0.21 uA | ff_hot, 125 C |
 | Sink current in regulation, 30 mismatch samples | 0.5 uA | 0.21 uA | ff_hot |
 | Undershoot, 0 to 50 mA in 100 ns | 80 mV | 23.7 mV | ff_hot_3v0, 2.5 V, 10 mOhm |
 | Settling to 1 % after the step | 10 us | 0 us (never leaves the band) | every corner |
 | Phase margin at 0, 1 and 50 mA | 45 deg | 47.3 deg | ss_cold_3v6, 1.2 V, 50 mA, 10 mOhm, -40 C |
 | Dropout at 50 mA, 2.5 V mode | 350 mV | 321 mV | ss_cold, 125 C |
-| Quiescent current at no load | 120 uA | 117.2 uA | tt, 2.5 V mode |
+| Quiescent current at no load | 120 uA | 117.1 uA | tt, 2.5 V mode |
 | Model minus transistors, untrimmed, no load, 2.5 V mode | within 3 mV | 0.007 mV | ss_cold_3v6 |
-| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | ss_cold_3v6 |
-| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.012 mV | tt |
+| Model minus transistors, untrimmed, no load, 1.2 V mode | within 3 mV | -0.001 mV | ss_cold |
+| Model minus transistors, 10 mismatch samples, 2.5 V mode | within 3 mV | 0.013 mV | tt |
 | Model minus transistors, 10 mismatch samples, 1.2 V mode | within 3 mV | -0.002 mV | tt |
 | Trim logic bench, failed checks | 0 | 0 | RTL, Icarus |
 | Reset test, unknown outputs | 0 | 0 | RTL, Icarus |
 | yl_trim routed, setup slack at the slow and fast corners | 0 ns | 29.10 ns, 29.58 ns | 10 MHz, 5 % derate |
-| yl_trim routed, hold slack at the slow and fast corners | 0 ns | 0.635 ns, 0.159 ns | 5 % derate |
+| yl_trim routed, hold slack at the slow and fast corners | 0 ns | 0.647 ns, 0.164 ns | 5 % derate |
 | yl_trim routed, router violations | 0 | 0 | |
 | Supply rejection at 10 kHz, 50 mA (stretch) | 40 dB | 35.0 dB, unmet | ff_hot_3v0, 2.5 V |
 | Trimmed yield over 2,000 model samples (stretch) | 99 % | 100 % | tt |
@@ -75,18 +75,18 @@ The project's own rows, from the reviews, are held in the same run.
 
 | Row of the project's own | Limit | Worst | Where |
 |---|---|---|---|
-| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.76 us | ss_cold, -40 C |
+| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.81 us | ss_cold, -40 C |
 | Trip margin, sigma over mean, 30 samples (sink_margin_mc) | 1/6 | 0.101 | ff_hot |
-| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 328.8 mV | ss_cold, 125 C |
+| Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 329.1 mV | ss_cold, 125 C |
 | Current into a 0.5 Ohm short (short_circuit) | 300 mA | 146 to 226 mA | ff_hot, -40 C at most |
-| The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 237.9 mA | ff_hot, -40 C |
-| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 113 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 237.4 mA | ff_hot, -40 C |
+| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 104 mA | ff_hot, -40 C |
 | Peak VIN current, 1.2 V to 2.5 V change (peak_vin_up) | 300 mA | 252 mA | ff_hot, -40 C |
-| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 262.9 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 262.4 mA | ff_hot, -40 C |
 | Peak VIN current from the onset of the short (short_onset_peak, printed) | none | 148 to 238 mA | ff_hot, -40 C at most |
 | Power in the pass into the short (short_dissipation, printed) | none | 428 to 789 mW | ff_hot, -40 C at most |
 | Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.22 % | ss_cold, 10 ms ramp |
-| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.44 % | ss_cold |
+| The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.42 % | ss_cold |
 | Start-up time to 2 % (startup_time, printed) | none | 57 to 217 us | 200 us ramp at most |
 | Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00002 %, code 0 | every corner |
 | Trim step, 2.5 V and 1.2 V modes (trim_step, trim_step_1v2) | 0.19 to 0.21 % | 0.1979 %, 0.1982 % | ff_hot |
@@ -95,39 +95,65 @@ The project's own rows, from the reviews, are held in the same run.
 | Step written through the serial pins against the model (top_step) | within 2 % | -0.16 % | ff_hot |
 | Phase margin at its least point, alone (phase_margin_worst) | 45 deg | 47.3 deg | ss_cold_3v6 |
 | Trim step error at typical, alone (trim_dnl_tt) | 0.5 LSB | 0.31 LSB | tt |
+| Model minus transistors, untrimmed, no load, 1.8 V (model_1v8) | within 3 mV | -0.005 mV | ss_cold |
+| Trim step at 1.8 V, codes -16, 0 and +15 (trim_step_1v8) | 0.19 to 0.21 % | 0.1963 % | ff_hot |
+| Quiescent current at no load, 1.8 V (iq_1v8) | 120 uA | 115.5 uA | tt |
+| Sink current in regulation at 1.8 V, alone (sink_off_1v8_tt) | 0.5 uA | 0.0006 uA | tt, 27 C |
 | Line regulation, 1 and 50 mA (line_regulation, printed) | none | 0.32 to 9.0 mV/V | ss_cold, 2.5 V, 50 mA at most |
 | Load regulation, 0 to 50 mA at 3.3 V (load_regulation_2v5, _1v2, printed) | none | -22.5 mV, -10.0 mV | tt |
 | Quiescent current over the corners (iq_corners, printed) | none | 82 to 183 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 | Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 85 to 145 uA, unmet | tt, 2.5 V mode |
 
+The longer rows of the 1.8 V level run outside CI in `make levels` (`levels/yanlin_levels.toml`),
+because with them CI took 38.5 minutes. Its run of the same tree (11 minutes with `JOBS=8`,
+`doc/levels.txt`) met every one, yl_core extracted:
+
+| Row of the 1.8 V level, outside CI | Limit | Worst | Where |
+|---|---|---|---|
+| Error after trim, 1.8 V (error_1v8) | within 1 % | -0.59 % | tt, 125 C |
+| The same, 10 mismatch samples (error_1v8_mc) | within 1 % | -0.71 % | tt, 125 C |
+| 2.5 to 1.8 V and 1.8 to 1.2 V at no load, to 2 % (mode_down_mid) | 100 us | 18.5 us | ss_cold, 125 C |
+| 1.2 to 1.8 V and 1.8 to 2.5 V at no load, to 2 % (mode_up_mid) | 50 us | 6.3 us | ss_cold, 125 C |
+| Sink current in regulation, 1.8 V (sink_off_1v8) | 0.5 uA | 0.20 uA | ff_hot_3v0, 125 C |
+| Undershoot, 0 to 50 mA in 100 ns, 1.8 V (undershoot_1v8) | 80 mV | 18.8 mV | ff_hot_3v0, 100 mOhm |
+| Settling to 1 % after the step, 1.8 V (load_settle_1v8) | 10 us | 0 us (never leaves the band) | every corner |
+| Phase margin at 0, 1 and 50 mA, 1.8 V (phase_margin_1v8) | 45 deg | 55.0 deg | ss_cold_3v6, 50 mA, 10 mOhm, -40 C |
+| Model minus transistors at -40 and 125 C, three levels (model_*_temps, printed) | within 3 mV | 0.007 mV | tt, -40 C |
+
 The sink bench prints the detector's trip above regulation at no load, referred to the
-comparator input, and a mean 6.9 sigma from zero over CI's 30 samples at ff_hot.
+comparator input, and a mean 9.9 sigma from zero over CI's 30 samples at ff_hot.
 
 The planted faults (`tests/faults/`) are each caught in the same run: the feed-forward capacitor
 returned to VSS gives -8.3 degrees in phase_margin_worst; the 8 LSB trim segment drawn at the
-4 LSB length gives a step error of 4.8 LSB in trim_dnl_tt; the trim register shifting towards its
-first stage gives 37,640 failed checks in the logic bench; and the core's input pair with its drains
-crossed fails LVS. Each circuit fault reruns a row of one point, so the faults check takes
-about 40 s.
+4 LSB length gives a step error of 4.8 LSB in trim_dnl_tt; the 1.8 V detector tap drawn above
+its feedback tap leaves the sink drawing 42.4 mA in regulation in sink_off_1v8_tt; the trim
+register shifting towards its first stage gives 37,640 failed checks in the logic bench; and the
+core's input pair with its drains crossed fails LVS. Each circuit fault reruns a row of one
+point, so the faults check takes about 50 s.
 
 `signoff run signoff/yanlin_core.toml` of the same run judged the drawn core alone: DRC clean in
 Magic's full rules and the kit's KLayout deck, LVS matched, the merged extraction checked
 against the schematic and against Magic's capacitance, the planted layout fault caught, and the
 sink current with the core extracted 0.21 uA at most (ff_hot), SIGNOFF PASS.
 
-Every part of the specification is built. `signoff/pending` holds the stretch rows for supply
-rejection and the quiescent current's spread, the release missed at one crossing of passives
-against transistors and Newton's failure from the start point (below). The overshoot at
+Every part of the specification is built, and of the later work the 1.8 V level is built and the
+drift trim is not. `signoff/pending` holds the stretch rows for supply rejection and the
+quiescent current's spread, the release missed at one crossing of passives against transistors,
+Newton's failure from the start point (below), the rows of the 1.8 V level that run outside CI in
+`make levels` (above), the drift trim, and the blocks still to be drawn. The overshoot at
 power-up that could leave the output between 1 % and the detector's trip for some hundreds of
 microseconds is removed by yl_core's start-up input (design notes, section "Start-up input").
 The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
-from the same run.
+from the same run, and of the 1.8 V level's other rows from the run of `make levels`.
 
-The curves below are drawn by `doc/plots.py` from the tables of the same run at tt.
+The curves below are drawn by `doc/plots.py` from the tables of the same run at tt, and the
+changes between neighbouring levels from the run of `make levels`.
 
 ![Whole run at tt](doc/whole_tt.png)
 
 ![Mode changes at tt](doc/modechange_tt.png)
+
+![Changes between neighbouring levels at tt](doc/modemid_tt.png)
 
 ![Loop gain at tt](doc/loop_tt.png)
 
@@ -201,6 +227,8 @@ of the sign-off run above.
   1.16 us at ff with high R and C, -40 C, 3.6 V. The short drew 162 to 229 mA, the upward mode
   change peaked at 252 mA at most, dropout was 313 mV at most and the least phase margin was
   46.4 degrees (ff with high R and C, 3.6 V, 1.2 V mode, 50 mA, 10 mOhm, -40 C).
+- `make levels` runs the rows of the 1.8 V level that CI leaves out, at the five corners, and
+  writes `doc/levels.txt`; its figures are in the table above.
 - `make merge-check` runs a nominal bench (loadstep at tt) and a mismatch row (sink at ff_hot)
   from the merged extraction and from one device a finger, with their CPU times, and writes
   `doc/merge_check.txt`; the design notes, section "Merged extraction", give its figures.

@@ -748,18 +748,18 @@ startup row's runs and lets a 10 ms ramp run in 13 s. The whole run ramps VIN ov
 operating point, and the fallback for a failed one ramps over 3 ms in 1 us steps.
 
 The level shifter's bench (``ngspice -b benches/blocks/level_shifter.sp`` after ``make
-netlists``) loads the six shifters with yl_divider as in yl_ldo, with VOUT at 1.2 V, and covers
-ramps of 0.1 us, 1 us, 10 us, 200 us and 10 ms with VDIG 200 us after each ramp.
-``benches/blocks/level_shifter_corners.sh`` runs it at the other corners. Worst over the five
-ramps, schematic:
+netlists``) loads the seven shifters with yl_divider as in yl_ldo, MID's among them, with VOUT at
+1.2 V, and covers ramps of 0.1 us, 1 us, 10 us, 200 us and 10 ms with VDIG 200 us after each
+ramp. ``benches/blocks/level_shifter_corners.sh`` runs it at the other corners. Worst over the
+five ramps, schematic, run of 2026-12-26 with the 1.8 V level's decode in the divider:
 
 =================================  ==========  ==========  ==========  ==========  ==========
 Figure                             tt, 27 C    ss, -40 C   ss, 125 C   ff, -40 C   ff, 125 C
 =================================  ==========  ==========  ==========  ==========  ==========
 VIN / VDIG (V)                     3.3 / 1.8   3.0 / 1.6   3.0 / 1.6   3.6 / 1.6   3.6 / 1.6
-Highest OUT before VDIG (mV)       0.21        0.37        0.53        0.08        0.13
-Lowest OUTB below VIN (mV)         7.0         6.2         8.7         5.7         8.2
-Delay, worst output (ns)           6.8         8.3         10.3        6.0         7.3
+Highest OUT before VDIG (mV)       0.21        0.21        0.53        0.13        0.24
+Lowest OUTB below VIN (mV)         7.0         6.0         8.7         5.8         8.2
+Delay, worst output (ns)           6.8         8.3         10.2        6.0         7.3
 Static current a cell (nA)         0.05        0.03        1.0         0.03        6.7
 =================================  ==========  ==========  ==========  ==========  ==========
 
@@ -1015,7 +1015,8 @@ simulation cost: its drift units, their six transmission gates and three more le
 added 366 circuit equations to the regulator's 1,274, and a sink run at ff_hot_3v0, -40 C took
 24.9 s against 18.4 s without them (the two decks run side by side), about a third more, on every
 bench. With the 1.8 V level's rows CI had already taken 38.5 minutes. The figures below are of
-that build, from ``signoff sim`` runs at the corners named, and they fix its sizes for the next.
+that build, from ``signoff sim`` runs of it at the corners named (2026-12-26, yl_core extracted,
+the divider from its schematic), and they fix its sizes for the next.
 
 Each bit b of DRIFT exchanges 2^b units of 9.22 kOhm of res_high_po for p-diffusion of the same
 resistance at 27 C, through one transmission gate in each path, so the gates' resistance is in

@@ -1014,7 +1014,8 @@ The drift trim is not in the design. A first build was simulated and set aside f
 simulation cost: its drift units, their six transmission gates and three more level shifters
 added 366 circuit equations to the regulator's 1,274, and a sink run at ff_hot_3v0, -40 C took
 24.9 s against 18.4 s without them (the two decks run side by side), about a third more, on every
-bench. With the 1.8 V level's rows CI had already taken 38.5 minutes. The figures below are of
+bench. Each level shifter brings about 95 circuit equations (95 between decks of one and of two
+shifters at tt), so the ten of that build would hold 950 of the 1,640. With the 1.8 V level's rows CI had already taken 38.5 minutes. The figures below are of
 that build, from ``signoff sim`` runs of it at the corners named (2026-12-26, yl_core extracted,
 the divider from its schematic), and they fix its sizes for the next.
 

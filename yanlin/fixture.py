@@ -11,10 +11,11 @@ from yanlin.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TARGETS = {1: 2.5, 0: 1.2}
-
 # MODE and MID of each level, and its target
 LEVELS = {"2v5": (1, 0, 2.5), "1v8": (0, 1, 1.8), "1v2": (0, 0, 1.2)}
+
+# the two modes of MODE with MID low
+TARGETS = {mode: target for mode, mid, target in LEVELS.values() if not mid}
 
 # the loop can be closed, or opened with the OTA's feedback input driven by vx and the output
 # held by vforce; the fixture's resistors of 1 mOhm and 1 TOhm join or part the nodes without
@@ -157,8 +158,7 @@ def balance(name, mode, held, load=0.0, vin=None, temp=None, code=0, mid=0):
     # millivolt of it (the output's distance from the held level over the loop gain), so the
     # sweep spans 1.5 mV each side of it in 0.3 mV steps and then 60 uV steps, because the pass
     # runs below threshold at no load and the current is far from linear over a millivolt; a last
-    # sweep of three inputs at three held outputs gives the crossing, G_m and G_out. Each point
-    # costs a whole operating point, so the first guess replaces a 20 mV search
+    # sweep of three inputs at three held outputs gives the crossing, G_m and G_out
     return settings(temp=temp, vin=vin, load=load, mode=mode, mid=mid, code=code, loop=1) + [
         "op",
         "let low = v(fbc) - 1.5e-3",

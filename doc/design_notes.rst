@@ -751,7 +751,11 @@ The level shifter's bench (``ngspice -b benches/blocks/level_shifter.sp`` after 
 netlists``) loads the seven shifters with yl_divider as in yl_ldo, MID's among them, with VOUT at
 1.2 V, and covers ramps of 0.1 us, 1 us, 10 us, 200 us and 10 ms with VDIG 200 us after each
 ramp. ``benches/blocks/level_shifter_corners.sh`` runs it at the other corners. Worst over the
-five ramps, schematic, run of 2026-12-26 with the 1.8 V level's decode in the divider:
+five ramps, schematic, run of 2026-12-26 with the 1.8 V level's decode in the divider. With
+MID's shifter in yl_ldo, the start-up deck with its step capped at 10 ns on the 0.1 us ramp
+(``signoff sim signoff/yanlin.toml startup`` with ``tmax`` set in a copy of the deck, yl_core
+extracted) read early errors of 0.1545, 0.1803 and 0.1453 % at tt, ss_cold and ff_hot, within
+3e-5 % of CI's run of 40568c7 with the deck's own step:
 
 =================================  ==========  ==========  ==========  ==========  ==========
 Figure                             tt, 27 C    ss, -40 C   ss, 125 C   ff, -40 C   ff, 125 C

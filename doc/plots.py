@@ -42,7 +42,7 @@ def modechange():
     table = read_table(RUNS / "modechange/tt_temp_27/mode.txt", ["v(vout)", "v(mode)"])
     t = table["time"] * 1e6
     figure, (down, up) = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
-    for axis, start, title in ((down, 20, "2.5 V to 1.2 V"), (up, 320, "1.2 V to 2.5 V")):
+    for axis, start, title in ((down, 5, "2.5 V to 1.2 V"), (up, 305, "1.2 V to 2.5 V")):
         inside = (t > start - 5) & (t < start + 80)
         axis.plot(t[inside] - start, table["v(vout)"][inside], linewidth=0.8)
         axis.set_title(f"{title}, no load, tt")

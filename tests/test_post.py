@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -29,25 +31,34 @@ def pulse(t, start, height, width=2e-6):
 
 
 def mode_table(path, down_tau, up_tau, vdig=1.8, release=1e-6, peaks=(0.07, 0.2),
-               trip=True, released=True):
-    t = np.linspace(0, 1020e-6, 40801)
-    low = (t >= 20e-6) & (t < 520e-6)
-    mode = np.where(low, 0.0, vdig)
-    vout = np.where(t < 520e-6, first_order(t, 20e-6, 2.5, 1.2, down_tau),
-                    first_order(t, 520e-6, 1.2, 2.5, up_tau))
-
-    # the tap crosses VREF where the output is 1 % above 1.2 V
-    ratio = np.where(low, 0.5, 0.24) / 1.01
-    detector = vout * ratio if trip else np.where(low, 1.3, 0.5)
+               trip=True, released=True, touch=None, capped_end=120e-6, down_peak_at=50e-6):
+    # path is the full run's table; the capped run of the first change, 0 to capped_end with a
+    # finer step, goes beside it, and only it holds the tap's touch of VREF, touch seconds
+    # before the lasting crossing
     crossing = 20e-6 + down_tau * np.log(1.3 / 0.012)
-    vin = 3.3
-    high = low & (t < crossing + release) if released else t >= 20e-6
-    discharge = np.where(high, vin, 0.0)
 
-    drawn = 113e-6 + pulse(t, 50e-6, peaks[0]) + pulse(t, 530e-6, peaks[1])
-    write_table(path, MODE_COLUMNS,
-                [t, vout, mode, np.full_like(t, vdig), np.full_like(t, vin), -drawn,
-                 np.full_like(t, 0.6), detector, discharge])
+    def record(t, with_touch):
+        low = (t >= 20e-6) & (t < 520e-6)
+        mode = np.where(low, 0.0, vdig)
+        vout = np.where(t < 520e-6, first_order(t, 20e-6, 2.5, 1.2, down_tau),
+                        first_order(t, 520e-6, 1.2, 2.5, up_tau))
+
+        # the tap crosses VREF where the output is 1 % above 1.2 V
+        ratio = np.where(low, 0.5, 0.24) / 1.01
+        detector = vout * ratio if trip else np.where(low, 1.3, 0.5)
+        if with_touch and touch is not None:
+            detector = detector - pulse(t, crossing - touch, 0.02, width=30e-9)
+        vin = 3.3
+        high = low & (t < crossing + release) if released else t >= 20e-6
+        discharge = np.where(high, vin, 0.0)
+
+        drawn = 113e-6 + pulse(t, down_peak_at, peaks[0]) + pulse(t, 530e-6, peaks[1])
+        return [t, vout, mode, np.full_like(t, vdig), np.full_like(t, vin), -drawn,
+                np.full_like(t, 0.6), detector, discharge]
+
+    write_table(path, MODE_COLUMNS, record(np.linspace(0, 1020e-6, 40801), False))
+    write_table(Path(path).parent / "release.txt", MODE_COLUMNS,
+                record(np.linspace(0, capped_end, int(round(capped_end / 10e-9)) + 1), True))
     return crossing
 
 
@@ -72,6 +83,42 @@ def test_modechange_release_delay(tmp_path, capsys):
         mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, release=release)
         post.modechange(tmp_path)
         assert figures(capsys)["release_us"] == pytest.approx([1e6 * release], abs=0.03)
+
+
+def test_modechange_release_from_capped_run(tmp_path, capsys):
+    # a touch of 30 ns falls between the full run's points, and the capped run holds it
+    for touch in (0.35e-6, 2e-6):
+        mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, release=0.5e-6, touch=touch)
+        post.modechange(tmp_path)
+        assert figures(capsys)["release_us"] == pytest.approx([1e6 * (0.5e-6 + touch)],
+                                                              abs=0.03)
+
+
+def test_modechange_release_after_capped_run_fails(tmp_path):
+    crossing = mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, release=5e-6, capped_end=75e-6)
+    assert 75e-6 - 5e-6 < crossing + 5e-6 < 75e-6
+    with pytest.raises(MeasureError, match="capped run"):
+        post.modechange(tmp_path)
+
+
+def test_modechange_without_capped_run_fails(tmp_path):
+    mode_table(tmp_path / "mode.txt", 10e-6, 5e-6)
+    (tmp_path / "release.txt").unlink()
+    with pytest.raises(MeasureError, match="release.txt"):
+        post.modechange(tmp_path)
+
+
+def test_modechange_capped_run_of_another_change_fails(tmp_path):
+    mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, capped_end=600e-6)
+    with pytest.raises(MeasureError, match="capped run"):
+        post.modechange(tmp_path)
+
+
+def test_modechange_down_peak_inside_and_after_capped_run(tmp_path, capsys):
+    for at in (50e-6, 200e-6):
+        mode_table(tmp_path / "mode.txt", 10e-6, 5e-6, down_peak_at=at)
+        post.modechange(tmp_path)
+        assert figures(capsys)["peak_vin_down_ma"] == pytest.approx([70.113], rel=1e-3)
 
 
 def test_modechange_peak_current_of_each_change(tmp_path, capsys):

@@ -13,6 +13,8 @@ MODE_NAMES = {0: "1v2", 1: "2v5"}
 VREF = "v(xboard.vref)"
 DETECTOR = "v(xboard.xdut.det)"
 DISCHARGE = "v(xboard.xdut.disch)"
+# DISCH low this long before the capped run of the first mode change ends
+CAPPED_MARGIN = 5e-6
 
 
 def run_folder():
@@ -45,13 +47,9 @@ def mode_at(t, mode, time, vdig):
     return int(np.interp(time, t, mode) > vdig / 2)
 
 
-def release_delay(t, tap, vref, disch, vin, down, up):
+def sink_release(t, disch, vin, down, up):
     # the last fall of DISCH is taken, so a sink that turns on again after its first release
     # counts against the delay
-    trips = [time for time, rising in edges(t, tap - vref, 0.0)
-             if not rising and down < time < up]
-    if not trips:
-        raise MeasureError("detector tap never fell below VREF after the 2.5 V to 1.2 V change")
     sink = [(time, rising) for time, rising in edges(t, disch - vin / 2, 0.0)
             if down < time < up]
     releases = [time for time, rising in sink if not rising]
@@ -59,7 +57,15 @@ def release_delay(t, tap, vref, disch, vin, down, up):
         raise MeasureError("DISCH never fell below half of VIN after the 2.5 V to 1.2 V change")
     if sink[-1][1]:
         raise MeasureError(f"DISCH rose again at {sink[-1][0]:g} and stayed high")
-    return releases[-1] - trips[0]
+    return releases[-1]
+
+
+def release_delay(t, tap, vref, disch, vin, down, up):
+    trips = [time for time, rising in edges(t, tap - vref, 0.0)
+             if not rising and down < time < up]
+    if not trips:
+        raise MeasureError("detector tap never fell below VREF after the 2.5 V to 1.2 V change")
+    return sink_release(t, disch, vin, down, up) - trips[0]
 
 
 # benches
@@ -90,8 +96,8 @@ def line(folder):
 
 
 def modechange(folder):
-    table = read_table(folder / "mode.txt", ["v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)",
-                                             VREF, DETECTOR, DISCHARGE])
+    columns = ["v(vout)", "v(mode)", "v(vdig)", "v(vin)", "i(vin)", VREF, DETECTOR, DISCHARGE]
+    table = read_table(folder / "mode.txt", columns)
     t, vout, mode = table["time"], table["v(vout)"], table["v(mode)"]
     vdig = float(np.median(table["v(vdig)"]))
     changes = edges(t, mode, vdig / 2)
@@ -105,12 +111,28 @@ def modechange(folder):
     show("down_us", 1e6 * settle_time(t[t < up], vout[t < up], down, low_final,
                                        0.02 * low_final, 100e-6))
     show("up_us", 1e6 * settle_time(t, vout, up, high_final, 0.02 * high_final, 100e-6))
-    show("release_us", 1e6 * release_delay(t, table[DETECTOR], table[VREF], table[DISCHARGE],
-                                           table["v(vin)"], down, up))
+
+    # the release and the first change's peak come from the run of that change with the step
+    # capped, which must hold the sink's last release
+    capped = read_table(folder / "release.txt", columns)
+    capped_t = capped["time"]
+    capped_changes = edges(capped_t, capped["v(mode)"], vdig / 2)
+    if (len(capped_changes) != 1 or capped_changes[0][1]
+            or abs(capped_changes[0][0] - down) > 10e-9):
+        raise MeasureError(f"expected the capped run to hold MODE's fall at {down:g} alone, "
+                           f"got {capped_changes}")
+    end = capped_t[-1]
+    last = sink_release(t, table[DISCHARGE], table["v(vin)"], down, up)
+    if last > end - CAPPED_MARGIN:
+        raise MeasureError(f"the sink was released at {last:g}, too late for the capped run, "
+                           f"which ends at {end:g}")
+    show("release_us", 1e6 * release_delay(capped_t, capped[DETECTOR], capped[VREF],
+                                           capped[DISCHARGE], capped["v(vin)"], down, end))
 
     drawn = -table["i(vin)"]
     # the peak current drawn is its excursion above zero
-    show("peak_vin_down_ma", 1e3 * overshoot(t, drawn, down, up, 0.0))
+    show("peak_vin_down_ma", 1e3 * max(overshoot(capped_t, -capped["i(vin)"], down, end, 0.0),
+                                       overshoot(t, drawn, end, up, 0.0)))
     show("peak_vin_up_ma", 1e3 * overshoot(t, drawn, up, t[-1], 0.0))
 
 

@@ -29,12 +29,11 @@ foreach mode $modes
   * the run ends once the tripped sink draws over 1 mA, more than the forced current ever
   * reaches; ngspice reports this stop as "too many iterations without convergence"
   stop when vsink_meter#branch < -1m
-  op
+  tran 0.1u 220u
   if v(xboard.xdut.xbias.ns) < 0.02
     echo "error: bias did not leave its zero state"
     quit 1
   end
-  tran 0.1u 220u
   wrdata sink_{$mode}.txt v(vout) i(vsink_meter)
 end
 .endc

@@ -30,7 +30,7 @@ ELECTRICAL = [
     ("untrimmed_1v2", "Output error, 1.2 V mode, code 0", "3.0 to 3.6 V, 0 to 50 mA, -40 to 125 C", TRANSISTORS),
     ("function", "Settled error in the whole run, code 0", "start-up, mode changes, load steps", TRANSISTORS),
     ("startup", "Error after start-up, code 0", "1 us and 200 us ramps, VDIG on time or 200 us late", TRANSISTORS),
-    ("startup_early", "Output before VDIG, 1.2 V mode, code 0", "0.1 us to 10 ms ramps, VDIG 200 us after", TRANSISTORS),
+    ("startup_early", "Output before VDIG, 1.2 V mode, code 0", "0.1 us, 1 us, 10 us, 200 us and 10 ms ramps, VDIG 200 us after", TRANSISTORS),
     ("startup_early_mc", "Output before VDIG, mismatch", "ss_cold, 1 us ramp, 30 samples", TRANSISTORS),
     ("startup_time", "Start-up time, VIN ramp to 2 % of 1.2 V", "1 us and 200 us ramps", TRANSISTORS),
     ("line_regulation", "Line regulation, 3.0 to 3.6 V", "1 and 50 mA, both modes", TRANSISTORS),

@@ -110,7 +110,7 @@ Characteristics
 ---------------
 
 Every figure below comes from one run of ``signoff run signoff/yanlin.toml`` by ``.ci/run`` on
-a clean clone of commit 40568c7, but those whose source names ``make levels``, which come from that
+a clean clone of commit 8ca83ae, but those whose source names ``make levels``, which come from that
 target's run of the same tree outside CI (doc/levels.txt), over five corners:
 tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C), both with high R and
 C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), both with low R and C. Rows with their
@@ -140,9 +140,12 @@ regulation comes from the error bench's trimmed points at 3.3 V and is read over
 The start-up time runs from the start of the VIN ramp until the output is within 2 % of its
 level, 1.2 V before a late VDIG, and is longest on the 200 us ramp, which it follows.
 While VIN is still too low for the error amplifier's VREF input, a start-up input on a slow
-internal ramp holds the loop, so the output does not overshoot at power-up and reads within
-1 % before VDIG arrives on every ramp from 0.1 us to 10 ms. A supply that falls below about
-2 V without reaching 0 V and rises again is not covered by it.
+internal ramp holds the loop, so on fast ramps the output does not overshoot at power-up, and
+it reads within 1 % before VDIG arrives on ramps of 0.1 us, 1 us, 10 us, 200 us and 10 ms. On
+ramps of 0.5 ms and slower at -40 C the output still overshoots 1.2 V by more than 1 % while
+VIN is near 2 V, and only the bleed drains it, so after a 0.5 ms ramp it stands more than 1 %
+high when VDIG arrives 200 us later. A supply that falls below about 2 V without reaching 0 V
+and rises again is not covered by the start-up input.
 
 Rows not met
 ------------
@@ -150,12 +153,15 @@ Rows not met
 Supply rejection at 10 kHz and 50 mA is a stretch row of the specification (40 dB) and is not
 met. Three attempts are recorded in the design notes, section "Supply rejection". The quiescent
 current's mean + 3 sigma over mismatch, a stretch row of the project's own, is 145 uA against
-120 uA. Every other row of the tables above is met. The project's list of open items,
-``signoff/pending``, also holds the release delay at one crossing of passives against
-transistors (ff with high R and C, -40 C, 3.6 V), which ``make crossings`` runs outside CI,
-Newton's failure from the start point, which the simulator's fallbacks cover, the rows of the
-1.8 V level that ``make levels`` runs outside CI (their figures above come from its run), and
-the drift trim, which is not in the design.
+120 uA. The sink's release after the 2.5 V to 1.2 V change, a row of the project's own with a
+limit of 1 us, is missed at ss_cold_3v6, -40 C (1.09 us), where the detector tap touches VREF
+once before its last fall. No requirement sets the release, and both changes settle within
+their limits with the sink off in regulation. Every other row of the tables above is met. The
+project's list of open items, ``signoff/pending``, also holds the release delay at one
+crossing of passives against transistors (ff with high R and C, -40 C, 3.6 V), which ``make
+crossings`` runs outside CI, Newton's failure from the start point, which the simulator's
+fallbacks cover, the rows of the 1.8 V level that ``make levels`` runs outside CI (their figures
+above come from its run), and the drift trim, which is not in the design.
 
 Trim procedure
 --------------

@@ -489,8 +489,9 @@ ss_cold       54.9 deg
 ff_hot_3v0    55.5 deg
 ============  ==================
 
-The mode change bench gives these figures on the extracted core, with the release delay on the
-schematic for comparison. The release delay is at most 1 us at every corner and temperature.
+The mode change bench gave these figures on the extracted core of that layout, with the release
+delay on the schematic for comparison, all read with a largest step of 0.1 us. The release is
+missed at ss_cold_3v6, -40 C, where the detector tap touches VREF once before its last fall.
 
 ==========  ===========  ==========  ==========  ==================  ==================
 Corner      Temperature  Down        Up          Release, schematic  Release, extracted
@@ -503,9 +504,16 @@ ff_hot      27 C         25.8 us     5.4 us      0.51 us             0.60 us
 ff_hot      125 C        26.7 us     6.1 us      0.49 us             0.51 us
 ==========  ===========  ==========  ==========  ==================  ==================
 
-At tt, ss_cold_3v6 and ff_hot_3v0 the extracted release delay is 0.74 us at most. The peak VIN
-current of the 2.5 V to 1.2 V change, which has no limit, is higher on the extracted core. It is
-60.9 mA at ss_cold, -40 C (27.5 mA on the schematic) and 98.5 mA at ff_hot, -40 C (60.1 mA).
+On that layout the peak VIN current of the 2.5 V to 1.2 V change was higher on the extracted
+core, 60.9 mA at ss_cold, -40 C (27.5 mA on the schematic) and 98.5 mA at ff_hot, -40 C
+(60.1 mA).
+
+The bench now reads the release from a run of the 2.5 V to 1.2 V change alone with the step
+capped at 20 ns (section "Simulation time"). In CI's run of commit 8ca83ae the tap at
+ss_cold_3v6, -40 C first falls below VREF 33.02 us after MODE, rises above it again 31 ns later
+while sink and pass fight, and falls for good 0.35 us after its first fall. DISCH falls 0.74 us
+after that, so the release reads 1.09 us against the project's own 1 us. At every other corner
+and temperature it reads 0.78 us at most (ss_cold, -40 C).
 
 The sink bench at ff_hot gives 0.18 uA and 0.21 uA of sink current in regulation on the
 extracted core, the same as on the schematic, and trip margins of 8.95 mV in 2.5 V mode and
@@ -783,7 +791,9 @@ samples 7 and 22). The shifters held code 00000 in each, since the level fell st
 seed 1234 there the worst sample read 0.930 %. At ss_cold, where the startup_early_mc row runs,
 CI's samples read -0.012 to 0.447 % and those of seed 1234 -0.092 to 0.440 %. The nominal runs
 read at most 0.66 %, on the 200 us ramp at ss_cold_3v6, from the decay of the same kind of
-overshoot. The start-up input (section "Start-up input") removes these overshoots.
+overshoot. On these fast ramps the start-up input (section "Start-up input") removes the
+overshoots. On ramps of 0.5 ms and slower at -40 C the output still overshoots 1.2 V by more
+than 1 % while VIN is near 2 V, and only the bleed drains it.
 
 Overshoot at power-up with the limiter from VREF
 ------------------------------------------------
@@ -844,9 +854,11 @@ Three earlier versions were run:
   schematic).
 - XM38 of W 40 um with one L 20 um source: startup met everywhere on the extraction, but the
   release after the 2.5 V to 1.2 V change read 1.033 us at ss_cold_3v6, -40 C, against 0.756 us
-  before. DISCH fell at the same time; the tap now touched VREF 0.4 us earlier, once, before its
-  last fall, because XM38's drain loads f1. With XM38 of W 10 um the release reads 0.736 us
-  there, as built.
+  before, both with the bench's 0.1 us step. DISCH fell at the same time; the tap now touched
+  VREF 0.4 us earlier, once, before its last fall, because XM38's drain loads f1. With XM38 of
+  W 10 um, as built, that step read 0.736 us there, and the step capped at 20 ns reads 1.09 us,
+  because the tap still touches VREF once before its last fall (section "Layout after the core's
+  redesign").
 - XM38 of W 10 um with one L 20 um source: at ss with low R and C, -40 C, 3.0 V, on the 200 us
   ramp ss outran VIN's headroom, the VREF and start-up inputs both lost their current near
   VIN = 2 V, and the output overshot to 1.234 V (0.849 % on the schematic). Two sources in
@@ -1071,59 +1083,73 @@ Simulation time
 
 CI runs every bench at every corner of its rows, each run on one core, with signoff spreading
 the runs over the machine's cores. The table gives the core-seconds of each bench in the sign-off
-run of commit 40568c7 on 8 cores (29 minutes 33 s for the whole of ``.ci/run`` on a clean
-clone, 1,634 s of it in yanlin's spec check), taken from each run
+run of commit 8ca83ae on 8 cores (17 minutes 18 s for the whole of ``.ci/run`` on a clean
+clone, 931 s of it in yanlin's spec check), taken from each run
 folder's first and last file, with the number of runs of each bench and of each row. Rows of the
-same bench and conditions share their runs. Eight runs share the machine at once, so a run takes
-about twice the CPU time it takes alone.
+same bench and conditions share their runs.
 
 ===========  =====  =======  ========================================================================
 Bench        Runs   Core-s   Rows (runs of each)
 ===========  =====  =======  ========================================================================
-dropout      45     758      dropout (15), dropout_mc (30)
-error        35     2380     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
+dropout      45     402      dropout (15), dropout_mc (30)
+error        35     1579     error_2v5 (15), error_1v2 (15), error_2v5_mc (20), error_1v2_mc (20),
                              untrimmed_2v5 (15), untrimmed_1v2 (15), load_regulation_2v5 (15),
                              load_regulation_1v2 (15)
-flow         1      131      flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
+flow         1      93       flow_setup_slow (1), flow_hold_slow (1), flow_setup_fast (1),
                              flow_hold_fast (1), flow_route (1)
-iq           71     591      iq (2), iq_corners (10), iq_mc (60), iq_1v8 (1)
-line         12     106      line_regulation (12)
-loadstep     20     608      undershoot (20), load_settle (20)
+iq           71     300      iq (2), iq_corners (10), iq_mc (60), iq_1v8 (1)
+line         12     75       line_regulation (12)
+loadstep     20     333      undershoot (20), load_settle (20)
 logic        1      2        logic_bench (1), logic_reset (1)
-modechange   45     1139     mode_down (15), mode_up (15), release (15), peak_vin_down (15),
+modechange   45     722      mode_down (15), mode_up (15), release (15), peak_vin_down (15),
                              peak_vin_up (15), peak_vin_up_mc (30)
-model        15     738      model_2v5 (5), model_1v2 (5), model_1v8 (5), model_2v5_mc (10),
+model        15     491      model_2v5 (5), model_1v2 (5), model_1v8 (5), model_2v5_mc (10),
                              model_1v2_mc (10), trim_step (5), trim_step_1v2 (5), trim_step_1v8 (5),
                              trim_dnl (5), trim_inl (5), trim_dnl_tt (1)
-psrr         10     18       psrr (10)
-short        45     405      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
+psrr         10     16       psrr (10)
+short        45     195      short_circuit (15), short_circuit_mc (30), short_onset_peak (15),
                              short_dissipation (15)
-sink         166    2915     sink_off (15), sink_off_mc (150), sink_margin_mc (60), sink_off_1v8_tt (1)
-stability    180    792      phase_margin (180), phase_margin_worst (1)
-startup      75     843      startup (20), startup_early (25), startup_early_mc (30), startup_time
+sink         166    1230     sink_off (15), sink_off_mc (150), sink_margin_mc (60), sink_off_1v8_tt (1)
+stability    180    553      phase_margin (180), phase_margin_worst (1)
+startup      75     456      startup (20), startup_early (25), startup_early_mc (30), startup_time
                              (20)
-top          5      1366     top_step (5), top_reset (5), top_reset_code (5)
-whole        5      26       function_tt (1), function (5)
-yield        1      180      yield (1)
-total        732    12998    yanlin_core's sink bench adds 5 runs and about 50 core-seconds
+top          5      772      top_step (5), top_reset (5), top_reset_code (5)
+whole        5      19       function_tt (1), function (5)
+yield        1      99       yield (1)
+total        732    7337     yanlin_core's sink bench adds 5 runs and about 40 core-seconds
 ===========  =====  =======  ========================================================================
 
-Against the run of 0f20e16 (12,309 core-seconds, 28 minutes 4 s) the error bench fell by 476
-core-seconds with the fixture's gmin stepping and the balance's first guess, and the sink bench
-rose by 1,111: 36 of its operating points fell to the transient fallback against 14, with the
-1.8 V level's selectors in the divider. The eight-bit frame with points every 100 ps on both
-edges of SCLK left the top bench at 1,366 core-seconds against 1,314 with five-bit writes and
-points every 50 ps on both clocks.
+The mode change bench runs the 2.5 V to 1.2 V change twice. The first run stops 55 us after MODE
+falls and caps the step at 20 ns, because near the release the detector tap can touch VREF for
+some 30 ns while sink and pass fight, and a 0.1 us step steps over the touch. The release and
+that change's peak VIN current are read from it, and the post fails when the second run, the
+whole 705 us at the deck's 0.1 us step, shows the sink's last release within 5 us of the first
+run's end. Capping the whole run instead took 36,083 time points against 7,304 and about 2.8
+times the CPU time. Both the mode change and the sink benches check the bias on the transient's
+own operating point, where a separate op used to solve the same point a second time. Run at
+every corner with 8 runs at a time (``signoff sim``), the mode change bench took 857
+core-seconds against 651 for the deck of one uncapped run after an op. The sink bench without
+mismatch samples took 121 against 169, the two decks side by side with four runs each at a time,
+and gave the same figures. In CI's run of 40568c7, with the older decks, the spec check took
+12,998 core-seconds and the whole of ``.ci/run`` 29 minutes 33 s, and the benches of more than
+100 core-seconds there whose decks have not changed since took 0.48 to 0.71 of their time.
+
+Between the runs of 0f20e16 (12,309 core-seconds, 28 minutes 4 s) and 40568c7 the error bench
+fell by 476 core-seconds with the fixture's gmin stepping and the balance's first guess, and the
+sink bench rose by 1,111: 36 of its operating points fell to the transient fallback against 14,
+with the 1.8 V level's selectors in the divider. The eight-bit frame with points every 100 ps on
+both edges of SCLK left the top bench at 1,366 core-seconds in the run of 40568c7 against 1,314
+with five-bit writes and points every 50 ps on both clocks.
 
 The sign-off run of commit 18eeedf, the same design with Sparse everywhere and the load lines
 in every error run, took 15,747 core-seconds and 35 minutes for the whole of ``.ci/run``, and
 that of 1e8f9fb, before the start-up input, 11,349 core-seconds and 25 minutes 42 s. The
-planted faults took 51 s of wall time in yanlin and 14 s in yanlin_core, where the layout
-fault fails LVS and runs no simulation. Each circuit fault reruns one point: feedforward_to_vss
-the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C (phase_margin_worst),
-trim_segment_short the trim's step error at tt (trim_dnl_tt), and mid_detector_above_tap the
-sink current at 1.8 V at tt, 27 C (sink_off_1v8_tt), where the sink is on at the operating
-point and the bench reads its current. Aimed at the locked rows, the first reran all 180 points
+planted faults took 41 s of wall time in yanlin and 10 s in yanlin_core in the run of 8ca83ae,
+where the layout fault fails LVS and runs no simulation. Each circuit fault reruns one point:
+feedforward_to_vss the phase margin at ss_cold_3v6 in 1.2 V mode at 50 mA, 10 mOhm and -40 C
+(phase_margin_worst), trim_segment_short the trim's step error at tt (trim_dnl_tt), and
+mid_detector_above_tap the sink current at 1.8 V at tt, 27 C (sink_off_1v8_tt), where the sink
+is on at the operating point and the bench reads its current. Aimed at the locked rows, the first reran all 180 points
 of phase_margin.
 
 The benches stop once their figures are read and save only the nodes their posts read. The sink

@@ -133,7 +133,7 @@ Review of the first cut
 
 The first cut met every transistor row on the schematic at three corners; this review ran its
 benches at conditions no row asked for. Figures below are from the full ``signoff run`` of
-2026-12-25 with yl_core extracted (the run named in the README), unless another run is named.
+2026-12-25 with yl_core extracted, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -176,10 +176,11 @@ benches at conditions no row asked for. Figures below are from the full ``signof
      - medium
      - The detector's second-stage device M30 at W = 8 um, L = 4 um instead of 40 and 20 um,
        the same W/L, so the trip is unchanged and o1 carries 60 fF instead of 1.6 pF.
-       Release 0.51 to 0.79 us over the five corners at -40, 27 and 125 C
-       (worst ss_cold, -40 C). In make crossings it misses at ff with high R and C, -40 C, 3.6 V
-       (1.17 us).
-     - release (1 us, -40, 27 and 125 C at every corner); pending (crossings)
+       In CI's run of 8ca83ae the release is 0.54 to 0.78 us over the five corners at -40, 27
+       and 125 C, but 1.09 us at ss_cold_3v6, -40 C (D7). In make crossings it misses at ff
+       with high R and C, -40 C, 3.6 V (1.17 us with a 0.1 us step).
+     - release (1 us, -40, 27 and 125 C at every corner); pending (crossings,
+       yanlin:spec:release)
    * - C4
      - The 1.2 V to 2.5 V change draws 135 to 284 mA from VIN.
      - medium
@@ -213,7 +214,7 @@ Review of the signed-off design
 -------------------------------
 
 The signed-off design was read as netlists, decks and run folders, and its benches were run
-where no row looks. D1 to D6 are its findings, and P1 to P3 come from the review of the plan for
+where no row looks. D1 to D7 are its findings, and P1 to P3 come from the review of the plan for
 the next stages, which showed that the current limit and dropout are one design problem (P2) and
 fixed the serial frame (P1) and the drift code (P3).
 
@@ -236,8 +237,8 @@ fixed the serial frame (P1) and the drift code (P3).
        1/200 of its length. The level shifter's block bench is loaded by yl_divider and covers
        ramps of 0.1 us to 10 ms at tt, ss and ff, -40 and 125 C.
      - startup_early at every corner, startup_early_mc (30 samples at ss_cold); the overshoot
-       at power-up at ff_hot_3v0 and at ss_cold_3v6 is removed by yl_core's start-up input
-       (design notes, section "Start-up input")
+       at power-up at ff_hot_3v0 on the 1 us ramp and at ss_cold_3v6 on the 200 us ramp is
+       removed by yl_core's start-up input (design notes, section "Start-up input")
    * - D2
      - Dropout at ss, 125 C was 339 mV nominal and 350.5 mV at mean + 3 sigma over ten seeds,
        capped by the driver's limiter.
@@ -281,6 +282,12 @@ fixed the serial frame (P1) and the drift code (P3).
      - low
      - The bench reads PDK_ROOT.
      - ``ngspice -b benches/blocks/level_shifter.sp`` from a clone
+   * - D7
+     - The 0.1 us step missed the tap's 30 ns dip below VREF. startup_early skipped the
+       peak and ramps between 200 us and 10 ms.
+     - low
+     - Release at 20 ns steps: 1.09 us, ss_cold_3v6, -40 C. Claims narrowed.
+     - release; pending
    * - P2
      - A current limit of 100 to 200 mA breaks dropout, which needs about 155 mA at ss,
        125 C, and with the old reference's spread the ceiling would land near 340 mA.

@@ -28,7 +28,7 @@ trim in the top leg of the divider scales every level by 0.2 % a step.
 ## Results
 
 The table below holds the figures of `signoff run signoff/yanlin.toml` by `.ci/run` on a clean
-clone of commit 40568c7 (29 minutes 33 s on 8 cores for the whole of `.ci/run`). yl_core is
+clone of commit 8ca83ae (17 minutes 18 s on 8 cores for the whole of `.ci/run`). yl_core is
 simulated from its merged extraction (capacitance only) and the other blocks from their
 schematics, over the five corners
 of the specification: tt (3.3 V, 27 C); ss_cold (3.0 V, -40 C) and ss_cold_3v6 (3.6 V, -40 C),
@@ -36,8 +36,9 @@ both with high R and C; ff_hot (3.6 V, 125 C) and ff_hot_3v0 (3.0 V, 125 C), bot
 and C. Each row runs at the temperatures of its own `at` list. signoff words every row "on the
 schematic" in this kind of configuration; its note lists the blocks simulated from netlists, and
 yl_core is not among them. Error figures are the worst signed deviation over 3.0, 3.3 and 3.6 V
-and 0, 1 and 50 mA, after a trim read once at 27 C. yanlin and yanlin_core both end SIGNOFF
-PASS; the two stretch rows missed are listed in `signoff/pending`.
+and 0, 1 and 50 mA, after a trim read once at 27 C. yanlin_core ends SIGNOFF PASS and yanlin
+SIGNOFF OPEN, because the project's own release row is missed at ss_cold_3v6, -40 C. That row
+and the two stretch rows missed are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -75,17 +76,17 @@ The project's own rows, from the reviews, are held in the same run.
 
 | Row of the project's own | Limit | Worst | Where |
 |---|---|---|---|
-| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 0.81 us | ss_cold, -40 C |
+| Sink released after the 2.5 V to 1.2 V change (release) | 1 us | 1.09 us, missed | ss_cold_3v6, -40 C |
 | Trip margin, sigma over mean, 30 samples (sink_margin_mc) | 1/6 | 0.101 | ff_hot |
 | Dropout, mean + 3 sigma, 30 samples (dropout_mc) | 350 mV | 329.1 mV | ss_cold, 125 C |
 | Current into a 0.5 Ohm short (short_circuit) | 300 mA | 146 to 226 mA | ff_hot, -40 C at most |
 | The same, mean + 3 sigma, 30 samples (short_circuit_mc) | 300 mA | 237.4 mA | ff_hot, -40 C |
-| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 104 mA | ff_hot, -40 C |
+| Peak VIN current, 2.5 V to 1.2 V change (peak_vin_down) | 300 mA | 115 mA | ff_hot, -40 C |
 | Peak VIN current, 1.2 V to 2.5 V change (peak_vin_up) | 300 mA | 252 mA | ff_hot, -40 C |
-| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 262.4 mA | ff_hot, -40 C |
+| The same, mean + 3 sigma, 30 samples (peak_vin_up_mc) | 300 mA | 262.5 mA | ff_hot, -40 C |
 | Peak VIN current from the onset of the short (short_onset_peak, printed) | none | 148 to 238 mA | ff_hot, -40 C at most |
 | Power in the pass into the short (short_dissipation, printed) | none | 428 to 789 mW | ff_hot, -40 C at most |
-| Output before VDIG, ramps of 0.1 us to 10 ms, VDIG 200 us after (startup_early) | within 1 % | 0.22 % | ss_cold, 10 ms ramp |
+| Output before VDIG, 0.1 us, 1 us, 10 us, 200 us and 10 ms ramps, VDIG 200 us after (startup_early) | within 1 % | 0.22 % | ss_cold, 10 ms ramp |
 | The same, 30 mismatch samples, 1 us ramp (startup_early_mc) | within 1 % | 0.42 % | ss_cold |
 | Start-up time to 2 % (startup_time, printed) | none | 57 to 217 us | 200 us ramp at most |
 | Power-up of yl_ldo_top with RST_N held (top_reset, top_reset_code) | within 1 %, code 0 | 0.00002 %, code 0 | every corner |
@@ -104,8 +105,13 @@ The project's own rows, from the reviews, are held in the same run.
 | Quiescent current over the corners (iq_corners, printed) | none | 82 to 183 uA | ss_cold 1.2 V to ff_hot 2.5 V |
 | Quiescent current, mean -/+ 3 sigma, 30 samples (iq_mc, stretch) | 120 uA | 85 to 145 uA, unmet | tt, 2.5 V mode |
 
+The release is missed at ss_cold_3v6, -40 C, where the detector tap touches VREF once, for
+31 ns while sink and pass fight, 0.35 us before its last fall. The mode change bench reads the
+release from a run of the 2.5 V to 1.2 V change alone with the step capped at 20 ns, and at the
+other corners and temperatures it is 0.78 us at most.
+
 The longer rows of the 1.8 V level run outside CI in `make levels` (`levels/yanlin_levels.toml`),
-because with them CI took 38.5 minutes. Its run of the same tree (11 minutes with `JOBS=8`,
+because with them CI took 38.5 minutes. Its run of the same tree (7 minutes with `JOBS=8`,
 `doc/levels.txt`) met every one, yl_core extracted:
 
 | Row of the 1.8 V level, outside CI | Limit | Worst | Where |
@@ -129,7 +135,7 @@ returned to VSS gives -8.3 degrees in phase_margin_worst; the 8 LSB trim segment
 its feedback tap leaves the sink drawing 42.4 mA in regulation in sink_off_1v8_tt; the trim
 register shifting towards its first stage gives 37,640 failed checks in the logic bench; and the
 core's input pair with its drains crossed fails LVS. Each circuit fault reruns a row of one
-point, so the faults check takes about 50 s.
+point, so the faults check takes about 40 s.
 
 `signoff run signoff/yanlin_core.toml` of the same run judged the drawn core alone: DRC clean in
 Magic's full rules and the kit's KLayout deck, LVS matched, the merged extraction checked
@@ -138,11 +144,14 @@ sink current with the core extracted 0.21 uA at most (ff_hot), SIGNOFF PASS.
 
 Every part of the specification is built, and of the later work the 1.8 V level is built and the
 drift trim is not. `signoff/pending` holds the stretch rows for supply rejection and the
-quiescent current's spread, the release missed at one crossing of passives against transistors,
-Newton's failure from the start point (below), the rows of the 1.8 V level that run outside CI in
-`make levels` (above), the drift trim, and the blocks still to be drawn. The overshoot at
-power-up that could leave the output between 1 % and the detector's trip for some hundreds of
-microseconds is removed by yl_core's start-up input (design notes, section "Start-up input").
+quiescent current's spread, the release missed at ss_cold_3v6, -40 C and at one crossing of
+passives against transistors, Newton's failure from the start point (below), the rows of the
+1.8 V level that run outside CI in `make levels` (above), the drift trim, and the blocks still
+to be drawn. On fast ramps
+yl_core's start-up input removes the overshoot at power-up that could leave the output between
+1 % and the detector's trip for some hundreds of microseconds (design notes, section "Start-up
+input"). On ramps of 0.5 ms and slower at -40 C the output still overshoots by more than 1 %
+while VIN is near 2 V, and only the bleed drains it (datasheet, section "Characteristics").
 The datasheet, `doc/datasheet.rst`, gives minimum, typical and maximum of every row
 from the same run, and of the 1.8 V level's other rows from the run of `make levels`.
 
@@ -211,9 +220,10 @@ of the sign-off run above.
   with high R and C, at both temperature ends and both supply ends, with the core extracted, and
   writes `doc/crossings.txt`; error, model and top run there without mismatch samples. In its
   run of 2026-12-25 every row was met except the release, 1.17 us at ff with high R and C,
-  -40 C, 3.6 V. The trimmed error stayed within -0.83 %, the model within 0.010 mV of the
-  transistors, the serial write's step within 0.17 % of the model's and the trim's step error
-  within 0.46 LSB (ss with low R and C, 125 C). iq and function_tt, held to tt by the
+  -40 C, 3.6 V, read with the mode change bench's largest step of 0.1 us. The trimmed error
+  stayed within -0.83 %, the model within 0.010 mV of the transistors, the serial write's step
+  within 0.17 % of the model's and the trim's step error within 0.46 LSB (ss with low R and C,
+  125 C). iq and function_tt, held to tt by the
   specification, are printed there without a verdict that counts.
 - The same target with `CROSSING_BENCHES= CROSSING_NOMINAL_BENCHES=startup
   CROSSINGS_DOC=doc/crossings_startup.txt CROSSINGS_OUT=build/crossings_startup` ran the
@@ -224,9 +234,10 @@ of the sign-off run above.
   stability"`, one corner a make, ran the benches of the current limit and the loop at those
   corners with the limiter from VREF (2026-12-25, commit b391343's netlists, yl_core merged and
   extracted) and wrote `doc/crossings_limiter.txt`. Every row was met except the release, again
-  1.16 us at ff with high R and C, -40 C, 3.6 V. The short drew 162 to 229 mA, the upward mode
-  change peaked at 252 mA at most, dropout was 313 mV at most and the least phase margin was
-  46.4 degrees (ff with high R and C, 3.6 V, 1.2 V mode, 50 mA, 10 mOhm, -40 C).
+  1.16 us at ff with high R and C, -40 C, 3.6 V, with the same step. The short drew 162 to
+  229 mA, the upward mode change peaked at 252 mA at most, dropout was 313 mV at most and the
+  least phase margin was 46.4 degrees (ff with high R and C, 3.6 V, 1.2 V mode, 50 mA, 10 mOhm,
+  -40 C).
 - `make levels` runs the rows of the 1.8 V level that CI leaves out, at the five corners, and
   writes `doc/levels.txt`; its figures are in the table above.
 - `make merge-check` runs a nominal bench (loadstep at tt) and a mismatch row (sink at ff_hot)

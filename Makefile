@@ -104,7 +104,7 @@ sink-mc100: netlists layout
 	grep '^row\|^Not a sign-off' $(MC100_OUT).log >> doc/sink_mc100.txt || status=1; \
 	logs=$$(find $(MC100_OUT) -name run.log); \
 	count() { cat $$logs | grep -c "$$1"; }; \
-	echo "run folders: $$(echo $$logs | wc -w) (100 samples and three temperatures)" >> doc/sink_mc100.txt; \
+	echo "run folders: $$(echo $$logs | wc -w) (100 samples, three temperatures and the 1.8 V point)" >> doc/sink_mc100.txt; \
 	echo "operating points solved: $$(count 'Doing analysis')" >> doc/sink_mc100.txt; \
 	echo "  by Newton from the start point: $$(( $$(count 'Doing analysis') - $$(count 'Starting dynamic gmin stepping') ))" >> doc/sink_mc100.txt; \
 	echo "  by dynamic gmin stepping: $$(( $$(count 'Starting dynamic gmin stepping') - $$(count 'Dynamic gmin stepping failed') ))" >> doc/sink_mc100.txt; \

@@ -13,8 +13,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(mode) v(vdig) v(vin) i(vin) v(xboard.vref) v(xboard.xdut.det) v(xboard.xdut.disch) v(xboard.xdut.xbias.ns)
 
-* the release is read from this run of the first change alone, with the step capped at 20 ns,
-* because the detector tap can touch VREF for some 30 ns before its last fall
+* the release and the first change's peak current are read from this run of that change alone,
+* with the step capped at 20 ns, because the detector tap can touch VREF for some 30 ns before
+* its last fall
 tran 0.1u 60u 0 20n
 if v(xboard.xdut.xbias.ns) < 0.02
   echo "error: bias did not leave its zero state"

@@ -123,11 +123,12 @@ settles, and every static bench checks that the bias left its zero state.
 
 Newton from ngspice's start point, every node at 0 V, fails on every operating point of the
 regulator, in the first cut and now. ``make sink-mc100`` (sink bench, tt, 100 mismatch samples,
-seed 4242, doc/sink_mc100.txt) found all 412 operating points through the fallbacks: 42 by
-dynamic gmin stepping, 300 by true gmin stepping, 58 by source stepping and 12 (2.9 %) by the
-3 ms transient, and none was lost. The sink bench at tt over 30 samples of seed 11 needed the
-transient for 10 of 132 operating points with the first cut's circuit (all on the schematic) and
-for 6 with the present one (yl_core extracted).
+seed 4242, doc/sink_mc100.txt, yl_core extracted, run on the tree of commit 764d267) found all
+207 operating points through the fallbacks: 37 by dynamic gmin stepping, 121 by true gmin
+stepping, 40 by source stepping and 9 (4.3 %) by the 3 ms transient, and none was lost. The sink
+bench at tt over 30 samples of seed 11 needed the transient for 10 of 132 operating points with
+the first cut's circuit (all on the schematic) and for 6 with the circuit as built (yl_core
+extracted), both with the bench's earlier deck, which solved each operating point twice.
 
 The search for the cause used hand decks of one sample (sample 15 of CI's draw at tt, 2.5 V mode,
 taken from the run folder of ``signoff sim`` with yl_core extracted) with the stepping turned off. A .nodeset of every node at its solved value lets Newton converge.
@@ -509,7 +510,8 @@ core, 60.9 mA at ss_cold, -40 C (27.5 mA on the schematic) and 98.5 mA at ff_hot
 (60.1 mA).
 
 The bench now reads the release from a run of the 2.5 V to 1.2 V change alone with the step
-capped at 20 ns (section "Simulation time"). In CI's run of commit 8ca83ae the tap at
+capped at 20 ns (section "Simulation time"). In CI's run of commit 8ca83ae (yl_core
+extracted) the tap at
 ss_cold_3v6, -40 C first falls below VREF 33.02 us after MODE, rises above it again 31 ns later
 while sink and pass fight, and falls for good 0.35 us after its first fall. DISCH falls 0.74 us
 after that, so the release reads 1.09 us against the project's own 1 us. At every other corner
@@ -1125,12 +1127,16 @@ some 30 ns while sink and pass fight, and a 0.1 us step steps over the touch. Th
 that change's peak VIN current are read from it, and the post fails when the second run, the
 whole 705 us at the deck's 0.1 us step, shows the sink's last release within 5 us of the first
 run's end. Capping the whole run instead took 36,083 time points against 7,304 and about 2.8
-times the CPU time. Both the mode change and the sink benches check the bias on the transient's
-own operating point, where a separate op used to solve the same point a second time. Run at
-every corner with 8 runs at a time (``signoff sim``), the mode change bench took 857
-core-seconds against 651 for the deck of one uncapped run after an op. The sink bench without
-mismatch samples took 121 against 169, the two decks side by side with four runs each at a time,
-and gave the same figures. In CI's run of 40568c7, with the older decks, the spec check took
+times the CPU time (signoff's deck of the bench at ss_cold_3v6, -40 C, run alone by ngspice with
+and without the cap). Both the mode change and the sink benches check the bias on the
+transient's own operating point, where a separate op used to solve the same point a second
+time. The check takes the whole vector of the bias node: a sink run whose sink is on at the
+operating point stops at its first point, and indexing that one-point vector voided the run, so
+the planted 1.8 V tap fault was not caught by its figure until the index was dropped. Run at every
+corner with 8 runs at a time (``signoff sim``), the mode change bench of commit 92d1bf0 took 857
+core-seconds against 651 for that of 290ff95, one uncapped run after an op. The sink bench of
+8ca83ae without mismatch samples took 121 against 169 for that of 290ff95, the two side by side
+with four runs each at a time, and gave the same figures. In CI's run of 40568c7, with the older decks, the spec check took
 12,998 core-seconds and the whole of ``.ci/run`` 29 minutes 33 s, and the benches of more than
 100 core-seconds there whose decks have not changed since took 0.48 to 0.71 of their time.
 

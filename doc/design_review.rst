@@ -153,8 +153,8 @@ benches at conditions no row asked for. Figures below are from the full ``signof
        hand decks place the first trouble at the OTA's folding node f2 with its output VO and
        the weak diodes that set its cascode gates, and three attempts (nodesets, the bias
        start-up, an ideal bias as a diagnosis) left the transient count within sampling
-       noise. ``make sink-mc100`` (tt, 100 samples, seed 4242): every sample simulated, 12 of
-       412 operating points by the 3 ms transient, none lost. Sink bench at tt, 30 samples of
+       noise. ``make sink-mc100`` (tt, 100 samples, seed 4242, tree of 764d267): every sample
+       simulated, 9 of 207 operating points by the 3 ms transient, none lost. Sink bench at tt, 30 samples of
        seed 11: 10 of 132 with the first cut (schematic), 6 of 132 now (yl_core extracted).
      - make sink-mc100 (doc/sink_mc100.txt); pending (newton); "Operating point" in the
        design notes
@@ -283,10 +283,10 @@ fixed the serial frame (P1) and the drift code (P3).
      - The bench reads PDK_ROOT.
      - ``ngspice -b benches/blocks/level_shifter.sp`` from a clone
    * - D7
-     - The 0.1 us step missed the tap's 30 ns dip below VREF. startup_early skipped the
-       peak and ramps between 200 us and 10 ms.
+     - 0.1 us steps missed a 30 ns tap dip below VREF. startup_early skipped peaks and
+       ramps between 0.2 and 10 ms.
      - low
-     - Release at 20 ns steps: 1.09 us, ss_cold_3v6, -40 C. Claims narrowed.
+     - Release at 20 ns steps: 1.09 us at ss_cold_3v6, -40 C (CI, 8ca83ae). Docs narrowed.
      - release; pending
    * - P2
      - A current limit of 100 to 200 mA breaks dropout, which needs about 155 mA at ss,

@@ -244,9 +244,9 @@ of the sign-off run above.
   from the merged extraction and from one device a finger, with their CPU times, and writes
   `doc/merge_check.txt`; the design notes, section "Merged extraction", give its figures.
 - `make sink-mc100` runs the sink bench at tt over 100 mismatch samples with seed 4242 and
-  writes `doc/sink_mc100.txt`: every sample simulated, and of 412 operating points none came
-  from Newton at its start point, 400 from gmin or source stepping and 12 from the 3 ms
-  transient fallback.
+  writes `doc/sink_mc100.txt`: in its run on the tree of commit 764d267 every sample was
+  simulated, and of 207 operating points none came from Newton at its start point, 198 from gmin
+  or source stepping and 9 from the 3 ms transient fallback.
 
 ## Running it
 
